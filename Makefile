@@ -1,0 +1,40 @@
+# Nevlin biquad
+
+CONFIG := signoff/nevlin.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL_BENCHES := gm_sweep ac thd wake powerup idd cmfb_loop reg_loop tune
+CORNERS := typical slow fast
+
+.PHONY: all typical test pytest signoff characterize cases clean
+
+all: typical
+
+# run the typical benches and print their figures
+typical:
+	@for bench in $(TYPICAL_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner typical || exit 1; \
+	done
+	python3 scripts/results_table.py $(TYPICAL_BENCHES)
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# bare triode pair at every corner
+characterize:
+	@for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) triode_pair --corner $$corner || exit 1; \
+	done
+
+cases:
+	python3 tests/cases/make_cases.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,24 @@
+#!/usr/bin/env python3
+"""Pole pair of the filter response."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import numpy as np
+
+from nevlin.cli import load, main, report
+from nevlin.polefit import fit_lowpass
+from nevlin.table import column
+
+# Fit below 30 MHz, about three times the pole, to keep far poles out.
+FIT_LIMIT_HZ = 30e6
+
+
+def run():
+    table = load("ac.txt")
+    gain, w0, q = fit_lowpass(column(table, "frequency"), column(table, "h"), fmax=FIT_LIMIT_HZ)
+    report(dc_gain_db=20 * np.log10(abs(gain)), w0_mrad_s=w0 / 1e6, q=q)
+
+
+if __name__ == "__main__":
+    main(run)

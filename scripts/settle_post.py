@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Settling of the differential output and its common mode.
+
+Usage: settle_post.py FILE FIGURE START_S
+"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import numpy as np
+
+from nevlin.cli import load, main, report
+from nevlin.measures import settling_time
+from nevlin.table import ExtractError, column
+
+# Held input and settling bands
+HELD_INPUT_V = 0.150
+DIFF_BAND = 0.01
+CM_BAND_V = 0.010
+FINAL_WINDOW_S = 100e-9
+
+
+def run():
+    if len(sys.argv) != 4:
+        raise ExtractError("usage: settle_post.py FILE FIGURE START_S")
+    file, figure, start = sys.argv[1], sys.argv[2], float(sys.argv[3])
+    table = load(file)
+    time = column(table, "time")
+    diff, common, reference = column(table, "vdiff"), column(table, "vcmout"), column(table, "vcmref")
+
+    # take final values over the last 100 ns
+    tail = time >= time[-1] - FINAL_WINDOW_S
+    if np.count_nonzero(tail) < 3:
+        raise ExtractError("too few points in the final window")
+    final_diff = float(np.mean(diff[tail]))
+    final_reference = float(np.mean(reference[tail]))
+
+    diff_time = settling_time(time, diff, final_diff, DIFF_BAND * abs(final_diff), start)
+    common_time = settling_time(time, common, final_reference, CM_BAND_V, start)
+    report(**{
+        figure: max(diff_time, common_time) * 1e6,
+        "out_error_mv": (final_diff - HELD_INPUT_V) * 1e3,
+        "cm_error_mv": (float(np.mean(common[tail])) - final_reference) * 1e3,
+    })
+
+
+if __name__ == "__main__":
+    main(run)

@@ -1,0 +1,183 @@
+"""Extractor tests on synthetic signals with known answers."""
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nevlin.measures import gm_deviation, phase_margin, settling_time
+from nevlin.polefit import fit_lowpass
+from nevlin.table import ExtractError, read_table
+from nevlin.thd import thd_db
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def run_post(script, folder, *arguments):
+    """Run a post script on a folder, as the sign-off run does."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / script), *arguments],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def figures(output):
+    """The 'name = number' lines of a post script."""
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in output.splitlines() if "=" in line)}
+
+
+# THD of known tones
+
+@pytest.mark.parametrize("case, expected", [
+    ("tone_thd_m49p59.txt", 10 * math.log10(10 ** -6 + 10 ** -5)),
+    ("tone_thd_m70.txt", -70.0),
+    ("tone_thd_m40_fifth.txt", -40.0),
+])
+def test_thd_of_known_tones(case, expected):
+    table = read_table(CASES / case)
+    value = thd_db(table["time"], table["v(out)"], 1e6, periods=8)
+    print(f"{case}: {value:.3f} dB, expected {expected:.3f} dB")
+    assert value == pytest.approx(expected, abs=0.1)
+
+
+def test_thd_uses_whole_periods_only():
+    table = read_table(CASES / "tone_thd_m70.txt")
+    with pytest.raises(ExtractError):
+        thd_db(table["time"], table["v(out)"], 1e6, periods=20)
+
+
+def test_thd_rejects_a_waveform_with_no_tone():
+    time = np.linspace(0, 10e-6, 5001)
+    with pytest.raises(ExtractError):
+        thd_db(time, np.zeros_like(time), 1e6)
+
+
+# pole pair of known responses
+
+@pytest.mark.parametrize("case, gain, w0, q", [
+    ("lowpass_w63e6_q1p3219.txt", 1.0, 63e6, 1.3219),
+    ("lowpass_w50e6_q0p9_k0p95.txt", 0.95, 50e6, 0.9),
+])
+def test_pole_pair_of_known_responses(case, gain, w0, q):
+    table = read_table(CASES / case)
+    fitted_gain, fitted_w0, fitted_q = fit_lowpass(table["frequency"], table["v(out)"], fmax=30e6)
+    print(f"{case}: k {fitted_gain:.4f} w0 {fitted_w0:.4e} q {fitted_q:.4f}")
+    assert fitted_gain == pytest.approx(gain, rel=2e-3)
+    assert fitted_w0 == pytest.approx(w0, rel=2e-3)
+    assert fitted_q == pytest.approx(q, rel=5e-3)
+
+
+def test_pole_pair_post_script(tmp_path):
+    text = (CASES / "lowpass_w63e6_q1p3219.txt").read_text().replace("v(out)", "h")
+    (tmp_path / "ac.txt").write_text(text)
+    result = run_post("ac_post.py", tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    values = figures(result.stdout)
+    assert values["w0_mrad_s"] == pytest.approx(63.0, rel=2e-3)
+    assert values["q"] == pytest.approx(1.3219, rel=5e-3)
+    assert values["dc_gain_db"] == pytest.approx(0.0, abs=0.02)
+
+
+# Gm deviation, worst side in either order
+
+@pytest.mark.parametrize("case", ["gm_high_side_worse.txt", "gm_low_side_worse.txt"])
+def test_gm_deviation_takes_the_worse_side(case):
+    table = read_table(CASES / case)
+    gm0, deviation = gm_deviation(table["v-sweep"], table["i(out)"])
+    print(f"{case}: gm0 {gm0 * 1e6:.3f} uS, deviation {deviation:.3f} %")
+    assert gm0 == pytest.approx(90e-6, rel=1e-3)
+    assert deviation == pytest.approx(1.2, abs=0.02)
+
+
+def test_gm_deviation_needs_the_whole_range():
+    vin = np.linspace(-0.2, 0.2, 41)
+    with pytest.raises(ExtractError):
+        gm_deviation(vin, 90e-6 * vin)
+
+
+# phase margin, lower loop in either order
+
+def expected_margin(p2_hz, p1_hz=0.1e6, crossover_hz=20e6):
+    return 180 - math.degrees(math.atan(crossover_hz / p1_hz) + math.atan(crossover_hz / p2_hz))
+
+
+@pytest.mark.parametrize("x_case, out_case", [
+    ("loop_low_margin.txt", "loop_high_margin.txt"),
+    ("loop_high_margin.txt", "loop_low_margin.txt"),
+])
+def test_cmfb_post_reports_the_lower_margin(tmp_path, x_case, out_case):
+    for name, case in (("x", x_case), ("out", out_case)):
+        (tmp_path / f"loop_{name}.txt").write_text((CASES / case).read_text())
+    result = run_post("cmfb_post.py", tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    low = expected_margin(20e6 / math.tan(math.radians(35)))
+    assert figures(result.stdout)["pm_deg"] == pytest.approx(low, abs=0.3)
+
+
+def test_phase_margin_of_known_loops():
+    for case, p2 in (("loop_low_margin.txt", 20e6 / math.tan(math.radians(35))),
+                     ("loop_high_margin.txt", 20e6 / math.tan(math.radians(20)))):
+        table = read_table(CASES / case)
+        assert phase_margin(table["frequency"], table["loop"]) == pytest.approx(expected_margin(p2), abs=0.3)
+
+
+def test_phase_margin_rejects_positive_feedback():
+    frequency = np.logspace(3, 9, 61)
+    loop = -100 / (1 + 1j * frequency / 1e5)
+    with pytest.raises(ExtractError):
+        phase_margin(frequency, loop)
+
+
+# settling
+
+def test_settling_time_of_a_known_exponential():
+    time = np.linspace(0, 2e-6, 20001)
+    value = 0.15 * (1 - np.exp(-np.clip(time - 0.2e-6, 0, None) / 100e-9))
+    # within 1% after 100 ns x ln(100) = 460.5 ns
+    assert settling_time(time, value, 0.15, 0.0015, 0.2e-6) == pytest.approx(460.5e-9, abs=1e-9)
+
+
+def test_settling_time_fails_when_still_moving():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ExtractError):
+        settling_time(time, time * 1e6, 2.0, 0.01, 0.0)
+
+
+# bad input
+
+@pytest.mark.parametrize("case", ["empty.txt", "garbled.txt", "header_only.txt", "no_such_file.txt"])
+def test_bad_tables_fail(case):
+    with pytest.raises(ExtractError):
+        read_table(CASES / case)
+
+
+@pytest.mark.parametrize("script, file, arguments", [
+    ("thd_post.py", "thd_large.txt", []),
+    ("ac_post.py", "ac.txt", []),
+    ("gm_post.py", "gm.txt", []),
+    ("cmfb_post.py", "loop_x.txt", []),
+    ("settle_post.py", "wake.txt", ["wake.txt", "wake_us", "0.2e-6"]),
+])
+@pytest.mark.parametrize("content", [None, "", "time vout\n0 1\n1e-9 nan-ish\n"])
+def test_post_scripts_fail_on_bad_input(tmp_path, script, file, arguments, content):
+    if content is not None:
+        (tmp_path / file).write_text(content)
+    result = run_post(script, tmp_path, *arguments)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "error:" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_post_script_fails_without_run_folder():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "gm_post.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
