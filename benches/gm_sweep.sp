@@ -1,0 +1,26 @@
+Nevlin transconductor DC sweep
+.include benches/lib/fixture.inc
+
+vdd vdd 0 {vdd}
+vtun vtun 0 0.11
+vpd pd 0 0
+xref ibias reference
+xbias vdd 0 ibias pd vtun vcm nbias ptail pbias pdb nevlin_bias
+xdut vdd 0 inp inn outp outn vtun pbias nbias pbias ptail pd pdb nevlin_ota
+
+* outputs held at vcm, each current read in its source
+eholdp outp 0 vcm 0 1
+eholdn outn 0 vcm 0 1
+
+* differential sweep through 500 Ohm per side
+vdiff diff 0 0
+xdrive vcm inp inn diff 0 drive
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vdiff -0.32 0.32 0.004
+let iout = (i(eholdp) - i(eholdn)) / 2
+wrdata gm.txt iout
+.endc
+.end

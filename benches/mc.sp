@@ -1,0 +1,35 @@
+Nevlin mismatch sample
+.include spice/nevlin_biquad.spice
+.include benches/lib/fixture.inc
+
+vdd vdd 0 {vdd}
+vtun vtun 0 0.11
+vpd pd 0 0
+
+* one transconductor with outputs held at vcm
+xref1 ibias1 reference
+xbias vdd 0 ibias1 pd vtun vcm1 nbias ptail pbias pdb nevlin_bias
+xota vdd 0 gp gn op on vtun pbias nbias pbias ptail pd pdb nevlin_ota
+eholdp op 0 vcm1 0 1
+eholdn on 0 vcm1 0 1
+vsweep sweep 0 0
+xdrive1 vcm1 gp gn sweep 0 drive
+
+* the filter with its input at vcm
+xref2 ibias2 reference
+xdut vdd 0 inp inn outp outn vtun ibias2 pd vcm nevlin_biquad
+xload vdd outp outn vtun pd next_stage
+vzero zero 0 0
+xdrive2 vcm inp inn zero 0 drive
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let voffset = v(outp) - v(outn)
+wrdata offset.txt voffset
+dc vsweep -0.32 0.32 0.004
+let iout = (i(eholdp) - i(eholdn)) / 2
+wrdata gm.txt iout
+.endc
+.end

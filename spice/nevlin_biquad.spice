@@ -1,0 +1,46 @@
+* Nevlin biquad
+
+* The CMFB outputs (drive) and the steered-load gates (gate) are separate
+* ports here, so the loop bench can break each common-mode loop.
+.subckt nevlin_biquad_core vdd vss inp inn outp outn vtun ibias pd vcm
++ cmcx_drive cmcx_gate cmco_drive cmco_gate
+
+* bias lines
+xbias vdd vss ibias pd vtun vcm nbias ptail pbias pdb nevlin_bias
+
+* integrator into node x, with feedback from the output
+xgm1 vdd vss inp inn xp xn vtun cmcx_gate nbias pbias ptail pd pdb nevlin_ota
+xgm2 vdd vss outp outn xn xp vtun cmcx_gate nbias pbias ptail pd pdb nevlin_ota
+
+* second integrator and damping
+xgm3 vdd vss xp xn outp outn vtun cmco_gate nbias pbias ptail pd pdb nevlin_ota
+xgm4 vdd vss outp outn outn outp vtun cmco_gate nbias pbias ptail pd pdb nevlin_ota
+
+* common-mode feedback, one per node pair
+xcmx vdd vss xp xn vcm cmcx_drive nbias ptail pd pdb nevlin_cmfb
+xcmo vdd vss outp outn vcm cmco_drive nbias ptail pd pdb nevlin_cmfb
+
+* C1 as antiparallel halves, sized with the node's parasitics
+xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1
+xc1b xn xp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1
+
+* C2 as antiparallel halves
+xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mult=1
+xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mult=1
+
+* grounded common-mode capacitance for the CMFB loops
+xcgxp xp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1
+xcgxn xn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1
+xcgop outp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1
+xcgon outn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1
+
+* estimated wire loads, not extracted
+cwxp xp vss 20f
+cwxn xn vss 20f
+cwop outp vss 20f
+cwon outn vss 20f
+.ends nevlin_biquad_core
+
+.subckt nevlin_biquad vdd vss inp inn outp outn vtun ibias pd vcm
+xcore vdd vss inp inn outp outn vtun ibias pd vcm cmcx cmcx cmco cmco nevlin_biquad_core
+.ends nevlin_biquad
