@@ -33,10 +33,12 @@ def gm_deviation(vin, current, span=0.3):
 
 
 def phase_margin(frequency, loop_gain):
-    """Phase margin in degrees at the first unity crossing of a loop gain.
+    """Phase margin in degrees: the least over the unity crossings of a loop gain.
 
-    loop_gain is the return ratio, positive real at low frequency for
-    negative feedback.
+    loop_gain is the return ratio. It starts on the real axis: positive for a
+    plain negative-feedback loop, negative where the broken loop has one
+    unstable pole of its own (a positive inner loop), which the closed loop
+    can still hold. The phase is unwrapped from 0 or -180 degrees.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -45,18 +47,24 @@ def phase_margin(frequency, loop_gain):
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1:
         raise ExtractError(f"loop gain starts at {magnitude[0]:.3g}, not above 1")
-    if np.real(loop_gain[0]) <= 0:
-        raise ExtractError("loop gain is not positive at low frequency, so the loop is not negative feedback")
-    below = np.nonzero(magnitude < 1)[0]
-    if len(below) == 0:
-        raise ExtractError("loop gain never falls to 1 in the sweep")
-    index = below[0]
+    start = loop_gain[0]
+    if abs(start.imag) > 0.2 * abs(start.real):
+        raise ExtractError("loop gain does not start on the real axis; extend the sweep down")
     phase = np.unwrap(np.angle(loop_gain))
-    # interpolate the crossing on log magnitude
-    x0, x1 = np.log(magnitude[index - 1]), np.log(magnitude[index])
-    fraction = x0 / (x0 - x1)
-    crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    return float(180 + np.degrees(crossing_phase))
+    target = 0.0 if start.real > 0 else -np.pi
+    phase += 2 * np.pi * np.round((target - phase[0]) / (2 * np.pi))
+
+    # interpolate each downward crossing on log magnitude
+    crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if len(crossings) == 0:
+        raise ExtractError("loop gain never falls to 1 in the sweep")
+    margins = []
+    for index in crossings:
+        x0, x1 = np.log(magnitude[index]), np.log(magnitude[index + 1])
+        fraction = x0 / (x0 - x1)
+        crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+        margins.append(180 + np.degrees(crossing_phase))
+    return float(min(margins))
 
 
 def settling_time(time, value, target, tolerance, start):

@@ -33,14 +33,16 @@ def run():
     if np.count_nonzero(tail) < 3:
         raise ExtractError("too few points in the final window")
     final_diff = float(np.mean(diff[tail]))
+    final_common = float(np.mean(common[tail]))
     final_reference = float(np.mean(reference[tail]))
 
+    # settle each to its own final value, then compare the finals with the input and vcm
     diff_time = settling_time(time, diff, final_diff, DIFF_BAND * abs(final_diff), start)
-    common_time = settling_time(time, common, final_reference, CM_BAND_V, start)
+    common_time = settling_time(time, common, final_common, CM_BAND_V, start)
     report(**{
         figure: max(diff_time, common_time) * 1e6,
         "out_error_mv": (final_diff - HELD_INPUT_V) * 1e3,
-        "cm_error_mv": (float(np.mean(common[tail])) - final_reference) * 1e3,
+        "cm_error_mv": (final_common - final_reference) * 1e3,
     })
 
 

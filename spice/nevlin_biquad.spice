@@ -17,20 +17,20 @@ xgm3 vdd vss xp xn outp outn vtun cmco_gate nbias pbias ptail pd pdb nevlin_ota
 xgm4 vdd vss outp outn outn outp vtun cmco_gate nbias pbias ptail pd pdb nevlin_ota
 
 * common-mode feedback, one per node pair
-xcmx vdd vss xp xn vcm cmcx_drive nbias ptail pd pdb nevlin_cmfb
-xcmo vdd vss outp outn vcm cmco_drive nbias ptail pd pdb nevlin_cmfb
+xcmx vdd vss xp xn vcm cmcx_drive nbias pbias pd pdb nevlin_cmfb
+xcmo vdd vss outp outn vcm cmco_drive nbias pbias pd pdb nevlin_cmfb
 
 * C1 as antiparallel halves, sized with the node's parasitics
-xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1
-xc1b xn xp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1
+xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1 mult=1
+xc1b xn xp sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1 mult=1
 
 * C2 as antiparallel halves
-xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mult=1
-xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mult=1
+xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9 mult=1
+xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9 mult=1
 
 * grounded common-mode capacitance for the CMFB loops
-xcgxp xp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1
-xcgxn xn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1
+xcgxp xp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mult=1
+xcgxn xn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mult=1
 xcgop outp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1
 xcgon outn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1
 

@@ -128,11 +128,26 @@ def test_phase_margin_of_known_loops():
         assert phase_margin(table["frequency"], table["loop"]) == pytest.approx(expected_margin(p2), abs=0.3)
 
 
-def test_phase_margin_rejects_positive_feedback():
+def test_phase_margin_with_an_unstable_inner_loop():
+    # T = -k / ((1 - s/p1) (1 + s/p2)) crossing at 20 MHz: margin atan(fc/p1) - atan(fc/p2)
+    frequency = np.logspace(3, 10, 281)
+    p1, p2, crossover = 1e6, 60e6, 20e6
+    k = abs((1 - 1j * crossover / p1) * (1 + 1j * crossover / p2))
+    loop = -k / ((1 - 1j * frequency / p1) * (1 + 1j * frequency / p2))
+    expected = math.degrees(math.atan(crossover / p1) - math.atan(crossover / p2))
+    assert phase_margin(frequency, loop) == pytest.approx(expected, abs=0.3)
+
+
+def test_phase_margin_of_positive_feedback_is_negative():
     frequency = np.logspace(3, 9, 61)
     loop = -100 / (1 + 1j * frequency / 1e5)
+    assert phase_margin(frequency, loop) < 0
+
+
+def test_phase_margin_rejects_a_loop_below_unity():
+    frequency = np.logspace(3, 9, 61)
     with pytest.raises(ExtractError):
-        phase_margin(frequency, loop)
+        phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e5))
 
 
 # settling

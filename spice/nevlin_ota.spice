@@ -1,0 +1,77 @@
+* Nevlin transconductor
+.subckt nevlin_ota vdd vss inp inn outp outn vtun cmc nbias pbias ptail pd pdb
+
+* triode input pair
+* The device on inp pulls its current from outn, so a positive input drives current into outp.
+xmtp rp inp vss vss sky130_fd_pr__nfet_01v8 W=13.03 L=2 ad=3.7787 as=3.7787 pd=26.64 ps=26.64 $ beta*vtun = 180 uS for Gm = 90 uS at vtun 0.11 V, 26 um2 for matching
+xmtn rn inn vss vss sky130_fd_pr__nfet_01v8 W=13.03 L=2 ad=3.7787 as=3.7787 pd=26.64 ps=26.64 $ as xmtp
+
+* gate-drain neutralization
+* Each MOS capacitor returns the opposite input to the regulated drain. It cancels the triode device's
+* gate-to-drain current, which alone lags Gm by 2 degrees at 10 MHz.
+xmzp rp inn rp vss sky130_fd_pr__nfet_01v8 W=13.03 L=1 ad=3.7787 as=3.7787 pd=26.64 ps=26.64 $ half the triode gate area matches its Cgd at vds = vtun, and tracks it over corners
+xmzn rn inp rn vss sky130_fd_pr__nfet_01v8 W=13.03 L=1 ad=3.7787 as=3.7787 pd=26.64 ps=26.64 $ as xmzp
+
+* cascodes
+xmcp outn gp rp vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion gives the most gm for 78 uA, short L keeps its gate light
+xmcn outp gn rn vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xmcp
+
+* regulation amplifier for rp
+* The input pair's well sits on its tail node. With the well on vdd the tail has 20 mV to spare at slow.
+xmapt tp ptail vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 9 x the ptail promise, about 39 uA
+xmap1 gp rp tp tp sky130_fd_pr__pfet_01v8 W=50 L=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 100 um2 for offset, which loads rp with 0.5 pF
+xmap2 mp vtun tp tp sky130_fd_pr__pfet_01v8 W=50 L=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ as xmap1
+xmap3 mp mp vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long mirror, low gm and large area for offset, pole below 10 MHz
+xmap4 gp mp vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
+xcgp gp vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 mult=1 $ 80 fF sets about 60 MHz loop crossover with 60 degrees of margin
+xcfp gp inp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 mult=1 $ 25 fF feedforward, see below
+xmsgp gp pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the cascode gate in power-down
+
+* regulation amplifier for rn
+xmant tn ptail vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as xmapt
+xman1 gn rn tn tn sky130_fd_pr__pfet_01v8 W=50 L=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ as xmap1
+xman2 mn vtun tn tn sky130_fd_pr__pfet_01v8 W=50 L=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ as xmap1
+xman3 mn mn vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
+xman4 gn mn vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
+xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 mult=1 $ as xcgp
+xcfn gn inn sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 mult=1 $ as xcfp
+xmsgn gn pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmsgp
+
+* vtun decoupling
+* The amplifiers give the vtun pin a negative input conductance from about 1 to 300 MHz (-185 uS at
+* 100 MHz), and without this capacitor a 10 kOhm vtun source peaks 7.5 dB to the regulated node.
+xcvt vtun vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1 $ 1 pF, under 0.7 dB of peaking for any source from 100 Ohm to 1 MOhm
+
+* Gm feedforward
+* xcfp and xcfn move each cascode gate with its own input by about gm/gm_cascode, so the regulated node
+* barely moves at 10 MHz. The 60 MHz loop alone would lag Gm by 1.6 to 2.1 degrees.
+
+* output loads
+xmlpf outp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ fixed part, size agreed with the bias block
+xmlps outp cmc vdd vdd sky130_fd_pr__pfet_01v8 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ steered part, size agreed with the CMFB
+xmlnf outn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xmlpf
+xmlns outn cmc vdd vdd sky130_fd_pr__pfet_01v8 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xmlps
+
+* output pull-downs
+xmsop outp pd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds outp at vss in power-down, L=0.5 for low leakage when off
+xmson outn pd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmsop
+
+* source followers
+xmfp vdd inp fp vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain about 0.83 with its body on vss
+xmfn vdd inn fn vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmfp
+xmkp fp nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, the nbias promise, off in power-down
+xmkn fn nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmkp
+
+* subthreshold pair tail
+* Four long devices in series copy ptail at about 1/200, 25 nA, the tail that the DC sweep settled.
+xms1 sm1 ptail vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest and longest binned pfet
+xms2 sm2 ptail sm1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xms1
+xms3 sm3 ptail sm2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xms1
+xms4 st ptail sm3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xms1
+
+* subthreshold pair
+* Each drain feeds the regulated node of the triode device on its own input, so its tanh adds to Gm
+* and its compressive cubic offsets the expansive term of the triode pair at fast.
+xmup rp fp st vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ deep weak inversion at 12 nA, small drain capacitance on rp
+xmun rn fn st vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmup
+.ends nevlin_ota

@@ -1,0 +1,43 @@
+# Design notes
+
+Each entry is a design failure met while building Nevlin, with its cause and fix. Figures are schematic ngspice runs; each names the deck or bench that gave it.
+
+## Kit and simulator
+
+**Models failed to load in a plain ngspice run.** The kit's combined models need `set ngbehavior=hsa`. Without it every MOSFET instance stopped on an undefined `swx_nrds`. Fix: the start-up file sets the compatibility mode (signoff writes it for its own runs).
+
+**A deck parameter named `ln` broke the model expressions.** `ln` is the natural logarithm in ngspice, so `l=ln` was read as a function. Fix: sizes are named `wsz` and `lsz` in sweep decks.
+
+**pfet_01v8 has a threshold near 1 V.** A W=48 L=3 device needs Vsg of 1.41 V for 75 uA at typical and 1.45 V at slow (raw sweep of the device alone). A PMOS cascode on the loads does not fit at slow (1.62 V), so each load is a single device, and a PMOS-input amplifier at vtun has its pair's source near 1.3 V.
+
+## Bias generator
+
+**Slow wake-up chain.** The first cut switched nbias onto the reference diode and fed ptail from nbias, so each line waited for the one before it. At typical nbias took 226 ns, ptail 434 ns, vcm 486 ns and pbias 802 ns to settle within 1%. Moving the ptail sinks onto the reference node alone did not help, because on release the nbias switch shared charge from the reference node into the 2 pF line and pulled it to 0.13 V. Fix: nbias has its own diode fed from ptail, and the ptail sinks, with a series switch, hang on the reference node, which no line loads. pbias now wakes in 352 ns at typical (bias wake deck, capacitive loads).
+
+**Quarter-size replica lost current to the narrow-width effect.** An nfet W=3.4 L=2 carried 0.947, 0.929 and 0.970 of a quarter of a W=13.5 device at typical, slow and fast, and the load ratio came out 0.926, 0.906 and 0.949. Fix: the replica is two full-width W=13.7 L=2 devices in series (half of one triode device) into a PMOS diode the size of one load. The load now carries 0.994 to 1.012 of half a triode current over vtun 0.08 to 0.15 V at all three corners.
+
+**vcm did not track the threshold.** A W=2 L=2 diode centred at typical missed fast by +48 mV and slow by -20 mV. Fix: four minimum-width diodes (W=0.42 L=1.88), found by a sweep of diode sizes, track within 11 mV at the three corners.
+
+**Replica drain error from a narrow cascode.** With a W=4 L=1 cascode the amplifier output sat 0.15 V above its mirror node and the replica drain settled 1.3 mV below vtun. Fix: a W=20 L=0.5 cascode, 0.46 mV.
+
+**Replica loop margin.** Without compensation the replica loop had 37 to 47 degrees of phase margin at typical and slow. Fix: a 0.2 pF MIM at the amplifier output gives 78 degrees or more at every corner.
+
+**Floating replica drain in power-down.** The replica drain fell to -0.2 V as the cascode gate was clamped. Fix: a clamp on pd holds it at vss.
+
+## Common-mode feedback
+
+**cmc driven straight from the pair drains ran out of headroom.** At slow, cmc must sit at 0.27 V and reach 0.13 V for the start-up current, below the pair's source node near 0.34 V. Fix: a replica of the steered loads and an NMOS follower drive cmc, so the summing node stays a Vgs above cmc.
+
+**A PMOS diode on the input-side drains held the range.** Mirroring the input-side current into the summing node held that node near 0.45 V at slow, so at +0.2 V the input devices had 9 mV across them and 28 uA per load remained at +0.3 V. Fix: those drains go to vdd, and a start-up helper pair widens the range instead.
+
+**Degeneration devices added lag.** W=0.5 L=4 to 6 degeneration devices put a channel pole near 50 to 60 MHz and 8 degrees of lag at 10 MHz. Fix: narrow, long input devices (W=1 L=1.5) set the transconductance instead.
+
+**Tails mirrored from nbias lacked headroom.** Their Vdsat was about 0.19 V. Fix: the tails run from a wide weak-inversion diode fed by ptail, so they saturate near 0.1 V.
+
+**A pair alone doubles the steered current at most.** After power-down release node x can latch low unless the steered loads give more than one triode current beyond nominal. A fully switched pair gives 2x. Fix: a helper pair whose vcm device is 32 times narrower adds current only when both nodes sit about 0.13 V below vcm. With a 7.5 uA helper tail the steered load reaches 2.27x to 2.46x at -0.3 V over the three corners (CMFB DC deck, behavioural transconductors).
+
+**Local loop of the cmc follower.** Wide input devices (W=20) on the summing node slowed the local loop to about 90 MHz, and with only 8 fF on that node it peaked near 150 MHz with 3 dB of gain margin. Fix: narrow inputs and an 18 fF MIM on the summing node.
+
+**Copy device sized by current ratio.** The narrow copy device has a lower threshold than the steered loads, so the loads carried 36 uA instead of 45. Fix: the copy width was trimmed by simulation to W=2.75 L=1.
+
+**Node x loop margin with 0.5 pF grounded caps.** With 15x15 um MIMs at each node the node x loop crossed near 70 MHz with 43 degrees and 2 to 3 dB of gain margin (behavioural loop deck). Fix: grounded MIMs of 26x26 um at node x and 22x22 um at the output give 62 to 65 degrees at node x and over 90 at the output.
