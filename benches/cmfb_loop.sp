@@ -10,10 +10,14 @@ xg3 vdd cmc vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps
 xg4 vdd cmc vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 .ends steered_gates
 
-* loop broken between a CMFB output and its gates: closed at DC, open at AC
+* Break a loop between a CMFB output and its gates. The gates get the output
+* through a 1e-9 Hz low-pass plus the injected signal, so the loop is closed
+* at DC and open at AC. A 1 GH inductor was tried first and stalled the
+* operating point.
 .subckt loop_break drive gate vdd injection
-lbreak drive gate 1g
-cinject gate injection 1
+rfilter drive filtered 1g
+cfilter filtered 0 1
+ecopy gate injection filtered 0 1
 xreplica vdd drive steered_gates
 .ends loop_break
 

@@ -3,9 +3,9 @@
 
 * replica triode width
 * Each of the two stacked replica devices is as wide as the transconductor's triode device, so the stack
-* carries half its current. The value sits 1.5% above 13.5 to make up the stack's small deficit and the
+* carries half its current. The value sits 1.5% above 13.03 to make up the stack's small deficit and the
 * current that the pbias diode loses to its larger drain voltage.
-.param replica_width=13.7
+.param replica_width=13.22
 
 * power-down inverter
 xinverter_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates of all blocks, L=0.35 for low leakage

@@ -21,12 +21,12 @@ xcmx vdd vss xp xn vcm cmcx_drive nbias pbias pd pdb nevlin_cmfb
 xcmo vdd vss outp outn vcm cmco_drive nbias pbias pd pdb nevlin_cmfb
 
 * C1 as antiparallel halves, sized with the node's parasitics
-xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1 mult=1
-xc1b xn xp sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1 mult=1
+xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65 mult=1
+xc1b xn xp sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65 mult=1
 
 * C2 as antiparallel halves
-xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9 mult=1
-xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9 mult=1
+xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 mult=1
+xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 mult=1
 
 * grounded common-mode capacitance for the CMFB loops
 xcgxp xp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mult=1
