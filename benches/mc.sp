@@ -12,7 +12,9 @@ xbias vdd 0 ibias1 pd vtun vcm1 nbias ptail pbias pdb nevlin_bias
 xota vdd 0 gp gn op on vtun pbias nbias pbias ptail pd pdb nevlin_ota
 eholdp op 0 vcm1 0 1
 eholdn on 0 vcm1 0 1
-vsweep sweep 0 0
+* The sweep is a slow ramp in a transient. A DC sweep re-solves the whole
+* filter at each point and took nine minutes a sample at slow.
+vsweep sweep 0 pwl(0 -0.32 4u 0.32)
 xdrive1 vcm1 gp gn sweep 0 drive
 
 * the filter with its input at vcm
@@ -28,8 +30,9 @@ set wr_vecnames
 op
 let voffset = v(outp) - v(outn)
 wrdata offset.txt voffset
-dc vsweep -0.32 0.32 0.004
+tran 2n 4u 0 2n
+let vin = v(sweep)
 let iout = (i(eholdp) - i(eholdn)) / 2
-wrdata gm.txt iout
+wrdata gm.txt vin iout
 .endc
 .end

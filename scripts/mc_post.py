@@ -13,7 +13,8 @@ OFFSET_MV = 10.0
 
 
 def run():
-    gm0, deviation = gm_deviation(*(column(load("gm.txt"), name) for name in ("v-sweep", "iout")))
+    sweep = load("gm.txt")
+    gm0, deviation = gm_deviation(column(sweep, "vin"), column(sweep, "iout"))
     offset = column(load("offset.txt"), "voffset")
     if len(offset) != 1:
         raise ExtractError("offset.txt must hold one operating point")

@@ -62,6 +62,30 @@ def loop(name, p1_hz, p2_hz, crossover_hz=20e6):
     write(name, ["frequency", "loop", "loop"], [frequency, response.real, response.imag])
 
 
+def write_plain(name, columns):
+    """Write columns with no header, as wrdata does without wr_vecnames."""
+    np.savetxt(HERE / name, np.column_stack(columns), fmt="% .10e")
+    print(f"wrote {name}")
+
+
+def triode(beta=2.4e-3, vth=0.57, theta=0.2, vtun=0.11, vcm=1.03, a1=90e-6, a3=-1.5e-6):
+    """A replica sweep with a known theta and a pair sweep with a known cubic term."""
+    gate = np.arange(0.3, 1.5001, 0.005)
+    overdrive = gate - vth
+    current = beta * (overdrive * vtun - vtun**2 / 2) / (1 + theta * overdrive)
+    write_plain("triode_replica_theta0p2.txt", [gate, -current])
+
+    vin = np.linspace(-0.3, 0.3, 121)
+    output = a1 * vin + a3 * vin**3
+    bias = 80e-6
+    vdsat_p = 0.35 + 0.4 * vin
+    vdsat_n = 0.35 - 0.4 * vin
+    columns = []
+    for vector in (vcm + vin / 2, vcm - vin / 2, -(bias + output), -(bias - output), vdsat_p, vdsat_n):
+        columns += [vin, vector]
+    write_plain("triode_pair_a3_compressive.txt", columns)
+
+
 def main():
     tone("tone_thd_m49p59.txt", {2: -60.0, 3: -50.0})
     tone("tone_thd_m70.txt", {3: -70.0})
@@ -73,6 +97,7 @@ def main():
     # phase margins 180 - atan(20/0.1) - atan(20/p2): 55.3 and 70.3 degrees
     loop("loop_low_margin.txt", 0.1e6, 20e6 / np.tan(np.radians(35)))
     loop("loop_high_margin.txt", 0.1e6, 20e6 / np.tan(np.radians(20)))
+    triode()
     (HERE / "empty.txt").write_text("")
     print("wrote empty.txt")
     (HERE / "garbled.txt").write_text("time v(out)\n0.0 0.1\n1e-9 zz\n2e-9\n")

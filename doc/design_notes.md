@@ -10,6 +10,30 @@ Each entry is a design failure met while building Nevlin, with its cause and fix
 
 **pfet_01v8 has a threshold near 1 V.** A W=48 L=3 device needs Vsg of 1.41 V for 75 uA at typical and 1.45 V at slow (raw sweep of the device alone). A PMOS cascode on the loads does not fit at slow (1.62 V), so each load is a single device, and a PMOS-input amplifier at vtun has its pair's source near 1.3 V.
 
+## Transconductor
+
+**Gate-drain capacitance lagged Gm.** The triode device's gate-to-drain capacitance (95 fF at L=2) alone lagged Gm by 1.98 degrees at 10.03 MHz, three times the 0.65 degree budget. Fix: on each regulated node a MOS capacitor of half the triode gate area, gated by the opposite input. The residual is a lead of 0.02 to 0.03 degrees at the three corners (raw transconductor AC deck, outputs held at vcm).
+
+**Regulation loop oscillated, then was too slow.** The first sizes (120 um2 amplifier inputs, a W=4 L=2 mirror, no gate capacitance) rang by 0.8 V after a 5 mV vtun step and had a negative Middlebrook phase margin, while the AC peaking from vtun read only 6 dB. The mirror's pole-zero doublet sat at 20 to 200 MHz and the regulated node's pole near 400 MHz, from 0.5 pF of amplifier input gate. A W=16 L=16 mirror and 80 fF on the cascode gate give 60 degrees, but only at a 60 MHz crossover, which alone lags Gm by 1.4 to 2.1 degrees. The 250 MHz crossover of the plan cannot be reached with offset-sized inputs. Fix: a 25 fF capacitor from each input to its own cascode gate moves the gate by about gm/gm_cascode, so the regulated node barely moves at 10 MHz. The lag is now +0.01, +0.27 and -0.41 degrees (lead positive) at typical, slow and fast.
+
+**Negative conductance at the vtun pin.** The regulation amplifiers give vtun a negative input conductance (-185 uS at 100 MHz), and a 10 kOhm vtun source peaked 7.5 dB to the regulated node. Fix: a 1 pF MIM from vtun to vss in each transconductor, which holds the peaking under 0.7 dB for any source from 100 Ohm to 1 MOhm.
+
+**Amplifier tail headroom at slow.** With the input pair's well on vdd the tail had 20 mV of drain-source margin at slow. Fix: the well sits on the tail node, 75 mV.
+
+**Subthreshold tail.** A 25 nA copy of ptail needs four W=0.42 L=20 devices in series, because the pfet bins end at L=20. The tail node is slow, so after release the compensation term (0.1% of Gm) takes about 1.2 us to appear. The differential output current is within 0.06% of its final value at 1 us.
+
+**Offset over budget.** Sensitivity runs with the kit's threshold mismatch put the input-referred sigma at 5.5 mV against 2.8 mV: 3.8 mV from the regulation amplifier inputs (gain 3.25) and 3.5 mV from the W=15 L=1 steered loads lead it. The kit's Monte Carlo gave 5.0 mV at typical (40 seeds) and 6.1 mV at slow (30 seeds). Not fixed yet: see the mc row in the pending list.
+
+**Output resistance.** The loads set each output to 275 to 500 kOhm against the 3 MOhm of the Q budget, since there is no room for a PMOS cascode at slow. The Q loss is absorbed at typical by the C2/C1 ratio.
+
+## Filter
+
+**CMFB balance current did not follow the triode current.** With the CMFB tails copied from ptail, the nominal steered current was fixed by the reference while the triode current moves with the corner. The output common mode settled 17 mV above vcm at typical and 45 mV above at fast (wake bench). Fix: the CMFB tail now mirrors pbias, which follows the triode current, and its width was trimmed to W=2.72. The final common mode is within a few mV of vcm at the three corners.
+
+**The loop bench found the wrong operating point.** The two positive common-mode loops give the filter more than one DC solution. With the CMFB loop broken by a 1 GH inductor and a 1 F capacitor, gmin and source stepping failed and the pseudo-transient fallback stalled with node x at 1.75 V and cmc at 0 V, so the loop gain read 1e-5. Fix: the break feeds the gates through a voltage-controlled copy of the CMFB output behind a 1e-9 Hz low-pass, and the operating point converges by gmin stepping.
+
+**Grounded capacitors left too little C1.** The 26x26 um grounded MIMs that the behavioural loop deck wanted at node x put 0.68 pF differential on node x, which with about 0.33 pF of transistor parasitics left only 0.06 pF for the drawn C1. In the real filter the node x loop has margin to spare, so the grounded MIMs are 18x18 um at node x and 15x15 um at the output, with 66 degrees at node x (cmfb_loop at typical).
+
 ## Bias generator
 
 **Slow wake-up chain.** The first cut switched nbias onto the reference diode and fed ptail from nbias, so each line waited for the one before it. At typical nbias took 226 ns, ptail 434 ns, vcm 486 ns and pbias 802 ns to settle within 1%. Moving the ptail sinks onto the reference node alone did not help, because on release the nbias switch shared charge from the reference node into the 2 pF line and pulled it to 0.13 V. Fix: nbias has its own diode fed from ptail, and the ptail sinks, with a series switch, hang on the reference node, which no line loads. pbias now wakes in 352 ns at typical (bias wake deck, capacitive loads).

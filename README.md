@@ -1,0 +1,78 @@
+# Nevlin
+
+Nevlin is a hard macro for the analog front end of a disk and optical-storage read channel. It is the Q = 1.3219 biquad of a 9th-order Bessel low-pass prefilter, built as a fully differential gm-C section in SKY130 at 1.8 V with its pole at 63.0 Mrad/s (10.03 MHz). Its transconductor is a grounded-source triode pair whose drains are held at vtun by local regulation loops, so Gm = beta vtun, with a tailed subthreshold pair in parallel that cancels the third-order term left in the triode pair. Its main figure is distortion at full swing.
+
+```
+                 +-------------------------- nevlin_biquad ---------------------------+
+                 |                                                                    |
+  inp, inn ----->|-- gm1 --+-- xp, xn --+-- gm3 --+-- outp, outn --+------------------|-----> outp, outn
+                 |         |    C1      |         |      C2        |                  |
+                 |         +---- gm2 <--|---------+----------------+ (crossed)        |
+                 |                      |         +---- gm4 <------+ (crossed, damping)
+                 |   CMFB x on xp, xn --+         CMFB out on outp, outn              |
+                 |                                                                    |
+  ibias, vtun, pd --> nevlin_bias --> vcm, nbias, ptail, pbias, pdb -----------------|-----> vcm
+                 +--------------------------------------------------------------------+
+```
+
+## Results at typical
+
+Schematic figures at typical (tt, 1.8 V, 27 C) from the sign-off run `signoff run signoff/nevlin.toml` of this commit, table `build/signoff/nevlin/spec/table.md`. They are transistor-level ngspice runs of the hand-written netlists with junction areas and estimated wire loads; nothing here is extracted from a layout yet.
+
+RESULTS_TABLE
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | runs every filter bench at typical with `signoff sim` and prints its rows |
+| `make test` | runs the extractor tests (pytest), then `signoff run` on each configuration in `signoff/` |
+| `make characterize` | sweeps the bare triode pair at the three corners |
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items that stand in `signoff/pending`, which lists every unmet row and every part of the specification not built yet, with its reason. CI (`.ci/run`) installs the Python packages in `requirements.txt`, runs `make test` and prints that list.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | input | differential input, common mode at vcm |
+| outp, outn | output | differential output, common mode held at vcm |
+| vtun | input | tuning voltage, 0.075 to 0.16 V, 0.11 V nominal, drives gates only |
+| ibias | input | 10 uA reference sourced into the pin from its own supply |
+| pd | input | power-down, active high, CMOS level |
+| vcm | output | common-mode reference, drives gates only |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+A positive differential input drives current into outp. In power-down the vdd current is the vdd pin alone, since the reference current flows from ibias into a diode to vss.
+
+## Blocks
+
+| Cell | Count | Contents |
+|---|---|---|
+| `nevlin_ota` | 4 | triode pair with neutralizing MOS capacitors, two PMOS-input regulation amplifiers driving NMOS cascodes, feed-forward capacitors to the cascode gates, source followers into a PMOS subthreshold pair, fixed loads on pbias and steered loads on cmc, power-down switches |
+| `nevlin_cmfb` | 2 | differential-difference amplifier against vcm with a start-up helper pair, a replica of the steered loads and a follower driving cmc |
+| `nevlin_bias` | 1 | reference diode, ptail and nbias mirrors, vcm replica, pbias from a replica triode branch regulated at vtun, pd inverter and clamps |
+| `nevlin_biquad` | 1 | four transconductors, two CMFBs, the bias block, C1 and C2 as antiparallel MIM halves, grounded MIMs for the CMFB loops |
+
+Internal bias lines:
+
+| Line | Promise |
+|---|---|
+| nbias | an nfet_01v8 W=2 L=2 with its gate on nbias carries 5 uA |
+| ptail | a pfet_01v8 W=4 L=2 with its gate on ptail carries 5 uA |
+| pbias | a fixed load (pfet_01v8 W=30 L=2) carries half the current of one triode device at vcm and vtun |
+| cmc | steered loads (pfet_01v8 W=15 L=1), one line for each node pair |
+| pdb | pd inverted |
+
+The port `pcas` of the first plan is replaced by `ptail`, and `nevlin_bias` takes `vtun`, because pbias follows it. This table is the reference for the ports.
+
+## Mobility compensation
+
+COMPENSATION_TEXT
+
+## Documents
+
+- `doc/design_notes.md`: design failures with their causes and fixes.
+- `doc/design_review.rst`: the review findings and the runs that cover them.
+
+The reference paper is cited as "Design of an OTA Improving Linearity with a Mobility Compensation Technique" (Korean, by title in translation).
