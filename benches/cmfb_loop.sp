@@ -4,10 +4,10 @@ Nevlin common-mode loop gains
 
 * four steered-load gates, kept on the driving side of a break
 .subckt steered_gates vdd cmc
-xg1 vdd cmc vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xg2 vdd cmc vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xg3 vdd cmc vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xg4 vdd cmc vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xg1 vdd cmc vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=1.4 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xg2 vdd cmc vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=1.4 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xg3 vdd cmc vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=1.4 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xg4 vdd cmc vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=1.4 ad=6.09 as=6.09 pd=42.58 ps=42.58
 .ends steered_gates
 
 * Break a loop between a CMFB output and its gates. The gates get the output

@@ -22,7 +22,7 @@ xmhn vdd inn sh vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=
 xmhv nr vcm sh vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 32x narrower than xmhp plus xmhn, sets the offset
 
 * replica of the steered loads and the cmc follower
-xmr nr cmc vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ carries 10 uA when each steered load carries 45 uA
+xmr nr cmc vdd vdd sky130_fd_pr__pfet_01v8 W=3.85 L=1.4 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ copy of the steered loads at 3.85/21 of their width
 xmsf vdd nr cmc vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near weak inversion for a low-impedance cmc
 xmss cmc nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA follower sink, 4x the nbias promise
 xcr nr vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ damps the replica and follower loop

@@ -19,18 +19,18 @@ xmcn outp gn rn vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58
 * regulation amplifier for rp
 * The input pair's well sits on its tail node. With the well on vdd the tail has 20 mV to spare at slow.
 xmapt tp ptail vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 9 x the ptail promise, about 39 uA
-xmap1 gp rp tp tp sky130_fd_pr__pfet_01v8 W=50 L=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 100 um2 for offset, which loads rp with 0.5 pF
-xmap2 mp vtun tp tp sky130_fd_pr__pfet_01v8 W=50 L=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ as xmap1
+xmap1 gp rp tp tp sky130_fd_pr__pfet_01v8 W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58 $ 200 um2 for offset, which loads rp with about 1 pF
+xmap2 mp vtun tp tp sky130_fd_pr__pfet_01v8 W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58 $ as xmap1
 xmap3 mp mp vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long mirror, low gm and large area for offset, pole below 10 MHz
 xmap4 gp mp vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
-xcgp gp vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 mult=1 $ 80 fF sets about 60 MHz loop crossover with 60 degrees of margin
+xcgp gp vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 mult=1 $ 80 fF, the dominant pole of the regulation loop
 xcfp gp inp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 mult=1 $ 25 fF feedforward, see below
 xmsgp gp pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the cascode gate in power-down
 
 * regulation amplifier for rn
 xmant tn ptail vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as xmapt
-xman1 gn rn tn tn sky130_fd_pr__pfet_01v8 W=50 L=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ as xmap1
-xman2 mn vtun tn tn sky130_fd_pr__pfet_01v8 W=50 L=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ as xmap1
+xman1 gn rn tn tn sky130_fd_pr__pfet_01v8 W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58 $ as xmap1
+xman2 mn vtun tn tn sky130_fd_pr__pfet_01v8 W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58 $ as xmap1
 xman3 mn mn vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
 xman4 gn mn vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
 xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 mult=1 $ as xcgp
@@ -48,9 +48,9 @@ xcvt vtun vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1 $ 1 pF, under 0.7 
 
 * output loads
 xmlpf outp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ fixed part, size agreed with the bias block
-xmlps outp cmc vdd vdd sky130_fd_pr__pfet_01v8 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ steered part, size agreed with the CMFB
+xmlps outp cmc vdd vdd sky130_fd_pr__pfet_01v8 W=21 L=1.4 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ steered part, 29 um2 for offset, as strong as the fixed part for start-up
 xmlnf outn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xmlpf
-xmlns outn cmc vdd vdd sky130_fd_pr__pfet_01v8 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xmlps
+xmlns outn cmc vdd vdd sky130_fd_pr__pfet_01v8 W=21 L=1.4 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ as xmlps
 
 * output pull-downs
 xmsop outp pd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds outp at vss in power-down, L=0.5 for low leakage when off

@@ -196,3 +196,21 @@ def test_post_script_fails_without_run_folder():
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "gm_post.py")], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+# values printed in a log
+
+def test_printed_value_reads_a_measure(tmp_path):
+    from nevlin.cli import printed_value
+    log = tmp_path / "run.log"
+    log.write_text("Note: x\nvoffset             =  -9.160870e-03 from=  3.9e-06 to=  4e-06\n")
+    assert printed_value(log, "voffset") == pytest.approx(-9.16087e-3)
+
+
+@pytest.mark.parametrize("text", ["", "voffset = \n", "voffset = 1\nvoffset = 2\n", "offset = 1\n"])
+def test_printed_value_fails_on_missing_or_doubled_values(tmp_path, text):
+    from nevlin.cli import printed_value
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(ExtractError):
+        printed_value(log, "voffset")

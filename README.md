@@ -61,14 +61,24 @@ Internal bias lines:
 | nbias | an nfet_01v8 W=2 L=2 with its gate on nbias carries 5 uA |
 | ptail | a pfet_01v8 W=4 L=2 with its gate on ptail carries 5 uA |
 | pbias | a fixed load (pfet_01v8 W=30 L=2) carries half the current of one triode device at vcm and vtun |
-| cmc | steered loads (pfet_01v8 W=15 L=1), one line for each node pair |
+| cmc | steered loads (pfet_01v8 W=21 L=1.4), one line for each node pair |
 | pdb | pd inverted |
 
 The port `pcas` of the first plan is replaced by `ptail`, and `nevlin_bias` takes `vtun`, because pbias follows it. This table is the reference for the ports.
 
 ## Mobility compensation
 
-COMPENSATION_TEXT
+The operating point comes from a DC sweep of the bare triode pair (`benches/triode_pair.sp`, run at each corner by `make characterize`), with its drains held at 0.11 V and vcm at the extrapolated threshold plus 0.46 V. The same bench fits theta to Id = beta (Vov Vds - Vds^2/2) / (1 + theta Vov) at Vds = vtun over vcm +-150 mV.
+
+| Corner | theta (1/V) | a3/a1 of the bare pair (1/V^2) | third-order sign | bare Gm deviation (%) | knee margin at +-300 mV (mV) |
+|---|---|---|---|---|---|
+| typical | 0.210 | -0.00011 | compressive | 0.04 | 170 |
+| slow | 0.206 | -0.0147 | compressive | 0.42 | 162 |
+| fast | 0.251 | +0.0277 | expansive | 0.64 | 185 |
+
+These figures are from `signoff sim signoff/nevlin.toml triode_pair` at each corner, schematic. In SKY130 the knee's compression nearly cancels the mobility term at typical, so the bare pair's sign changes across the corners, and the largest deviation is the expansive one at fast. The subthreshold pair is therefore connected so that its tanh adds to Gm, which gives a compressive cubic: each PMOS drain feeds the regulated node of the triode device on its own input. With the drains swapped the pair subtracted from Gm and made the cubic expansive, which was checked by simulation.
+
+With the fitted theta, eq. (6) of the reference paper (Section II.1) gives a3 = 1.64 uA/V^3 for the triode pair, and the cancellation condition of eq. (15) (Section III), with a follower gain of 0.823 and n = 2.15, gives a subthreshold tail of 12 nA. Expressed as the paper's triode-to-subthreshold W/L ratio, that is 3.3. The DC sweep of the whole transconductor settled the tail at 25 nA, a ratio of 1.6, which minimizes the worst Gm deviation over the three corners at nominal vtun and at the vtun that restores 90 uS. The paper's own values of 6 and 4 belong to another process.
 
 ## Documents
 

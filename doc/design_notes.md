@@ -22,7 +22,15 @@ Each entry is a design failure met while building Nevlin, with its cause and fix
 
 **Subthreshold tail.** A 25 nA copy of ptail needs four W=0.42 L=20 devices in series, because the pfet bins end at L=20. The tail node is slow, so after release the compensation term (0.1% of Gm) takes about 1.2 us to appear. The differential output current is within 0.06% of its final value at 1 us.
 
-**Offset over budget.** Sensitivity runs with the kit's threshold mismatch put the input-referred sigma at 5.5 mV against 2.8 mV: 3.8 mV from the regulation amplifier inputs (gain 3.25) and 3.5 mV from the W=15 L=1 steered loads lead it. The kit's Monte Carlo gave 5.0 mV at typical (40 seeds) and 6.1 mV at slow (30 seeds). Not fixed yet: see the mc row in the pending list.
+**Offset over budget.** Sensitivity runs with the kit's threshold mismatch put the input-referred sigma at 5.5 mV against 2.8 mV: 3.8 mV from the regulation amplifier inputs (gain 3.25) and 3.5 mV from the W=15 L=1 steered loads lead it. The kit's Monte Carlo gave 5.0 mV at typical (40 seeds) and 6.1 mV at slow (30 seeds) for one transconductor. In the filter, `signoff sim signoff/nevlin.toml mc --corner slow` (50 seeds) gave an output offset sigma of 7.0 mV and a yield of 0.86 against 0.94. Three attempts were recorded with the same command:
+
+| Attempt | Change | Output offset sigma (mV) | Yield | Other rows |
+|---|---|---|---|---|
+| 1 | steered loads W=30 L=2 (4x area), CMFB copy device W=5.5 L=2 | 6.1 | 0.92 | both CMFB loops unstable (negative margin at every corner), wake-up never settled: rejected |
+| 2 | regulation amplifier inputs W=100 L=2 (200 um2) | 5.9 | 0.94 | regulation peaking 0.68 dB at typical, 0.49 dB at fast; Q 1.341 at typical |
+| 3 | attempt 2 with steered loads W=21 L=1.4 (2x area), CMFB copy device W=3.85 L=1.4 | 5.2 | 0.96 | CMFB margin 61.5 to 65.7 degrees; wake-up 0.65 to 0.74 us |
+
+Fix: attempt 3 is the circuit. The row is met with two samples to spare, so the offset remains the block's weakest figure.
 
 **Output resistance.** The loads set each output to 275 to 500 kOhm against the 3 MOhm of the Q budget, since there is no room for a PMOS cascode at slow. The Q loss is absorbed at typical by the C2/C1 ratio.
 
