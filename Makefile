@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := gm_sweep ac thd wake powerup idd cmfb_loop reg_loop tune
 CORNERS := typical slow fast
 
-.PHONY: all typical test pytest signoff characterize cases clean
+.PHONY: all typical test pytest signoff characterize crossings plots cases clean
 
 all: typical
 
@@ -32,6 +32,19 @@ characterize:
 	@for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) triode_pair --corner $$corner || exit 1; \
 	done
+
+# shortest benches at the supply crossings: fast and hot at 1.62 V, slow and cold at 1.98 V
+CROSSING_BENCHES := gm_sweep ac wake cmfb_loop reg_loop
+crossings:
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner fast --at vdd=1.62 --out build/crossings/$$bench-fast-1v62; \
+		signoff sim $(CONFIG) $$bench --corner slow --at vdd=1.98 --out build/crossings/$$bench-slow-1v98; \
+	done 2>&1 | tee build/crossings/summary.txt
+
+# datasheet curves from the last sign-off run
+plots:
+	python3 scripts/plot_datasheet.py
 
 cases:
 	python3 tests/cases/make_cases.py

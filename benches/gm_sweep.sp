@@ -13,7 +13,7 @@ eholdp outp 0 vcm 0 1
 eholdn outn 0 vcm 0 1
 
 * differential sweep through 500 Ohm per side
-vdiff diff 0 0
+vdiff diff 0 dc 0 ac 1
 xdrive vcm inp inn diff 0 drive
 
 .control
@@ -22,5 +22,11 @@ set wr_vecnames
 dc vdiff -0.32 0.32 0.004
 let iout = (i(eholdp) - i(eholdn)) / 2
 wrdata gm.txt iout
+
+* phase of Gm at the pole frequency, from the voltage at the input pins
+ac lin 1 10.03meg 10.03meg
+let gm = (i(eholdp) - i(eholdn)) / 2 / (v(inp) - v(inn))
+let gm_phase_deg = 180 / pi * ph(gm)
+print gm_phase_deg
 .endc
 .end

@@ -21,9 +21,11 @@ ac dec 40 100k 300meg
 let h = v(outp) - v(outn)
 wrdata tune_low.txt h
 
-* highest vtun
-alterparam vtune=0.16
-reset
+* highest vtun, stepped from the low-end solution because a fresh
+* operating point at 0.16 V needs ngspice's transient fallback
+alter vtun dc=0.13
+op
+alter vtun dc=0.16
 ac dec 40 100k 300meg
 let h = v(outp) - v(outn)
 wrdata tune_high.txt h
