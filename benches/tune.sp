@@ -16,7 +16,10 @@ xdrive vcm inp inn diff 0 drive
 set wr_singlescale
 set wr_vecnames
 
-* lowest vtun
+* lowest vtun, with the output common mode against vcm
+op
+let cm_low_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+print cm_low_mv
 ac dec 40 100k 300meg
 let h = v(outp) - v(outn)
 wrdata tune_low.txt h
@@ -26,6 +29,9 @@ wrdata tune_low.txt h
 alter vtun dc=0.13
 op
 alter vtun dc=0.16
+op
+let cm_high_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+print cm_high_mv
 ac dec 40 100k 300meg
 let h = v(outp) - v(outn)
 wrdata tune_high.txt h

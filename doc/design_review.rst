@@ -31,8 +31,8 @@ Bench names refer to the benches in ``signoff/nevlin.toml``.
      - Monte Carlo at slow with small amplifier inputs and loads: output
        offset sigma of 8 to 16 mV, so well under 47 of 50 samples pass.
      - Blocks yield
-     - Large regulation-amplifier inputs and loads sized against the
-       offset table.
+     - Regulation-amplifier inputs of 200 um2 and steered loads of
+       29 um2, settled by three recorded Monte Carlo attempts.
      - ``mc`` (50 seeds at slow)
    * - R3
      - Regulation loop with 100 MHz unity gain: 1.35 degrees of Gm lag at
@@ -40,7 +40,8 @@ Bench names refer to the benches in ``signoff/nevlin.toml``.
      - Risks Q
      - Loop set by its phase at 10.03 MHz; ω0 and Q are taken from a fitted
        pole pair.
-     - ``ac`` and ``reg_loop`` at every corner
+     - ``gm_sweep`` prints the Gm phase at 10.03 MHz; ``ac`` and
+       ``reg_loop`` at every corner
    * - R4
      - Loads sized for matching put 2 to 4 pF on cmc, so the CMFB's second
        pole falls below crossover.
@@ -93,7 +94,8 @@ Bench names refer to the benches in ``signoff/nevlin.toml``.
      - Risks tuning and wake-up
      - pbias comes from a replica triode branch whose drain is regulated
        at vtun, and the CMFB balance current is taken from pbias.
-     - ``tune`` at every corner; ``wake`` final-output rows
+     - ``tune`` at every corner with the output common mode at both vtun
+       ends (``tuned_common_mode_low`` and ``_high`` rows)
    * - R11
      - Gm deviation is judged on the schematic, though the specification
        asks for the extracted transconductor.

@@ -73,3 +73,19 @@ Fix: attempt 3 is the circuit. The row is met with two samples to spare, so the 
 **Copy device sized by current ratio.** The narrow copy device has a lower threshold than the steered loads, so the loads carried 36 uA instead of 45. Fix: the copy width was trimmed by simulation to W=2.75 L=1.
 
 **Node x loop margin with 0.5 pF grounded caps.** With 15x15 um MIMs at each node the node x loop crossed near 70 MHz with 43 degrees and 2 to 3 dB of gain margin (behavioural loop deck). Fix: grounded MIMs of 26x26 um at node x and 22x22 um at the output give 62 to 65 degrees at node x and over 90 at the output.
+
+## Supply crossings
+
+`make crossings` runs the shortest benches at fast and hot with a 1.62 V supply and at slow and cold with 1.98 V. Every block kept working there. The pole frequency row is judged at typical alone, because the tuning loop moves vtun at the other corners, so its values here only show where the pole moves. The crossings of passives against transistors have not been run yet.
+
+| Bench | Figure | fast, 85 C, 1.62 V | slow, 0 C, 1.98 V |
+|---|---|---|---|
+| gm_sweep | Gm (uS) | 69.3 | 103.1 |
+| gm_sweep | Gm deviation (%) | 0.54 | 0.50 |
+| gm_sweep | Gm phase at 10.03 MHz (deg) | -0.57 | +0.04 |
+| ac | pole (Mrad/s) | 53.2 | 65.7 |
+| ac | Q | 1.374 | 1.312 |
+| ac | DC gain (dB) | -0.25 | -0.17 |
+| wake | wake-up (us) | 0.74 | 0.64 |
+| cmfb_loop | lower phase margin (deg) | 65.6 | 62.3 |
+| reg_loop | peaking (dB) | 0.52 | 0.49 |
