@@ -17,9 +17,35 @@ Nevlin is a hard macro for the analog front end of a disk and optical-storage re
 
 ## Results at typical
 
-Schematic figures at typical (tt, 1.8 V, 27 C) from the sign-off run `signoff run signoff/nevlin.toml` of this commit, table `build/signoff/nevlin/spec/table.md`. They are transistor-level ngspice runs of the hand-written netlists with junction areas and estimated wire loads; nothing here is extracted from a layout yet.
+The figures below are schematic: transistor-level ngspice runs of the hand-written netlists with junction areas and estimated wire loads, since nothing is drawn yet. They come from `signoff run signoff/nevlin.toml` on the circuit of commit 26812f0, run from a clean clone by `.ci/run` (`build/signoff/nevlin/spec/table.md` and `values.csv`). Typical is tt, 1.8 V, 27 C; the worst column covers typical, slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 85 C).
 
-RESULTS_TABLE
+| Row | Limit | Typical | Worst (corner) |
+|---|---|---|---|
+| Gm deviation over +-300 mV | at most 1.5% | 0.12% (Gm 90.4 uS) | 0.55% (fast) |
+| THD, 1 MHz, 300 mVpp differential | at most -50 dB (stretch -58 dB) | -75.3 dB | -71.7 dB (fast) |
+| Q | 1.216 to 1.428 | 1.321 | 1.253 (slow) |
+| DC gain | -0.5 to 0.5 dB | -0.19 dB | -0.28 dB (slow) |
+| Pole frequency at vtun 0.11 V | 61.11 to 64.89 Mrad/s, typical only | 63.08 Mrad/s | |
+| Wake-up | at most 2 us | 0.67 us | 0.73 us (fast) |
+| Settling after a 1 us supply ramp | at most 5 us | 0.30 us | 0.34 us (slow) |
+| CMFB phase margin, lower loop | at least 60 deg | 63.3 deg | 61.5 deg (slow) |
+| Peaking, vtun to regulated drain | at most 1 dB | 0.68 dB | 0.68 dB (typical) |
+| Monte Carlo yield, 50 seeds | at least 0.94, slow only | | 0.96 (slow) |
+| Active supply current | at most 1.8 mA, typical only | 1.165 mA | |
+| Power-down current, vdd pin | at most 2 uA, fast only | | 3.1 nA (fast) |
+| Tuning up, stretch | at least 1.25 | 1.45 | 1.21 (fast), missed |
+| Tuning down, stretch | at most 0.75 | 0.69 | 0.72 (slow) |
+| Model THD against transistors | at most 3 dB | not built | |
+
+The project's own rows hold too: the 3 mVpp THD reads 75.6 dB below the full-swing figure at typical, and after wake-up, power-up and at both vtun ends the output sits within 10 mV of +150 mV and of vcm at every corner. The Gm phase at 10.03 MHz is -0.24 degrees at typical (`gm_sweep`). Only the model row is open, with the parts listed in `signoff/pending`.
+
+Note that in `mc` and in `tune` at slow some operating points converge only through ngspice's transient fallback, which the sign-off run notes. The Monte Carlo figures are taken after a 4 us transient, so they do not rest on that operating point. The tuning ratios at slow do. Their quotient, 1.537 over 0.721 or 2.13, equals the vtun ratio of the range (0.16 V over 0.075 V), as Gm = beta vtun predicts.
+
+![Filter response](doc/ac_response.png)
+
+![Gm deviation](doc/gm_deviation.png)
+
+Both plots are drawn by `scripts/plot_datasheet.py` (`make plots`) from the same sign-off run.
 
 ## Commands
 
