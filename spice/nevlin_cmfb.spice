@@ -2,12 +2,12 @@
 .subckt nevlin_cmfb vdd vss inp inn vcm cmc nbias pbias pd pdb
 
 * tail bias from pbias, so the balance current follows the triode current
-xmpb nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2.72 L=2 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ 1/11 of a fixed load, about 4.1 uA; width trimmed so the output common mode sits at vcm
+xmpb nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2.72 L=2 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ 1/11 of a fixed load, 4.15 uA at typical; width trimmed so the output common mode sits at vcm
 xmnd nsink nsink vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide diode, so the tails saturate at about 0.1 V
 
 * main pairs, each node against vcm
-xmt1 sa nsink vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice the diode, about 7.6 uA
-xmt2 sb nsink vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice the diode, about 7.6 uA
+xmt1 sa nsink vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice the diode, 7.8 uA at typical
+xmt2 sb nsink vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice the diode, 7.8 uA at typical
 xmap vdd inp sa vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long to hold the loop gain near 400 uS per side
 xmav nr vcm sa vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmap
 xmbp vdd inn sb vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmap
@@ -16,7 +16,7 @@ xmbv nr vcm sb vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=
 * Start-up helper. The vcm device conducts only when both nodes sit about
 * 0.13 V below vcm, so it adds its tail current to nr at start-up and stays off under
 * normal differential swing.
-xmt3 sh nsink vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1.5x the diode, about 5.7 uA
+xmt3 sh nsink vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1.5x the diode, 6.0 uA at typical
 xmhp vdd inp sh vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, takes the tail while either node is near vcm
 xmhn vdd inn sh vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xmhp
 xmhv nr vcm sh vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 32x narrower than xmhp plus xmhn, sets the offset

@@ -44,7 +44,8 @@ xcvt vtun vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1 $ 1 pF, under 0.7 
 
 * Gm feedforward
 * xcfp and xcfn move each cascode gate with its own input by about gm/gm_cascode, so the regulated node
-* barely moves at 10 MHz. The 60 MHz loop alone would lag Gm by 1.6 to 2.1 degrees.
+* barely moves at 10 MHz. Without them the loop alone lagged Gm by 1.4 to 2.1 degrees, measured with
+* 100 um2 amplifier inputs.
 
 * output loads
 xmlpf outp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ fixed part, size agreed with the bias block

@@ -12,6 +12,8 @@ Each entry is a design failure met while building Nevlin, with its cause and fix
 
 ## Transconductor
 
+**The bare pair changes sign across the corners.** The bare triode pair (`triode_pair` bench, drains at 0.11 V, vcm at threshold plus 0.46 V) is compressive at typical (a3/a1 = -0.00011 /V^2) and slow (-0.0147 /V^2) and expansive at fast (+0.0277 /V^2), with knee margins of 162 mV or more. The fitted theta is 0.210 /V at typical, 0.206 at slow and 0.251 at fast. The knee's compression nearly cancels the mobility term at typical, which the plan did not expect. With theta from the fit, eq. (15) of the reference paper (Section III) asks for a 12 nA subthreshold tail, a triode-to-subthreshold W/L ratio of 3.3 in the paper's terms. Fix: the sweep settled the tail at 25 nA (ratio 1.6), chosen to minimize the worst corner, and the pair is connected so that its tanh adds to Gm and cancels the expansive term at fast. The compensated transconductor reads -0.12%, -0.50% and +0.55% of Gm deviation at typical, slow and fast (`gm_sweep`).
+
 **Gate-drain capacitance lagged Gm.** The triode device's gate-to-drain capacitance (95 fF at L=2) alone lagged Gm by 1.98 degrees at 10.03 MHz, three times the 0.65 degree budget. Fix: on each regulated node a MOS capacitor of half the triode gate area, gated by the opposite input. The residual is a lead of 0.02 to 0.03 degrees at the three corners (raw transconductor AC deck, outputs held at vcm).
 
 **Regulation loop oscillated, then was too slow.** The first sizes (120 um2 amplifier inputs, a W=4 L=2 mirror, no gate capacitance) rang by 0.8 V after a 5 mV vtun step and had a negative Middlebrook phase margin, while the AC peaking from vtun read only 6 dB. The mirror's pole-zero doublet sat at 20 to 200 MHz and the regulated node's pole near 400 MHz, from 0.5 pF of amplifier input gate. A W=16 L=16 mirror and 80 fF on the cascode gate give 60 degrees, but only at a 60 MHz crossover, which alone lags Gm by 1.4 to 2.1 degrees. The 250 MHz crossover of the plan cannot be reached with offset-sized inputs. Fix: a 25 fF capacitor from each input to its own cascode gate moves the gate by about gm/gm_cascode, so the regulated node barely moves at 10 MHz. The lag is now +0.01, +0.27 and -0.41 degrees (lead positive) at typical, slow and fast.
@@ -66,7 +68,7 @@ Fix: attempt 3 is the circuit. The row is met with two samples to spare, so the 
 
 **Tails mirrored from nbias lacked headroom.** Their Vdsat was about 0.19 V. Fix: the tails run from a wide weak-inversion diode fed by ptail, so they saturate near 0.1 V.
 
-**A pair alone doubles the steered current at most.** After power-down release node x can latch low unless the steered loads give more than one triode current beyond nominal. A fully switched pair gives 2x. Fix: a helper pair whose vcm device is 32 times narrower adds current only when both nodes sit about 0.13 V below vcm. With a 7.5 uA helper tail the steered load reaches 2.27x to 2.46x at -0.3 V over the three corners (CMFB DC deck, behavioural transconductors).
+**A pair alone doubles the steered current at most.** After power-down release node x can latch low unless the steered loads give more than one triode current beyond nominal. A fully switched pair gives 2x. Fix: a helper pair whose vcm device is 32 times narrower adds current only when both nodes sit about 0.13 V below vcm. In the first version, with a 7.5 uA helper tail, the steered load reached 2.27x to 2.46x at -0.3 V over the three corners (CMFB DC deck, behavioural transconductors). The tails now follow pbias and the helper carries 6.0 uA at typical, so the start-up is judged in the filter instead: the wake-up and power-up benches start with both node pairs at vss and settle to +150 mV and vcm at every corner.
 
 **Local loop of the cmc follower.** Wide input devices (W=20) on the summing node slowed the local loop to about 90 MHz, and with only 8 fF on that node it peaked near 150 MHz with 3 dB of gain margin. Fix: narrow inputs and an 18 fF MIM on the summing node.
 
