@@ -17,7 +17,7 @@ Nevlin is a hard macro for the analog front end of a disk and optical-storage re
 
 ## Results at typical
 
-The figures below are schematic: transistor-level ngspice runs of the hand-written netlists with junction areas and estimated wire loads, since nothing is drawn yet. They come from `signoff run signoff/nevlin.toml` on the circuit of commit 26812f0, run from a clean clone by `.ci/run` (`build/signoff/nevlin/spec/table.md` and `values.csv`). Typical is tt, 1.8 V, 27 C; the worst column covers typical, slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 85 C).
+The figures below are schematic: transistor-level ngspice runs of the hand-written netlists with junction areas and estimated wire loads, since nothing is drawn yet. They come from `signoff run signoff/nevlin.toml` on commit 88acf26, run from a clean clone by `.ci/run` (`build/signoff/nevlin/spec/table.md` and `values.csv`). Typical is tt, 1.8 V, 27 C; the worst column covers typical, slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 85 C).
 
 | Row | Limit | Typical | Worst (corner) |
 |---|---|---|---|
@@ -28,7 +28,7 @@ The figures below are schematic: transistor-level ngspice runs of the hand-writt
 | Pole frequency at vtun 0.11 V | 61.11 to 64.89 Mrad/s, typical only | 63.08 Mrad/s | |
 | Wake-up | at most 2 us | 0.67 us | 0.73 us (fast) |
 | Settling after a 1 us supply ramp | at most 5 us | 0.30 us | 0.34 us (slow) |
-| CMFB phase margin, lower loop | at least 60 deg | 63.3 deg | 61.5 deg (slow) |
+| CMFB phase margin, lower loop | at least 60 deg | 63.6 deg | 61.9 deg (slow) |
 | Peaking, vtun to regulated drain | at most 1 dB | 0.68 dB | 0.68 dB (typical) |
 | Monte Carlo yield, 50 seeds | at least 0.94, slow only | | 0.96 (slow) |
 | Active supply current | at most 1.8 mA, typical only | 1.165 mA | |
