@@ -1,11 +1,13 @@
 # Nevlin biquad
 
+SHELL := /bin/bash
+
 CONFIG := signoff/nevlin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := gm_sweep ac thd wake powerup idd cmfb_loop reg_loop tune
 CORNERS := typical slow fast
 
-.PHONY: all typical test pytest signoff characterize crossings plots cases clean
+.PHONY: all typical test pytest signoff characterize crossings retune plots cases clean
 
 all: typical
 
@@ -33,14 +35,34 @@ characterize:
 		signoff sim $(CONFIG) triode_pair --corner $$corner || exit 1; \
 	done
 
-# shortest benches at the supply crossings: fast and hot at 1.62 V, slow and cold at 1.98 V
+# shortest benches at the crossings of the specification's ranges
+# Each crossing is name:configuration:corner:setting. A missed row is
+# recorded in the summary and makes the target fail at the end.
 CROSSING_BENCHES := gm_sweep ac wake cmfb_loop reg_loop
+CROSSINGS := \
+	fast-1v62:$(CONFIG):fast:vdd=1.62 \
+	slow-1v98:$(CONFIG):slow:vdd=1.98 \
+	slow-85c:$(CONFIG):slow:temp=85 \
+	fast-0c:$(CONFIG):fast:temp=0 \
+	slow-passives-low:corners/passives.toml:slow_passives_low:temp=0 \
+	fast-passives-high:corners/passives.toml:fast_passives_high:temp=85 \
+	fast-passives-high-1v62:corners/passives.toml:fast_passives_high:vdd=1.62
+
 crossings:
 	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner fast --at vdd=1.62 --out build/crossings/$$bench-fast-1v62; \
-		signoff sim $(CONFIG) $$bench --corner slow --at vdd=1.98 --out build/crossings/$$bench-slow-1v98; \
-	done 2>&1 | tee build/crossings/summary.txt
+	@set -o pipefail; ( status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		for crossing in $(CROSSINGS); do \
+			IFS=: read -r name config corner setting <<< "$$crossing"; \
+			signoff sim $$config $$bench --corner $$corner --at $$setting -j 2 \
+				--out build/crossings/$$bench-$$name || status=1; \
+		done; \
+	done; exit $$status ) 2>&1 | tee build/crossings/summary.txt
+
+# Gm deviation and THD at the vtun that restores 63.0 Mrad/s
+retune:
+	@mkdir -p build
+	set -o pipefail; python3 scripts/retune.py --jobs 4 | tee build/retune.txt
 
 # datasheet curves from the last sign-off run
 plots:
