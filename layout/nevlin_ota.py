@@ -1,0 +1,655 @@
+#!/usr/bin/env python3
+# Nevlin transconductor layout
+
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+CELL = "nevlin_ota"
+MODELS = {
+    "sky130_fd_pr__nfet_01v8": "nfet",
+    "sky130_fd_pr__pfet_01v8": "pfet",
+    "sky130_fd_pr__cap_mim_m3_1": "mim",
+}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "met1_label": (68, 5), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+}
+
+# Placement, top row first. A match entry is a list of (side A, side B) name pairs,
+# outer pair first, drawn in common centroid with a dummy at each end.
+ROWS = [
+    {"name": "tail", "kind": "pfet", "finger": 1.0, "sd": 0.6,
+     "groups": [("chain", "xms"), ("match", [("xmup", "xmun")])]},
+    {"name": "loads", "kind": "pfet", "finger": 5.25, "sd": 0.6,
+     "groups": [("match", [("xmlpf", "xmlnf")]), ("match", [("xmlps", "xmlns")]),
+                ("match", [("xmapt", "xmant")])]},
+    {"name": "amplifier_p", "kind": "pfet", "finger": 10.0, "sd": 0.6,
+     "groups": [("match", [("xmap1", "xmap2")])]},
+    {"name": "amplifier_n", "kind": "pfet", "finger": 10.0, "sd": 0.6,
+     "groups": [("match", [("xman1", "xman2")])]},
+    {"name": "triode", "kind": "nfet", "finger": 3.5, "sd": 1.0, "wide": True,
+     "groups": [("match", [("xmtp", "xmtn"), ("xmzp", "xmzn")]),
+                ("match", [("xmcp", "xmcn")])]},
+    {"name": "mirrors", "kind": "nfet", "finger": 8.0, "sd": 0.6,
+     "groups": [("match", [("xmap3", "xmap4")]), ("match", [("xman3", "xman4")]),
+                ("plain", ["xmfp", "xmfn", "xmkp", "xmkn", "xmsgp", "xmsgn", "xmsop", "xmson"])]},
+]
+CAPACITORS = ["xcgp", "xcfp", "xcgn", "xcfn", "xcvt"]
+
+# Rules in nm (grid 5 nm)
+GRID = 5
+LICON = 170
+LICON_PITCH = 340
+MCON = 170
+MCON_PITCH = 360
+VIA1, VIA1_PITCH = 150, 320
+VIA2, VIA2_PITCH = 200, 400
+VIA3, VIA3_PITCH = 200, 400
+DIFF_LICON_END = 60
+POLY_CAP = 130
+HEAD = 330
+HEAD_LICON_GAP = 250
+DIFF_GAP = 600
+TAP_GAP = 300
+TAP_HEIGHT = 410
+TAP_EXTEND = 1000
+WELL_MARGIN = 300
+TRACK = 340
+TRACK_WIDE = 800
+TRACK_SPACE = 300
+SPINE = 400
+SPINE_WIDE = 1000
+SPINE_SPACE = 400
+CHANNEL_GAP = 400
+ROW_GAP = 800
+MIM_GAP = 3000
+MIM_M3 = 140
+MIM_VIA3 = 140
+MIM_CLEAR = 1600
+
+
+class LayoutError(Exception):
+    pass
+
+
+def fail(message):
+    print(f"nevlin_ota.py: error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def snap(value_um):
+    return int(round(value_um * 1000 / GRID)) * GRID
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    nets: list
+    w: float
+    l: float
+
+
+@dataclass
+class Finger:
+    device: str
+    kind: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: int
+    l: int
+    dummy: bool = False
+
+
+@dataclass
+class Net:
+    points: int = 0
+    met1: list = field(default_factory=list)
+
+
+# Read the subcircuit
+
+def parse_value(text, instance, key):
+    try:
+        return float(text)
+    except ValueError:
+        raise LayoutError(f"{instance}: cannot read {key}={text}")
+
+
+def read_netlist(path):
+    if not path.is_file():
+        raise LayoutError(f"netlist {path} not found")
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise LayoutError(f"{path}: continuation line with nothing before it")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+
+    ports, devices, inside = None, [], False
+    for line in lines:
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt" and len(tokens) > 1 and tokens[1] == CELL:
+            ports, inside = tokens[2:], True
+        elif head == ".ends" and inside:
+            inside = False
+            break
+        elif inside:
+            if not head.startswith("x"):
+                raise LayoutError(f"{tokens[0]}: only kit subcircuits (x...) can be drawn")
+            devices.append(read_instance(tokens))
+    if ports is None:
+        raise LayoutError(f"{path}: no .subckt {CELL}")
+    if inside:
+        raise LayoutError(f"{path}: .subckt {CELL} has no .ends")
+    if not devices:
+        raise LayoutError(f"{path}: .subckt {CELL} holds no device")
+    return ports, devices
+
+
+def read_instance(tokens):
+    name = tokens[0]
+    params = {}
+    words = []
+    for token in tokens[1:]:
+        if "=" in token:
+            key, _, value = token.partition("=")
+            params[key.lower()] = value
+        else:
+            words.append(token)
+    if not words or words[-1] not in MODELS:
+        raise LayoutError(f"{name}: unknown or missing model ({' '.join(words[-1:])})")
+    kind = MODELS[words[-1]]
+    nets = words[:-1]
+    count = 2 if kind == "mim" else 4
+    if len(nets) != count:
+        raise LayoutError(f"{name}: {kind} needs {count} nets, found {len(nets)}")
+    for key in ("m", "mult", "nf"):
+        if key in params and parse_value(params[key], name, key) != 1:
+            raise LayoutError(f"{name}: {key}={params[key]} is not supported, repeat the instance")
+    width_key, length_key = ("w", "l")
+    for key in (width_key, length_key):
+        if key not in params:
+            raise LayoutError(f"{name}: no {key.upper()}")
+    w = parse_value(params[width_key], name, "W")
+    l = parse_value(params[length_key], name, "L")
+    if w <= 0 or l <= 0:
+        raise LayoutError(f"{name}: W and L must be positive")
+    return Device(name, kind, nets, w, l)
+
+
+# Key devices to placement entries
+
+def matches(base, name):
+    if name == base:
+        return True
+    rest = name[len(base):] if name.startswith(base) else None
+    if rest is None:
+        return False
+    if base[-1].isdigit():
+        return re.fullmatch(r"_\d+|[a-z]", rest) is not None
+    return re.fullmatch(r"_?\d+", rest) is not None
+
+
+def finger_order(name):
+    digits = re.findall(r"\d+", name)
+    return (int(digits[-1]) if digits else 0, name)
+
+
+def assign(devices):
+    bases = []
+    for row in ROWS:
+        for kind, entry in row["groups"]:
+            if kind == "match":
+                for pair in entry:
+                    bases.extend(pair)
+            elif kind == "chain":
+                bases.append(entry)
+            else:
+                bases.extend(entry)
+    bases.extend(CAPACITORS)
+
+    owner = {}
+    for device in devices:
+        hits = [base for base in bases if matches(base, device.name)]
+        if not hits:
+            raise LayoutError(f"{device.name}: no placement for this instance")
+        if len(hits) > 1:
+            raise LayoutError(f"{device.name}: matches several placements ({', '.join(hits)})")
+        owner.setdefault(hits[0], []).append(device)
+    for base in bases:
+        if base not in owner:
+            raise LayoutError(f"{base}: placement has no instance in the netlist")
+    for base in owner:
+        owner[base].sort(key=lambda device: finger_order(device.name))
+    return owner
+
+
+# Split devices into fingers
+
+def split(devices, kind, finger_max, even=False):
+    counts = []
+    for device in devices:
+        if device.kind != kind:
+            raise LayoutError(f"{device.name}: is {device.kind}, its row holds {kind}")
+        counts.append(max(1, math.ceil(device.w / finger_max - 1e-9)))
+    if even and sum(counts) % 2:
+        counts = [counts[0] + 1] if len(counts) == 1 else [2 * count for count in counts]
+    fingers = []
+    for device, count in zip(devices, counts):
+        d, g, s, b = device.nets
+        w = snap(device.w / count)
+        if w < 420:
+            raise LayoutError(f"{device.name}: finger width {w / 1000} um is under 0.42 um")
+        for _ in range(count):
+            fingers.append(Finger(device.name, kind, d, g, s, b, w, snap(device.l)))
+    return fingers
+
+
+def centroid(side_a, side_b):
+    if len(side_a) != len(side_b):
+        raise LayoutError(f"{side_a[0].device} and {side_b[0].device}: unequal finger counts "
+                          f"({len(side_a)}, {len(side_b)}), no common centroid")
+    sequence = []
+    for k in range(len(side_a)):
+        pair = (side_a[k], side_b[k]) if k % 2 == 0 else (side_b[k], side_a[k])
+        sequence.extend(pair)
+    return sequence
+
+
+def dummy(model, net):
+    return Finger("dummy", model.kind, net, net, net, net, model.w, model.l, dummy=True)
+
+
+def build_segments(row, owner):
+    segments = []
+    for kind, entry in row["groups"]:
+        if kind == "match":
+            sequence = []
+            for side_a, side_b in reversed(entry):
+                fingers_a = split(owner[side_a], row["kind"], row["finger"], even=True)
+                fingers_b = split(owner[side_b], row["kind"], row["finger"], even=True)
+                outer = centroid(fingers_a, fingers_b)
+                half = len(outer) // 2
+                sequence = outer[:half] + sequence + outer[half:]
+            bulks = {finger.b for finger in sequence}
+            if len(bulks) != 1:
+                raise LayoutError(f"{row['name']}: matched devices have bulks {sorted(bulks)}")
+            bulk = bulks.pop()
+            segments.append([dummy(sequence[0], bulk)])
+            segments.append(sequence)
+            segments.append([dummy(sequence[-1], bulk)])
+        elif kind == "chain":
+            segments.append(split(owner[entry], row["kind"], row["finger"]))
+        else:
+            sequence = []
+            for base in entry:
+                sequence.extend(split(owner[base], row["kind"], row["finger"]))
+            segments.append(sequence)
+    return segments
+
+
+# Drawing primitives
+
+class Canvas:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(CELL)
+        self.cell = self.top
+        self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
+        self.points = {}
+        self.met1 = {}
+
+    def box(self, layer, x1, y1, x2, y2, net=None):
+        if x2 <= x1 or y2 <= y1:
+            raise LayoutError(f"empty {layer} box at ({x1}, {y1})")
+        box = db.Box(x1, y1, x2, y2)
+        self.cell.shapes(self.index[layer]).insert(box)
+        if net is not None and layer == "met1":
+            self.met1.setdefault(net, []).append(box)
+        return box
+
+    def count(self, net):
+        self.points[net] = self.points.get(net, 0) + 1
+
+    def array(self, layer, size, pitch, x1, y1, x2, y2):
+        nx = (x2 - x1 - size) // pitch + 1
+        ny = (y2 - y1 - size) // pitch + 1
+        if nx < 1 or ny < 1:
+            raise LayoutError(f"no room for {layer} in ({x1}, {y1}, {x2}, {y2})")
+        left = x1 + ((x2 - x1) - (size + (nx - 1) * pitch)) // 2 // GRID * GRID
+        bottom = y1 + ((y2 - y1) - (size + (ny - 1) * pitch)) // 2 // GRID * GRID
+        for i in range(nx):
+            for j in range(ny):
+                self.box(layer, left + i * pitch, bottom + j * pitch,
+                         left + i * pitch + size, bottom + j * pitch + size)
+
+    def label(self, text, x, y):
+        self.top.shapes(self.index["met1_label"]).insert(db.Text(text, db.Trans(x, y)))
+
+
+@dataclass
+class Contact:
+    net: str
+    x1: int
+    x2: int
+    y: int
+    side: str
+    layer: str
+
+
+# Row of fingers, drawn in its own cell with the diffusion bottom at y = 0
+
+def sequence_runs(segment):
+    runs = []
+    previous, previous_right = None, None
+    for index, finger in enumerate(segment):
+        pair = (finger.s, finger.d)
+        shared = (previous is not None and not finger.dummy and not previous.dummy
+                  and previous.w == finger.w and previous_right in pair)
+        if shared:
+            left = previous_right
+            right = pair[1] if pair[0] == left else pair[0]
+            runs[-1].append((finger, left, right))
+        else:
+            following = segment[index + 1] if index + 1 < len(segment) else None
+            left, right = pair
+            if following is not None and following.w == finger.w and not following.dummy:
+                nets = (following.s, following.d)
+                if left in nets and right not in nets:
+                    left, right = right, left
+            runs.append([(finger, left, right)])
+        previous, previous_right = finger, right
+    return runs
+
+
+def place_row(canvas, row, segments):
+    canvas.cell = canvas.layout.create_cell(f"{CELL}_{row['name']}")
+    sd = snap(row["sd"])
+    wmax = max(finger.w for segment in segments for finger in segment)
+    contacts, diffusions, heads = [], [], []
+
+    # walk the fingers, sharing diffusion where nets and widths allow
+    x = 0
+    for segment in segments:
+        for run in sequence_runs(segment):
+            w = run[0][0].w
+            start = x
+            nets = [run[0][1]] + [right for _, _, right in run]
+            for k, net in enumerate(nets):
+                contacts.append(draw_sd_contact(canvas, net, x, x + sd, w))
+                if k < len(run):
+                    heads.append((run[k][0], x + sd))
+                    x += sd + run[k][0].l
+            x += sd
+            diffusions.append((start, x, w))
+            x += DIFF_GAP
+    right_edge = x - DIFF_GAP
+
+    # draw diffusion and implants
+    kind = row["kind"]
+    implant, tap_implant = ("nsdm", "psdm") if kind == "nfet" else ("psdm", "nsdm")
+    tap_y1 = wmax + TAP_GAP
+    tap_y2 = tap_y1 + TAP_HEIGHT
+    boundary = wmax + TAP_GAP // 2 // GRID * GRID
+    for x1, x2, w in diffusions:
+        canvas.box("diff", x1, 0, x2, w)
+    canvas.box(implant, -125, -125, right_edge + 125, boundary)
+
+    # draw gates with a contacted head below the diffusion
+    licon_top = -HEAD_LICON_GAP
+    licon_bottom = licon_top - LICON
+    for finger, gate in heads:
+        center = gate + finger.l // 2
+        half = max(finger.l, HEAD) // 2
+        canvas.box("poly", gate, licon_bottom - 50, gate + finger.l, finger.w + POLY_CAP)
+        canvas.box("poly", center - half, licon_bottom - 50, center + half, licon_top + 50)
+        canvas.box("licon", center - 85, licon_bottom, center + 85, licon_top)
+        canvas.box("li1", center - 85, licon_bottom - 90, center + 85, licon_top + 90)
+        canvas.box("mcon", center - 85, licon_bottom, center + 85, licon_top)
+        contacts.append(Contact(finger.g, center - 130, center + 130, licon_top + 60, "gate", "met1"))
+        canvas.count(finger.g)
+    canvas.box("npc", -100, licon_bottom - 100, right_edge + 100, licon_top + 100)
+
+    # draw the tap strip above the diffusion, contacted at both ends
+    bulks = {finger.b for segment in segments for finger in segment}
+    if len(bulks) != 1:
+        raise LayoutError(f"row {row['name']}: bulks {sorted(bulks)}, a row holds one")
+    bulk = bulks.pop()
+    tap_x1, tap_x2 = -TAP_EXTEND, right_edge + TAP_EXTEND
+    canvas.box("tap", tap_x1, tap_y1, tap_x2, tap_y2)
+    canvas.box(tap_implant, tap_x1 - 125, boundary, tap_x2 + 125, tap_y2 + 125)
+    licon_y = tap_y1 + (TAP_HEIGHT - LICON) // 2 // GRID * GRID
+    canvas.array("licon", LICON, LICON_PITCH, tap_x1 + 120, licon_y, tap_x2 - 120, licon_y + LICON)
+    canvas.box("li1", tap_x1 + 40, licon_y, tap_x2 - 40, licon_y + LICON)
+    for x1 in (tap_x1 + 150, tap_x2 - 610):
+        canvas.box("mcon", x1 + 145, licon_y, x1 + 315, licon_y + LICON)
+        contacts.append(Contact(bulk, x1, x1 + 460, licon_y - 60, "sd", "met1"))
+        canvas.count(bulk)
+    if kind == "pfet":
+        canvas.box("nwell", tap_x1 - WELL_MARGIN, -WELL_MARGIN, tap_x2 + WELL_MARGIN, tap_y2 + WELL_MARGIN)
+
+    wide = set()
+    if row.get("wide"):
+        wide = {contact.net for contact in contacts if contact.side == "sd"}
+    wide.add(bulk)
+    return {"name": row["name"], "cell": canvas.cell, "contacts": contacts,
+            "top": tap_y2 + 125, "bottom": licon_bottom - 100, "wide": wide}
+
+
+def draw_sd_contact(canvas, net, x1, x2, w):
+    center = (x1 + x2) // 2
+    y1, y2 = DIFF_LICON_END, w - DIFF_LICON_END
+    canvas.array("licon", LICON, LICON_PITCH, center - 85, y1, center + 85, y2)
+    canvas.box("li1", center - 85, y1 - 80, center + 85, y2 + 80)
+    canvas.array("mcon", MCON, MCON_PITCH, center - 85, y1, center + 85, y2)
+    canvas.count(net)
+    return Contact(net, x1 + 70, x2 - 70, y1 - 60, "sd", "met1", )
+
+
+# Capacitor row: bottom plates leave on met3 at the right, top plates on met4 at the left
+
+def place_capacitors(canvas, devices):
+    canvas.cell = canvas.layout.create_cell(f"{CELL}_capacitors")
+    contacts = []
+    x, bottom = 0, 0
+    for device in devices:
+        w, l = snap(device.w), snap(device.l)
+        plate_top, plate_bottom = device.nets
+        capm = db.Box(x + MIM_M3, -MIM_M3 - l, x + MIM_M3 + w, -MIM_M3)
+        canvas.box("capm", capm.left, capm.bottom, capm.right, capm.top)
+        canvas.box("met3", x, capm.bottom - MIM_M3, capm.right + MIM_M3, 0)
+        canvas.box("met4", capm.left, capm.bottom, capm.right, capm.top)
+        canvas.array("via3", VIA3, VIA3_PITCH, capm.left + MIM_VIA3, capm.bottom + MIM_VIA3,
+                     capm.right - MIM_VIA3, capm.top - MIM_VIA3)
+
+        stub = min(800, (w - 400) // 2 // GRID * GRID)
+        landing = capm.bottom - MIM_M3 - MIM_CLEAR
+        canvas.box("met3", capm.right + MIM_M3 - stub, landing - 600, capm.right + MIM_M3, capm.bottom)
+        contacts.append(Contact(plate_bottom, capm.right + MIM_M3 - stub, capm.right + MIM_M3,
+                                landing - 600, "gate", "met3"))
+        canvas.box("met4", capm.left, landing - 600, capm.left + stub, capm.bottom)
+        canvas.box("met3", capm.left, landing - 1200, capm.left + stub, landing - 600 + stub)
+        canvas.array("via3", VIA3, VIA3_PITCH, capm.left + 90, landing - 510,
+                     capm.left + stub - 90, landing - 690 + stub)
+        contacts.append(Contact(plate_top, capm.left, capm.left + stub, landing - 1200, "gate", "met3"))
+        for net in device.nets:
+            canvas.count(net)
+        bottom = min(bottom, landing - 1200)
+        x = capm.right + MIM_M3 + MIM_GAP
+    return {"name": "capacitors", "cell": canvas.cell, "contacts": contacts,
+            "top": 0, "bottom": bottom, "wide": set()}
+
+
+# Channels of met2 tracks between the rows, joined by met3 spines at the right
+
+def channel(contacts, side, points, wide):
+    nets = []
+    for contact in contacts:
+        if contact.side == side and points[contact.net] > 1 and contact.net not in nets:
+            nets.append(contact.net)
+    nets.sort(key=lambda net: net not in wide)
+    return [(net, TRACK_WIDE if net in wide else TRACK) for net in nets]
+
+
+def stack(canvas, rows):
+    tracks = []
+    cursor = 0
+    for row in rows:
+        contacts = row["contacts"]
+        above = channel(contacts, "sd", canvas.points, row["wide"])
+        height = sum(width for _, width in above) + TRACK_SPACE * max(len(above) - 1, 0)
+        top = cursor - height - CHANNEL_GAP if above else cursor
+        offset = top - row["top"]
+        y = top + CHANNEL_GAP
+        for net, width in above:
+            tracks.append({"net": net, "y1": y, "y2": y + width, "side": "sd", "row": row})
+            y += width + TRACK_SPACE
+        y = offset + row["bottom"] - CHANNEL_GAP
+        for net, width in channel(contacts, "gate", canvas.points, row["wide"]):
+            tracks.append({"net": net, "y1": y - width, "y2": y, "side": "gate", "row": row})
+            y -= width + TRACK_SPACE
+        row["offset"] = offset
+        cursor = y - ROW_GAP
+    return tracks
+
+
+def route(canvas, rows, tracks, right_edge):
+    canvas.cell = canvas.top
+    wide = set().union(*(row["wide"] for row in rows))
+
+    # give every net with tracks in two channels a spine
+    channels = {}
+    for track in tracks:
+        channels.setdefault(track["net"], []).append(track)
+    spines = {}
+    x = right_edge + 2000
+    for net, members in channels.items():
+        if len(members) > 1:
+            width = SPINE_WIDE if net in wide else SPINE
+            spines[net] = (x, x + width)
+            x += width + SPINE_SPACE
+
+    # draw stripes from each contact to its track
+    for row in rows:
+        dy = row["offset"]
+        for contact in row["contacts"]:
+            track = next((t for t in tracks if t["row"] is row and t["net"] == contact.net
+                          and t["side"] == contact.side), None)
+            y = contact.y + dy
+            if track is None:
+                if contact.layer == "met1":
+                    end = y + 400 if contact.side == "sd" else y - 400
+                    canvas.box("met1", contact.x1, min(y, end), contact.x2, max(y, end), contact.net)
+                continue
+            track.setdefault("x", []).extend([contact.x1, contact.x2])
+            if contact.side == "sd":
+                y1, y2 = y, track["y2"]
+            else:
+                y1, y2 = track["y1"], y
+            canvas.box(contact.layer, contact.x1, y1, contact.x2, y2, contact.net)
+            if contact.layer == "met1":
+                canvas.array("via1", VIA1, VIA1_PITCH, contact.x1 + 55, track["y1"] + 85,
+                             contact.x2 - 55, track["y2"] - 85)
+            else:
+                canvas.array("via2", VIA2, VIA2_PITCH, contact.x1 + 65, track["y1"] + 65,
+                             contact.x2 - 65, track["y2"] - 65)
+
+    # draw tracks, spines and the vias between them
+    for track in tracks:
+        x1 = min(track["x"]) - 200
+        x2 = max(track["x"]) + 200
+        spine = spines.get(track["net"])
+        if spine:
+            x2 = spine[1] + 100
+            canvas.array("via2", VIA2, VIA2_PITCH, spine[0] + 85, track["y1"] + 65,
+                         spine[1] - 85, track["y2"] - 65)
+        canvas.box("met2", x1, track["y1"], x2, track["y2"])
+    for net, (x1, x2) in spines.items():
+        members = channels[net]
+        canvas.box("met3", x1, min(t["y1"] for t in members) - 200, x2,
+                   max(t["y2"] for t in members) + 200)
+    return spines
+
+
+def label_ports(canvas, ports, left, top):
+    x = left
+    for port in ports:
+        boxes = canvas.met1.get(port)
+        if boxes:
+            box = max(boxes, key=lambda b: b.height())
+            canvas.label(port, box.center().x, box.center().y)
+            continue
+        print(f"port {port} reaches no device, labelled on a pad of its own")
+        canvas.cell = canvas.top
+        canvas.box("met1", x, top + 1000, x + 460, top + 1460, port)
+        canvas.label(port, x + 230, top + 1230)
+        x += 1000
+
+
+def main():
+    if len(sys.argv) != 3:
+        fail("usage: nevlin_ota.py NETLIST OUTPUT.gds")
+    try:
+        write_layout(Path(sys.argv[1]), Path(sys.argv[2]))
+    except LayoutError as error:
+        fail(str(error))
+
+
+def write_layout(netlist, output):
+    ports, devices = read_netlist(netlist)
+    print(f"read {len(devices)} devices and {len(ports)} ports from {netlist}")
+    owner = assign(devices)
+    canvas = Canvas()
+
+    # draw each row in its own cell
+    rows = []
+    for row in ROWS:
+        segments = build_segments(row, owner)
+        rows.append(place_row(canvas, row, segments))
+        count = sum(1 for segment in segments for finger in segment if not finger.dummy)
+        print(f"row {row['name']}: {count} fingers in {len(segments)} segments")
+    capacitors = [device for base in CAPACITORS for device in owner[base]]
+    for device in capacitors:
+        if device.kind != "mim":
+            raise LayoutError(f"{device.name}: placed as a capacitor but is {device.kind}")
+    rows.append(place_capacitors(canvas, capacitors))
+    print(f"row capacitors: {len(capacitors)} MIMs")
+
+    # stack the rows, route and flatten
+    tracks = stack(canvas, rows)
+    right_edge = max(row["cell"].bbox().right for row in rows)
+    for row in rows:
+        canvas.top.insert(db.CellInstArray(row["cell"].cell_index(), db.Trans(0, row["offset"])))
+    spines = route(canvas, rows, tracks, right_edge)
+    canvas.top.flatten(-1, True)
+    label_ports(canvas, ports, -1000, canvas.top.bbox().top)
+    print(f"routed {len(tracks)} tracks and {len(spines)} spines")
+
+    box = canvas.top.bbox()
+    print(f"cell {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(str(output))
+    print(f"wrote {output}")
+
+
+if __name__ == "__main__":
+    main()
