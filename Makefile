@@ -4,8 +4,10 @@ CONFIG := signoff/nevlin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := gm_sweep ac thd wake powerup idd cmfb_loop reg_loop tune
 CORNERS := typical slow fast
+PYTHON_EXE ?= python3
+LAYOUT := build/layout/nevlin_ota.gds
 
-.PHONY: all typical test pytest signoff characterize crossings plots cases clean
+.PHONY: all typical test pytest signoff layout layout-plot characterize crossings plots cases clean
 
 all: typical
 
@@ -21,11 +23,18 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# transconductor layout from its netlist, always redrawn because it takes a second
+layout:
+	$(PYTHON_EXE) layout/nevlin_ota.py spice/nevlin_ota.spice $(LAYOUT)
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT) doc/nevlin_ota_layout.png 480
 
 # bare triode pair at every corner
 characterize:

@@ -24,24 +24,22 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
 
-# Placement, top row first. A match entry is a list of (side A, side B) name pairs,
-# outer pair first, drawn in common centroid with a dummy at each end.
+# Placement, top row first. A centroid entry lists (side A, side B) pairs, outer pair first,
+# drawn in common centroid with a dummy at each end. An interleave entry alternates A and B.
 ROWS = [
     {"name": "tail", "kind": "pfet", "finger": 1.0, "sd": 0.6,
-     "groups": [("chain", "xms"), ("match", [("xmup", "xmun")])]},
-    {"name": "loads", "kind": "pfet", "finger": 5.25, "sd": 0.6,
-     "groups": [("match", [("xmlpf", "xmlnf")]), ("match", [("xmlps", "xmlns")]),
-                ("match", [("xmapt", "xmant")])]},
-    {"name": "amplifier_p", "kind": "pfet", "finger": 10.0, "sd": 0.6,
-     "groups": [("match", [("xmap1", "xmap2")])]},
-    {"name": "amplifier_n", "kind": "pfet", "finger": 10.0, "sd": 0.6,
-     "groups": [("match", [("xman1", "xman2")])]},
-    {"name": "triode", "kind": "nfet", "finger": 3.5, "sd": 1.0, "wide": True,
-     "groups": [("match", [("xmtp", "xmtn"), ("xmzp", "xmzn")]),
-                ("match", [("xmcp", "xmcn")])]},
-    {"name": "mirrors", "kind": "nfet", "finger": 8.0, "sd": 0.6,
-     "groups": [("match", [("xmap3", "xmap4")]), ("match", [("xman3", "xman4")]),
+     "groups": [("chain", "xms")]},
+    {"name": "loads", "kind": "pfet", "finger": 7.5, "sd": 0.6,
+     "groups": [("interleave", ("xmlpf", "xmlnf")), ("interleave", ("xmlps", "xmlns")),
+                ("interleave", ("xmapt", "xmant")), ("centroid", [("xmup", "xmun")])]},
+    {"name": "amplifiers", "kind": "pfet", "finger": 20.0, "sd": 0.6,
+     "groups": [("interleave", ("xmap1", "xmap2")), ("interleave", ("xman1", "xman2"))]},
+    {"name": "triode", "kind": "nfet", "finger": 6.6, "sd": 1.0, "wide": True,
+     "groups": [("centroid", [("xmtp", "xmtn"), ("xmzp", "xmzn")]),
+                ("interleave", ("xmcp", "xmcn")),
                 ("plain", ["xmfp", "xmfn", "xmkp", "xmkn", "xmsgp", "xmsgn", "xmsop", "xmson"])]},
+    {"name": "mirrors", "kind": "nfet", "finger": 16.0, "sd": 0.6,
+     "groups": [("interleave", ("xmap3", "xmap4")), ("interleave", ("xman3", "xman4"))]},
 ]
 CAPACITORS = ["xcgp", "xcfp", "xcgn", "xcfn", "xcvt"]
 
@@ -62,6 +60,7 @@ DIFF_GAP = 600
 TAP_GAP = 300
 TAP_HEIGHT = 410
 TAP_EXTEND = 1000
+ISLAND_GAP = 4400
 WELL_MARGIN = 300
 TRACK = 340
 TRACK_WIDE = 800
@@ -217,9 +216,11 @@ def assign(devices):
     bases = []
     for row in ROWS:
         for kind, entry in row["groups"]:
-            if kind == "match":
+            if kind == "centroid":
                 for pair in entry:
                     bases.extend(pair)
+            elif kind == "interleave":
+                bases.extend(entry)
             elif kind == "chain":
                 bases.append(entry)
             else:
@@ -278,31 +279,43 @@ def dummy(model, net):
     return Finger("dummy", model.kind, net, net, net, net, model.w, model.l, dummy=True)
 
 
+def interleave(side_a, side_b):
+    if len(side_a) != len(side_b):
+        raise LayoutError(f"{side_a[0].device} and {side_b[0].device}: unequal finger counts "
+                          f"({len(side_a)}, {len(side_b)}), cannot interleave")
+    return [finger for pair in zip(side_a, side_b) for finger in pair]
+
+
+def bulk_of(fingers, row):
+    bulks = {finger.b for finger in fingers}
+    if len(bulks) != 1:
+        raise LayoutError(f"row {row['name']}: one group has bulks {sorted(bulks)}")
+    return bulks.pop()
+
+
 def build_segments(row, owner):
     segments = []
     for kind, entry in row["groups"]:
-        if kind == "match":
+        fingers = lambda base, even=False: split(owner[base], row["kind"], row["finger"], even)
+        if kind == "centroid":
             sequence = []
             for side_a, side_b in reversed(entry):
-                fingers_a = split(owner[side_a], row["kind"], row["finger"], even=True)
-                fingers_b = split(owner[side_b], row["kind"], row["finger"], even=True)
-                outer = centroid(fingers_a, fingers_b)
+                outer = centroid(fingers(side_a, True), fingers(side_b, True))
                 half = len(outer) // 2
                 sequence = outer[:half] + sequence + outer[half:]
-            bulks = {finger.b for finger in sequence}
-            if len(bulks) != 1:
-                raise LayoutError(f"{row['name']}: matched devices have bulks {sorted(bulks)}")
-            bulk = bulks.pop()
-            segments.append([dummy(sequence[0], bulk)])
-            segments.append(sequence)
-            segments.append([dummy(sequence[-1], bulk)])
+            bulk = bulk_of(sequence, row)
+            segments.append(([dummy(sequence[0], bulk)], bulk))
+            segments.append((sequence, bulk))
+            segments.append(([dummy(sequence[-1], bulk)], bulk))
+        elif kind == "interleave":
+            sequence = interleave(fingers(entry[0]), fingers(entry[1]))
+            segments.append((sequence, bulk_of(sequence, row)))
         elif kind == "chain":
-            segments.append(split(owner[entry], row["kind"], row["finger"]))
+            sequence = fingers(entry)
+            segments.append((sequence, bulk_of(sequence, row)))
         else:
-            sequence = []
-            for base in entry:
-                sequence.extend(split(owner[base], row["kind"], row["finger"]))
-            segments.append(sequence)
+            sequence = [finger for base in entry for finger in fingers(base)]
+            segments.append((sequence, bulk_of(sequence, row)))
     return segments
 
 
@@ -384,12 +397,17 @@ def sequence_runs(segment):
 def place_row(canvas, row, segments):
     canvas.cell = canvas.layout.create_cell(f"{CELL}_{row['name']}")
     sd = snap(row["sd"])
-    wmax = max(finger.w for segment in segments for finger in segment)
-    contacts, diffusions, heads = [], [], []
+    kind = row["kind"]
+    wmax = max(finger.w for segment, _ in segments for finger in segment)
+    contacts, heads, islands = [], [], []
 
     # walk the fingers, sharing diffusion where nets and widths allow
     x = 0
-    for segment in segments:
+    for segment, bulk in segments:
+        if not islands or islands[-1]["bulk"] != bulk:
+            if islands:
+                x += ISLAND_GAP - DIFF_GAP
+            islands.append({"bulk": bulk, "x1": x, "diffusions": []})
         for run in sequence_runs(segment):
             w = run[0][0].w
             start = x
@@ -400,19 +418,9 @@ def place_row(canvas, row, segments):
                     heads.append((run[k][0], x + sd))
                     x += sd + run[k][0].l
             x += sd
-            diffusions.append((start, x, w))
+            islands[-1]["diffusions"].append((start, x, w))
+            islands[-1]["x2"] = x
             x += DIFF_GAP
-    right_edge = x - DIFF_GAP
-
-    # draw diffusion and implants
-    kind = row["kind"]
-    implant, tap_implant = ("nsdm", "psdm") if kind == "nfet" else ("psdm", "nsdm")
-    tap_y1 = wmax + TAP_GAP
-    tap_y2 = tap_y1 + TAP_HEIGHT
-    boundary = wmax + TAP_GAP // 2 // GRID * GRID
-    for x1, x2, w in diffusions:
-        canvas.box("diff", x1, 0, x2, w)
-    canvas.box(implant, -125, -125, right_edge + 125, boundary)
 
     # draw gates with a contacted head below the diffusion
     licon_top = -HEAD_LICON_GAP
@@ -427,32 +435,44 @@ def place_row(canvas, row, segments):
         canvas.box("mcon", center - 85, licon_bottom, center + 85, licon_top)
         contacts.append(Contact(finger.g, center - 130, center + 130, licon_top + 60, "gate", "met1"))
         canvas.count(finger.g)
-    canvas.box("npc", -100, licon_bottom - 100, right_edge + 100, licon_top + 100)
 
-    # draw the tap strip above the diffusion, contacted at both ends
-    bulks = {finger.b for segment in segments for finger in segment}
-    if len(bulks) != 1:
-        raise LayoutError(f"row {row['name']}: bulks {sorted(bulks)}, a row holds one")
-    bulk = bulks.pop()
-    tap_x1, tap_x2 = -TAP_EXTEND, right_edge + TAP_EXTEND
-    canvas.box("tap", tap_x1, tap_y1, tap_x2, tap_y2)
-    canvas.box(tap_implant, tap_x1 - 125, boundary, tap_x2 + 125, tap_y2 + 125)
-    licon_y = tap_y1 + (TAP_HEIGHT - LICON) // 2 // GRID * GRID
-    canvas.array("licon", LICON, LICON_PITCH, tap_x1 + 120, licon_y, tap_x2 - 120, licon_y + LICON)
-    canvas.box("li1", tap_x1 + 40, licon_y, tap_x2 - 40, licon_y + LICON)
-    for x1 in (tap_x1 + 150, tap_x2 - 610):
-        canvas.box("mcon", x1 + 145, licon_y, x1 + 315, licon_y + LICON)
-        contacts.append(Contact(bulk, x1, x1 + 460, licon_y - 60, "sd", "met1"))
-        canvas.count(bulk)
-    if kind == "pfet":
-        canvas.box("nwell", tap_x1 - WELL_MARGIN, -WELL_MARGIN, tap_x2 + WELL_MARGIN, tap_y2 + WELL_MARGIN)
+    # draw diffusion, implants, well and tap strips above and below each island
+    implant, tap_implant = ("nsdm", "psdm") if kind == "nfet" else ("psdm", "nsdm")
+    boundary = wmax + TAP_GAP // 2 // GRID * GRID
+    upper = wmax + TAP_GAP
+    lower = licon_bottom - 100 - TAP_GAP - TAP_HEIGHT
+    for island in islands:
+        x1, x2, bulk = island["x1"], island["x2"], island["bulk"]
+        for start, end, w in island["diffusions"]:
+            canvas.box("diff", start, 0, end, w)
+        canvas.box(implant, x1 - 125, -125, x2 + 125, boundary)
+        canvas.box("npc", x1 - 100, licon_bottom - 100, x2 + 100, licon_top + 100)
+        tap_x1, tap_x2 = x1 - TAP_EXTEND, x2 + TAP_EXTEND
+        for tap_y1 in (upper, lower):
+            tap_y2 = tap_y1 + TAP_HEIGHT
+            canvas.box("tap", tap_x1, tap_y1, tap_x2, tap_y2)
+            low = boundary if tap_y1 == upper else tap_y1 - 125
+            canvas.box(tap_implant, tap_x1 - 125, low, tap_x2 + 125, tap_y2 + 125)
+            licon_y = tap_y1 + (TAP_HEIGHT - LICON) // 2 // GRID * GRID
+            canvas.array("licon", LICON, LICON_PITCH, tap_x1 + 120, licon_y, tap_x2 - 120, licon_y + LICON)
+            canvas.box("li1", tap_x1 + 40, licon_y, tap_x2 - 40, licon_y + LICON)
+            for left in (tap_x1 + 150, tap_x2 - 610):
+                canvas.box("mcon", left + 145, licon_y, left + 315, licon_y + LICON)
 
-    wide = set()
+        # join both strips at each end and take them up to the channel
+        licon_y = lower + (TAP_HEIGHT - LICON) // 2 // GRID * GRID
+        for left in (tap_x1 + 150, tap_x2 - 610):
+            contacts.append(Contact(bulk, left, left + 460, licon_y - 60, "sd", "met1"))
+            canvas.count(bulk)
+        if kind == "pfet":
+            canvas.box("nwell", tap_x1 - WELL_MARGIN, lower - WELL_MARGIN, tap_x2 + WELL_MARGIN,
+                       upper + TAP_HEIGHT + WELL_MARGIN)
+
+    wide = {island["bulk"] for island in islands}
     if row.get("wide"):
-        wide = {contact.net for contact in contacts if contact.side == "sd"}
-    wide.add(bulk)
+        wide |= {contact.net for contact in contacts if contact.side == "sd"}
     return {"name": row["name"], "cell": canvas.cell, "contacts": contacts,
-            "top": tap_y2 + 125, "bottom": licon_bottom - 100, "wide": wide}
+            "top": upper + TAP_HEIGHT + 125, "bottom": lower - 125, "wide": wide}
 
 
 def draw_sd_contact(canvas, net, x1, x2, w):
@@ -625,7 +645,7 @@ def write_layout(netlist, output):
     for row in ROWS:
         segments = build_segments(row, owner)
         rows.append(place_row(canvas, row, segments))
-        count = sum(1 for segment in segments for finger in segment if not finger.dummy)
+        count = sum(1 for segment, _ in segments for finger in segment if not finger.dummy)
         print(f"row {row['name']}: {count} fingers in {len(segments)} segments")
     capacitors = [device for base in CAPACITORS for device in owner[base]]
     for device in capacitors:
