@@ -485,12 +485,13 @@ def draw_sd_contact(canvas, net, x1, x2, w):
     return Contact(net, x1 + 70, x2 - 70, y1 - 60, "sd", "met1", )
 
 
-# Capacitor row: bottom plates leave on met3 at the right, top plates on met4 at the left
+# Capacitor row: plates hang below the channel, the bottom plate leaves on met3 at the right
+# and the top plate on met4 at the left, landing on met3 clear of its own MIM
 
 def place_capacitors(canvas, devices):
     canvas.cell = canvas.layout.create_cell(f"{CELL}_capacitors")
     contacts = []
-    x, bottom = 0, 0
+    x, bottom, top = 0, 0, 0
     for device in devices:
         w, l = snap(device.w), snap(device.l)
         plate_top, plate_bottom = device.nets
@@ -502,24 +503,24 @@ def place_capacitors(canvas, devices):
                      capm.right - MIM_VIA3, capm.top - MIM_VIA3)
 
         stub = min(800, (w - 400) // 2 // GRID * GRID)
-        landing = capm.bottom - MIM_M3 - MIM_CLEAR
-        canvas.box("met3", capm.right + MIM_M3 - stub, landing - 600, capm.right + MIM_M3, capm.bottom)
         contacts.append(Contact(plate_bottom, capm.right + MIM_M3 - stub, capm.right + MIM_M3,
-                                landing - 600, "gate", "met3"))
-        canvas.box("met4", capm.left, landing - 600, capm.left + stub, capm.bottom)
-        canvas.box("met3", capm.left, landing - 1200, capm.left + stub, landing - 600 + stub)
-        canvas.array("via3", VIA3, VIA3_PITCH, capm.left + 90, landing - 510,
-                     capm.left + stub - 90, landing - 690 + stub)
-        contacts.append(Contact(plate_top, capm.left, capm.left + stub, landing - 1200, "gate", "met3"))
+                                0, "sd", "met3"))
+        landing = MIM_CLEAR
+        canvas.box("met4", capm.left, capm.top - MIM_VIA3, capm.left + stub, landing + stub)
+        canvas.box("met3", capm.left, landing, capm.left + stub, landing + stub)
+        canvas.array("via3", VIA3, VIA3_PITCH, capm.left + 90, landing + 90,
+                     capm.left + stub - 90, landing + stub - 90)
+        contacts.append(Contact(plate_top, capm.left, capm.left + stub, landing, "sd", "met3"))
         for net in device.nets:
             canvas.count(net)
-        bottom = min(bottom, landing - 1200)
+        bottom = min(bottom, capm.bottom - MIM_M3)
+        top = max(top, landing + stub)
         x = capm.right + MIM_M3 + MIM_GAP
     return {"name": "capacitors", "cell": canvas.cell, "contacts": contacts,
-            "top": 0, "bottom": bottom, "wide": set()}
+            "top": top, "bottom": bottom, "wide": set()}
 
 
-# Channels of met2 tracks between the rows, joined by met3 spines at the right
+# Channels of met2 tracks between the rows, joined by met3 spines
 
 def channel(contacts, side, points, wide):
     nets = []
@@ -552,23 +553,39 @@ def stack(canvas, rows):
     return tracks
 
 
-def route(canvas, rows, tracks, right_edge):
+def find_spine(net, members, width, obstacles, spines, low, high):
+    y1 = min(track["y1"] for track in members) - 200
+    y2 = max(track["y2"] for track in members) + 200
+    left = max(min(track["x"]) for track in members)
+    right = min(max(track["x"]) for track in members)
+    if left + width <= right:
+        ideal = (left + right - width) // 2
+    else:
+        centers = sorted((min(track["x"]) + max(track["x"])) // 2 for track in members)
+        ideal = centers[len(centers) // 2] - width // 2
+    ideal = ideal // GRID * GRID
+
+    # try places nearest the ideal first
+    for step in range(0, (high - low) // 100 + 1):
+        for x in (ideal + step * 100, ideal - step * 100):
+            if x < low or x + width > high:
+                continue
+            box = db.Box(x, y1, x + width, y2)
+            clear = all(not box.enlarged(margin, margin).overlaps(other)
+                        for other, margin in obstacles)
+            clear = clear and all(not box.enlarged(SPINE_SPACE, SPINE_SPACE).overlaps(other)
+                                  for other in spines.values())
+            if clear:
+                return box
+    raise LayoutError(f"no room for the spine of {net}")
+
+
+def route(canvas, rows, tracks, low, high):
     canvas.cell = canvas.top
     wide = set().union(*(row["wide"] for row in rows))
 
-    # give every net with tracks in two channels a spine
-    channels = {}
-    for track in tracks:
-        channels.setdefault(track["net"], []).append(track)
-    spines = {}
-    x = right_edge + 2000
-    for net, members in channels.items():
-        if len(members) > 1:
-            width = SPINE_WIDE if net in wide else SPINE
-            spines[net] = (x, x + width)
-            x += width + SPINE_SPACE
-
-    # draw stripes from each contact to its track
+    # lay out each stripe from its contact to its track
+    stripes = []
     for row in rows:
         dy = row["offset"]
         for contact in row["contacts"]:
@@ -580,33 +597,48 @@ def route(canvas, rows, tracks, right_edge):
                     end = y + 400 if contact.side == "sd" else y - 400
                     canvas.box("met1", contact.x1, min(y, end), contact.x2, max(y, end), contact.net)
                 continue
-            track.setdefault("x", []).extend([contact.x1, contact.x2])
-            if contact.side == "sd":
-                y1, y2 = y, track["y2"]
-            else:
-                y1, y2 = track["y1"], y
-            canvas.box(contact.layer, contact.x1, y1, contact.x2, y2, contact.net)
-            if contact.layer == "met1":
-                canvas.array("via1", VIA1, VIA1_PITCH, contact.x1 + 55, track["y1"] + 85,
-                             contact.x2 - 55, track["y2"] - 85)
-            else:
-                canvas.array("via2", VIA2, VIA2_PITCH, contact.x1 + 65, track["y1"] + 65,
-                             contact.x2 - 65, track["y2"] - 65)
+            track.setdefault("x", []).extend([contact.x1 - 200, contact.x2 + 200])
+            y1, y2 = (y, track["y2"]) if contact.side == "sd" else (track["y1"], y)
+            stripes.append((contact, db.Box(contact.x1, y1, contact.x2, y2), track))
 
-    # draw tracks, spines and the vias between them
+    # place a met3 spine for every net with tracks in two channels, clear of the MIMs
+    obstacles = []
+    for contact, box, _ in stripes:
+        if contact.layer == "met3":
+            obstacles.append((box, 300))
+    for row in rows:
+        capm = canvas.index["capm"]
+        for shape in row["cell"].shapes(capm).each():
+            obstacles.append((shape.bbox().moved(0, row["offset"]), 1400))
+    channels = {}
     for track in tracks:
-        x1 = min(track["x"]) - 200
-        x2 = max(track["x"]) + 200
+        channels.setdefault(track["net"], []).append(track)
+    spines = {}
+    order = sorted((net for net, members in channels.items() if len(members) > 1),
+                   key=lambda net: (net not in wide, -len(channels[net])))
+    for net in order:
+        width = SPINE_WIDE if net in wide else SPINE
+        spines[net] = find_spine(net, channels[net], width, obstacles, spines, low, high)
+
+    # draw stripes, tracks, spines and the vias between them
+    for contact, box, track in stripes:
+        canvas.box(contact.layer, box.left, box.bottom, box.right, box.top, contact.net)
+        if contact.layer == "met1":
+            canvas.array("via1", VIA1, VIA1_PITCH, box.left + 55, track["y1"] + 85,
+                         box.right - 55, track["y2"] - 85)
+        else:
+            canvas.array("via2", VIA2, VIA2_PITCH, box.left + 65, track["y1"] + 65,
+                         box.right - 65, track["y2"] - 65)
+    for track in tracks:
+        x1, x2 = min(track["x"]), max(track["x"])
         spine = spines.get(track["net"])
         if spine:
-            x2 = spine[1] + 100
-            canvas.array("via2", VIA2, VIA2_PITCH, spine[0] + 85, track["y1"] + 65,
-                         spine[1] - 85, track["y2"] - 65)
+            x1, x2 = min(x1, spine.left - 100), max(x2, spine.right + 100)
+            canvas.array("via2", VIA2, VIA2_PITCH, spine.left + 85, track["y1"] + 65,
+                         spine.right - 85, track["y2"] - 65)
         canvas.box("met2", x1, track["y1"], x2, track["y2"])
-    for net, (x1, x2) in spines.items():
-        members = channels[net]
-        canvas.box("met3", x1, min(t["y1"] for t in members) - 200, x2,
-                   max(t["y2"] for t in members) + 200)
+    for spine in spines.values():
+        canvas.box("met3", spine.left, spine.bottom, spine.right, spine.top)
     return spines
 
 
@@ -656,10 +688,11 @@ def write_layout(netlist, output):
 
     # stack the rows, route and flatten
     tracks = stack(canvas, rows)
-    right_edge = max(row["cell"].bbox().right for row in rows)
+    low = min(row["cell"].bbox().left for row in rows)
+    high = max(row["cell"].bbox().right for row in rows)
     for row in rows:
         canvas.top.insert(db.CellInstArray(row["cell"].cell_index(), db.Trans(0, row["offset"])))
-    spines = route(canvas, rows, tracks, right_edge)
+    spines = route(canvas, rows, tracks, low, high)
     canvas.top.flatten(-1, True)
     label_ports(canvas, ports, -1000, canvas.top.bbox().top)
     print(f"routed {len(tracks)} tracks and {len(spines)} spines")
