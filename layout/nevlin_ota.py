@@ -24,7 +24,7 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
 
-# Placement, top row first. A centroid entry lists (side A, side B) pairs, outer pair first,
+# Placement, top row first. MIMs sit at the right end of a row. A centroid entry lists (side A, side B) pairs, outer pair first,
 # drawn in common centroid with a dummy at each end. An interleave entry alternates A and B.
 ROWS = [
     {"name": "tail", "kind": "pfet", "finger": 1.0, "sd": 0.6,
@@ -32,16 +32,17 @@ ROWS = [
     {"name": "loads", "kind": "pfet", "finger": 7.5, "sd": 0.6,
      "groups": [("interleave", ("xmlpf", "xmlnf")), ("interleave", ("xmlps", "xmlns")),
                 ("interleave", ("xmapt", "xmant")), ("centroid", [("xmup", "xmun")])]},
-    {"name": "amplifiers", "kind": "pfet", "finger": 20.0, "sd": 0.6,
-     "groups": [("interleave", ("xmap1", "xmap2")), ("interleave", ("xman1", "xman2"))]},
-    {"name": "triode", "kind": "nfet", "finger": 6.6, "sd": 1.0, "wide": True,
+    {"name": "amplifiers", "kind": "pfet", "finger": 25.0, "sd": 0.6,
+     "groups": [("interleave", ("xmap1", "xmap2")), ("interleave", ("xman1", "xman2"))],
+     "capacitors": ["xcgp", "xcfp", "xcgn", "xcfn"]},
+    {"name": "triode", "kind": "nfet", "finger": 6.6, "sd": 0.6, "wide_sd": 1.0,
      "groups": [("centroid", [("xmtp", "xmtn"), ("xmzp", "xmzn")]),
                 ("interleave", ("xmcp", "xmcn")),
                 ("plain", ["xmfp", "xmfn", "xmkp", "xmkn", "xmsgp", "xmsgn", "xmsop", "xmson"])]},
     {"name": "mirrors", "kind": "nfet", "finger": 16.0, "sd": 0.6,
-     "groups": [("interleave", ("xmap3", "xmap4")), ("interleave", ("xman3", "xman4"))]},
+     "groups": [("interleave", ("xmap3", "xmap4")), ("interleave", ("xman3", "xman4"))],
+     "capacitors": ["xcvt"]},
 ]
-CAPACITORS = ["xcgp", "xcfp", "xcgn", "xcfn", "xcvt"]
 
 # Rules in nm (grid 5 nm)
 GRID = 5
@@ -225,7 +226,7 @@ def assign(devices):
                 bases.append(entry)
             else:
                 bases.extend(entry)
-    bases.extend(CAPACITORS)
+        bases.extend(row.get("capacitors", []))
 
     owner = {}
     for device in devices:
@@ -304,18 +305,19 @@ def build_segments(row, owner):
                 half = len(outer) // 2
                 sequence = outer[:half] + sequence + outer[half:]
             bulk = bulk_of(sequence, row)
-            segments.append(([dummy(sequence[0], bulk)], bulk))
-            segments.append((sequence, bulk))
-            segments.append(([dummy(sequence[-1], bulk)], bulk))
+            sd = row.get("wide_sd", row["sd"])
+            segments.append(([dummy(sequence[0], bulk)], bulk, sd))
+            segments.append((sequence, bulk, sd))
+            segments.append(([dummy(sequence[-1], bulk)], bulk, sd))
         elif kind == "interleave":
             sequence = interleave(fingers(entry[0]), fingers(entry[1]))
-            segments.append((sequence, bulk_of(sequence, row)))
+            segments.append((sequence, bulk_of(sequence, row), row["sd"]))
         elif kind == "chain":
             sequence = fingers(entry)
-            segments.append((sequence, bulk_of(sequence, row)))
+            segments.append((sequence, bulk_of(sequence, row), row["sd"]))
         else:
             sequence = [finger for base in entry for finger in fingers(base)]
-            segments.append((sequence, bulk_of(sequence, row)))
+            segments.append((sequence, bulk_of(sequence, row), row["sd"]))
     return segments
 
 
@@ -394,16 +396,19 @@ def sequence_runs(segment):
     return runs
 
 
-def place_row(canvas, row, segments):
+def place_row(canvas, row, segments, owner):
     canvas.cell = canvas.layout.create_cell(f"{CELL}_{row['name']}")
-    sd = snap(row["sd"])
     kind = row["kind"]
-    wmax = max(finger.w for segment, _ in segments for finger in segment)
+    wmax = max(finger.w for segment, _, _ in segments for finger in segment)
     contacts, heads, islands = [], [], []
 
     # walk the fingers, sharing diffusion where nets and widths allow
     x = 0
-    for segment, bulk in segments:
+    wide = set()
+    for segment, bulk, sd in segments:
+        sd = snap(sd)
+        if sd > snap(row["sd"]):
+            wide |= {net for finger in segment for net in (finger.d, finger.s)}
         if not islands or islands[-1]["bulk"] != bulk:
             if islands:
                 x += ISLAND_GAP - DIFF_GAP
@@ -468,9 +473,10 @@ def place_row(canvas, row, segments):
             canvas.box("nwell", tap_x1 - WELL_MARGIN, lower - WELL_MARGIN, tap_x2 + WELL_MARGIN,
                        upper + TAP_HEIGHT + WELL_MARGIN)
 
-    wide = {island["bulk"] for island in islands}
-    if row.get("wide"):
-        wide |= {contact.net for contact in contacts if contact.side == "sd"}
+    contacts.extend(place_capacitors(canvas, row, owner, islands[-1]["x2"] + TAP_EXTEND + WELL_MARGIN,
+                                     upper + TAP_HEIGHT))
+
+    wide |= {island["bulk"] for island in islands}
     return {"name": row["name"], "cell": canvas.cell, "contacts": contacts,
             "top": upper + TAP_HEIGHT + 125, "bottom": lower - 125, "wide": wide}
 
@@ -485,39 +491,42 @@ def draw_sd_contact(canvas, net, x1, x2, w):
     return Contact(net, x1 + 70, x2 - 70, y1 - 60, "sd", "met1", )
 
 
-# Capacitor row: plates hang below the channel, the bottom plate leaves on met3 at the right
-# and the top plate on met4 at the left, landing on met3 clear of its own MIM
+# MIMs: the bottom plate leaves on met3 at the right, the top plate on met4 at the left,
+# landing on met3 clear of its own MIM
 
-def place_capacitors(canvas, devices):
-    canvas.cell = canvas.layout.create_cell(f"{CELL}_capacitors")
+def draw_capacitor(canvas, device, x, top):
+    w, l = snap(device.w), snap(device.l)
+    plate_top, plate_bottom = device.nets
+    stub = min(800, (w - 400) // 2 // GRID * GRID)
+    landing = top - stub
+    plate = landing - MIM_CLEAR
+    capm = db.Box(x + MIM_M3, plate - MIM_M3 - l, x + MIM_M3 + w, plate - MIM_M3)
+    canvas.box("capm", capm.left, capm.bottom, capm.right, capm.top)
+    canvas.box("met3", x, capm.bottom - MIM_M3, capm.right + MIM_M3, plate)
+    canvas.box("met4", capm.left, capm.bottom, capm.right, capm.top)
+    canvas.array("via3", VIA3, VIA3_PITCH, capm.left + MIM_VIA3, capm.bottom + MIM_VIA3,
+                 capm.right - MIM_VIA3, capm.top - MIM_VIA3)
+    canvas.box("met4", capm.left, capm.top - MIM_VIA3, capm.left + stub, top)
+    canvas.box("met3", capm.left, landing, capm.left + stub, top)
+    canvas.array("via3", VIA3, VIA3_PITCH, capm.left + 90, landing + 90,
+                 capm.left + stub - 90, top - 90)
+    for net in device.nets:
+        canvas.count(net)
+    contacts = [Contact(plate_bottom, capm.right + MIM_M3 - stub, capm.right + MIM_M3, plate, "sd", "met3"),
+                Contact(plate_top, capm.left, capm.left + stub, landing, "sd", "met3")]
+    return contacts, capm.right + MIM_M3
+
+
+def place_capacitors(canvas, row, owner, x, top):
     contacts = []
-    x, bottom, top = 0, 0, 0
-    for device in devices:
-        w, l = snap(device.w), snap(device.l)
-        plate_top, plate_bottom = device.nets
-        capm = db.Box(x + MIM_M3, -MIM_M3 - l, x + MIM_M3 + w, -MIM_M3)
-        canvas.box("capm", capm.left, capm.bottom, capm.right, capm.top)
-        canvas.box("met3", x, capm.bottom - MIM_M3, capm.right + MIM_M3, 0)
-        canvas.box("met4", capm.left, capm.bottom, capm.right, capm.top)
-        canvas.array("via3", VIA3, VIA3_PITCH, capm.left + MIM_VIA3, capm.bottom + MIM_VIA3,
-                     capm.right - MIM_VIA3, capm.top - MIM_VIA3)
-
-        stub = min(800, (w - 400) // 2 // GRID * GRID)
-        contacts.append(Contact(plate_bottom, capm.right + MIM_M3 - stub, capm.right + MIM_M3,
-                                0, "sd", "met3"))
-        landing = MIM_CLEAR
-        canvas.box("met4", capm.left, capm.top - MIM_VIA3, capm.left + stub, landing + stub)
-        canvas.box("met3", capm.left, landing, capm.left + stub, landing + stub)
-        canvas.array("via3", VIA3, VIA3_PITCH, capm.left + 90, landing + 90,
-                     capm.left + stub - 90, landing + stub - 90)
-        contacts.append(Contact(plate_top, capm.left, capm.left + stub, landing, "sd", "met3"))
-        for net in device.nets:
-            canvas.count(net)
-        bottom = min(bottom, capm.bottom - MIM_M3)
-        top = max(top, landing + stub)
-        x = capm.right + MIM_M3 + MIM_GAP
-    return {"name": "capacitors", "cell": canvas.cell, "contacts": contacts,
-            "top": top, "bottom": bottom, "wide": set()}
+    for base in row.get("capacitors", []):
+        for device in owner[base]:
+            if device.kind != "mim":
+                raise LayoutError(f"{device.name}: placed as a capacitor but is {device.kind}")
+            drawn, right = draw_capacitor(canvas, device, x + MIM_GAP, top)
+            contacts.extend(drawn)
+            x = right
+    return contacts
 
 
 # Channels of met2 tracks between the rows, joined by met3 spines
@@ -549,7 +558,7 @@ def stack(canvas, rows):
             tracks.append({"net": net, "y1": y - width, "y2": y, "side": "gate", "row": row})
             y -= width + TRACK_SPACE
         row["offset"] = offset
-        cursor = y - ROW_GAP
+        cursor = min(y, offset + row["cell"].bbox().bottom - CHANNEL_GAP) - ROW_GAP
     return tracks
 
 
@@ -676,15 +685,10 @@ def write_layout(netlist, output):
     rows = []
     for row in ROWS:
         segments = build_segments(row, owner)
-        rows.append(place_row(canvas, row, segments))
-        count = sum(1 for segment, _ in segments for finger in segment if not finger.dummy)
-        print(f"row {row['name']}: {count} fingers in {len(segments)} segments")
-    capacitors = [device for base in CAPACITORS for device in owner[base]]
-    for device in capacitors:
-        if device.kind != "mim":
-            raise LayoutError(f"{device.name}: placed as a capacitor but is {device.kind}")
-    rows.append(place_capacitors(canvas, capacitors))
-    print(f"row capacitors: {len(capacitors)} MIMs")
+        rows.append(place_row(canvas, row, segments, owner))
+        count = sum(1 for segment, _, _ in segments for finger in segment if not finger.dummy)
+        mims = sum(len(owner[base]) for base in row.get("capacitors", []))
+        print(f"row {row['name']}: {count} fingers in {len(segments)} segments, {mims} MIMs")
 
     # stack the rows, route and flatten
     tracks = stack(canvas, rows)
