@@ -24,7 +24,7 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
 
-# Placement, top row first. MIMs sit at the right end of a row. A centroid entry lists (side A, side B) pairs, outer pair first,
+# Placement, top row first. MIMs sit at either end of a row. A centroid entry lists (side A, side B) pairs, outer pair first,
 # drawn in common centroid with a dummy at each end. An interleave entry alternates A and B.
 ROWS = [
     {"name": "tail", "kind": "pfet", "finger": 1.0, "sd": 0.6,
@@ -32,13 +32,13 @@ ROWS = [
     {"name": "loads", "kind": "pfet", "finger": 7.5, "sd": 0.6,
      "groups": [("interleave", ("xmlpf", "xmlnf")), ("interleave", ("xmlps", "xmlns")),
                 ("interleave", ("xmapt", "xmant")), ("centroid", [("xmup", "xmun")])]},
-    {"name": "amplifiers", "kind": "pfet", "finger": 25.0, "sd": 0.6,
-     "groups": [("interleave", ("xmap1", "xmap2")), ("interleave", ("xman1", "xman2"))],
-     "capacitors": ["xcgp", "xcfp", "xcgn", "xcfn"]},
     {"name": "triode", "kind": "nfet", "finger": 6.6, "sd": 0.6, "wide_sd": 1.0,
      "groups": [("centroid", [("xmtp", "xmtn"), ("xmzp", "xmzn")]),
                 ("interleave", ("xmcp", "xmcn")),
-                ("plain", ["xmfp", "xmfn", "xmkp", "xmkn", "xmsgp", "xmsgn", "xmsop", "xmson"])]},
+                ("plain", ["xmfp", "xmkp", "xmsgp", "xmsop", "xmson", "xmsgn", "xmkn", "xmfn"])]},
+    {"name": "amplifiers", "kind": "pfet", "finger": 25.0, "sd": 0.6,
+     "groups": [("interleave", ("xmap1", "xmap2")), ("interleave", ("xman1", "xman2"))],
+     "left_capacitors": ["xcfp", "xcgp"], "capacitors": ["xcgn", "xcfn"]},
     {"name": "mirrors", "kind": "nfet", "finger": 16.0, "sd": 0.6,
      "groups": [("interleave", ("xmap3", "xmap4")), ("interleave", ("xman3", "xman4"))],
      "capacitors": ["xcvt"]},
@@ -226,7 +226,7 @@ def assign(devices):
                 bases.append(entry)
             else:
                 bases.extend(entry)
-        bases.extend(row.get("capacitors", []))
+        bases.extend(row.get("left_capacitors", []) + row.get("capacitors", []))
 
     owner = {}
     for device in devices:
@@ -284,7 +284,9 @@ def interleave(side_a, side_b):
     if len(side_a) != len(side_b):
         raise LayoutError(f"{side_a[0].device} and {side_b[0].device}: unequal finger counts "
                           f"({len(side_a)}, {len(side_b)}), cannot interleave")
-    return [finger for pair in zip(side_a, side_b) for finger in pair]
+    if len(side_a) % 2:
+        return [finger for pair in zip(side_a, side_b) for finger in pair]
+    return centroid(side_a, side_b)
 
 
 def bulk_of(fingers, row):
@@ -400,10 +402,14 @@ def place_row(canvas, row, segments, owner):
     canvas.cell = canvas.layout.create_cell(f"{CELL}_{row['name']}")
     kind = row["kind"]
     wmax = max(finger.w for segment, _, _ in segments for finger in segment)
-    contacts, heads, islands = [], [], []
+    heads, islands = [], []
 
     # walk the fingers, sharing diffusion where nets and widths allow
-    x = 0
+    upper = wmax + TAP_GAP
+    contacts, x = place_capacitors(canvas, row.get("left_capacitors", []), owner, -MIM_GAP,
+                                   upper + TAP_HEIGHT)
+    if contacts:
+        x += MIM_GAP + TAP_EXTEND + WELL_MARGIN
     wide = set()
     for segment, bulk, sd in segments:
         sd = snap(sd)
@@ -473,8 +479,9 @@ def place_row(canvas, row, segments, owner):
             canvas.box("nwell", tap_x1 - WELL_MARGIN, lower - WELL_MARGIN, tap_x2 + WELL_MARGIN,
                        upper + TAP_HEIGHT + WELL_MARGIN)
 
-    contacts.extend(place_capacitors(canvas, row, owner, islands[-1]["x2"] + TAP_EXTEND + WELL_MARGIN,
-                                     upper + TAP_HEIGHT))
+    drawn, _ = place_capacitors(canvas, row.get("capacitors", []), owner,
+                                islands[-1]["x2"] + TAP_EXTEND + WELL_MARGIN, upper + TAP_HEIGHT)
+    contacts.extend(drawn)
 
     wide |= {island["bulk"] for island in islands}
     return {"name": row["name"], "cell": canvas.cell, "contacts": contacts,
@@ -517,16 +524,16 @@ def draw_capacitor(canvas, device, x, top):
     return contacts, capm.right + MIM_M3
 
 
-def place_capacitors(canvas, row, owner, x, top):
+def place_capacitors(canvas, bases, owner, x, top):
     contacts = []
-    for base in row.get("capacitors", []):
+    for base in bases:
         for device in owner[base]:
             if device.kind != "mim":
                 raise LayoutError(f"{device.name}: placed as a capacitor but is {device.kind}")
             drawn, right = draw_capacitor(canvas, device, x + MIM_GAP, top)
             contacts.extend(drawn)
             x = right
-    return contacts
+    return contacts, x
 
 
 # Channels of met2 tracks between the rows, joined by met3 spines
