@@ -4,7 +4,7 @@
 import math
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -24,8 +24,10 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
 
-# Placement, top row first. MIMs sit at either end of a row. A centroid entry lists (side A, side B) pairs, outer pair first,
-# drawn in common centroid with a dummy at each end. An interleave entry alternates A and B.
+# Placement, top row first, keyed on instance names (xmtp also takes xmtp1, xmtp2, ...).
+# A centroid entry lists (side A, side B) pairs, outer pair first, drawn in common centroid
+# with a dummy at each end. An interleave entry alternates A and B, ABBA where it can.
+# MIMs sit at either end of a row.
 ROWS = [
     {"name": "tail", "kind": "pfet", "finger": 1.0, "sd": 0.6,
      "groups": [("chain", "xms")]},
@@ -74,6 +76,7 @@ ROW_GAP = 800
 MIM_GAP = 3000
 MIM_M3 = 140
 MIM_VIA3 = 140
+# Magic's capm.11 keeps unrelated met3 1.34 um from a MIM, which the top-plate landing must respect.
 MIM_CLEAR = 1600
 
 
@@ -110,12 +113,6 @@ class Finger:
     w: int
     l: int
     dummy: bool = False
-
-
-@dataclass
-class Net:
-    points: int = 0
-    met1: list = field(default_factory=list)
 
 
 # Read the subcircuit
@@ -184,12 +181,11 @@ def read_instance(tokens):
     for key in ("m", "mult", "nf"):
         if key in params and parse_value(params[key], name, key) != 1:
             raise LayoutError(f"{name}: {key}={params[key]} is not supported, repeat the instance")
-    width_key, length_key = ("w", "l")
-    for key in (width_key, length_key):
+    for key in ("w", "l"):
         if key not in params:
             raise LayoutError(f"{name}: no {key.upper()}")
-    w = parse_value(params[width_key], name, "W")
-    l = parse_value(params[length_key], name, "L")
+    w = parse_value(params["w"], name, "W")
+    l = parse_value(params["l"], name, "L")
     if w <= 0 or l <= 0:
         raise LayoutError(f"{name}: W and L must be positive")
     return Device(name, kind, nets, w, l)
@@ -404,12 +400,13 @@ def place_row(canvas, row, segments, owner):
     wmax = max(finger.w for segment, _, _ in segments for finger in segment)
     heads, islands = [], []
 
-    # walk the fingers, sharing diffusion where nets and widths allow
+    # draw the MIMs at the left end
     upper = wmax + TAP_GAP
     contacts, x = place_capacitors(canvas, row.get("left_capacitors", []), owner, -MIM_GAP,
                                    upper + TAP_HEIGHT)
-    if contacts:
-        x += MIM_GAP + TAP_EXTEND + WELL_MARGIN
+    x = x + MIM_GAP + TAP_EXTEND + WELL_MARGIN if contacts else 0
+
+    # walk the fingers, sharing diffusion where nets and widths allow
     wide = set()
     for segment, bulk, sd in segments:
         sd = snap(sd)
@@ -450,7 +447,6 @@ def place_row(canvas, row, segments, owner):
     # draw diffusion, implants, well and tap strips above and below each island
     implant, tap_implant = ("nsdm", "psdm") if kind == "nfet" else ("psdm", "nsdm")
     boundary = wmax + TAP_GAP // 2 // GRID * GRID
-    upper = wmax + TAP_GAP
     lower = licon_bottom - 100 - TAP_GAP - TAP_HEIGHT
     for island in islands:
         x1, x2, bulk = island["x1"], island["x2"], island["bulk"]
@@ -479,6 +475,7 @@ def place_row(canvas, row, segments, owner):
             canvas.box("nwell", tap_x1 - WELL_MARGIN, lower - WELL_MARGIN, tap_x2 + WELL_MARGIN,
                        upper + TAP_HEIGHT + WELL_MARGIN)
 
+    # draw the MIMs at the right end
     drawn, _ = place_capacitors(canvas, row.get("capacitors", []), owner,
                                 islands[-1]["x2"] + TAP_EXTEND + WELL_MARGIN, upper + TAP_HEIGHT)
     contacts.extend(drawn)
@@ -495,7 +492,7 @@ def draw_sd_contact(canvas, net, x1, x2, w):
     canvas.box("li1", center - 85, y1 - 80, center + 85, y2 + 80)
     canvas.array("mcon", MCON, MCON_PITCH, center - 85, y1, center + 85, y2)
     canvas.count(net)
-    return Contact(net, x1 + 70, x2 - 70, y1 - 60, "sd", "met1", )
+    return Contact(net, x1 + 70, x2 - 70, y1 - 60, "sd", "met1")
 
 
 # MIMs: the bottom plate leaves on met3 at the right, the top plate on met4 at the left,
