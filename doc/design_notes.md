@@ -94,21 +94,21 @@ Fix: attempt 3 is the circuit. The row is met with two samples to spare, so the 
 
 ## Layout
 
-One transconductor is drawn by `layout/nevlin_ota.py`, a klayout.db script that `make layout` runs into `build/layout/nevlin_ota.gds`. It reads every device, its nets, W and L from `spice/nevlin_ota.spice` and places it by its instance name, so a device that has no place, a size it cannot read or a missing file stops it with an error. Devices sit in five rows of fingers, each row with its own cell before the whole is flattened:
+One transconductor is drawn by `layout/nevlin_ota.py`, a klayout.db script that `make layout` runs into `build/layout/nevlin_ota.gds`. It reads every device, its nets, W and L from `spice/nevlin_ota.spice` and places it by its instance name (xmtp also takes xmtp1, xmtp2 and so on), so the netlist and the layout cannot differ. A device that has no place, a size it cannot read or a missing file stops it with an error. Devices sit in five rows of fingers, each row drawn in its own cell before the whole is flattened:
 
 | Row | Contents | Arrangement |
 |---|---|---|
 | tail | xms1 to xms4 | one diffusion, the series nodes shared |
-| loads | xmlpf/xmlnf, xmlps/xmlns, xmapt/xmant, xmup/xmun | loads and tails interleaved, the subthreshold pair in common centroid with a dummy at each end |
-| amplifiers | xmap1/xmap2 and xman1/xman2 in two wells on their tail nodes, xcgp, xcfp, xcgn, xcfn | interleaved |
+| loads | xmlpf/xmlnf, xmlps/xmlns, xmapt/xmant, xmup/xmun | interleaved, the subthreshold pair in common centroid with a dummy at each end |
 | triode | xmtp/xmtn around xmzp/xmzn, xmcp/xmcn, followers, sinks and power-down switches | triode and neutralization devices in one common centroid with a dummy at each end, cascodes interleaved |
+| amplifiers | xcfp, xcgp, xmap1/xmap2 and xman1/xman2 in two wells on their tail nodes, xcgn, xcfn | interleaved |
 | mirrors | xmap3/xmap4, xman3/xman4, xcvt | interleaved |
 
-Each finger's source and drain are taken up by a met1 stripe to a met2 track of its net in the channel above the row, and each gate down from a contacted head to a track in the channel below. A net with tracks in more than one channel is joined by a met3 spine placed over its own tracks and kept 1.4 um from every MIM. The triode pair's contacts are 1 um wide, and its drains, sources and every bulk run on 0.8 um tracks and 1 um spines. Every island has a tap strip above and below its diffusion, and the N taps are wired to their well's net. Ports are labelled on met1 in the top cell. The port pdb reaches no device in the netlist, so it is labelled on a met1 pad of its own, which LVS accepts.
+Interleaved groups of even finger count are ordered ABBA, like the common-centroid ones. Each finger's source and drain are taken up by a met1 stripe to a met2 track of its net in the channel above the row, and each gate down from a contacted head to a track in the channel below. A net with tracks in more than one channel is joined by a met3 spine placed over its own tracks and kept 1.4 um from every MIM. The triode pair's contacts are 1 um wide, and its drains, sources and every bulk run on 0.8 um tracks and 1 um spines. Every well island has a tap strip above and below its diffusion, and the N taps are wired to their well's net. Ports are labelled on met1 in the top cell. The port pdb reaches no device in the netlist, so it is labelled on a met1 pad of its own, which LVS accepts.
 
-You can check that the script follows a netlist with fingered triode devices by splitting xmtp and xmtn into four W=3.26 instances each. That copy was drawn and passed Magic DRC, the kit's KLayout deck and netgen LVS (`signoff run --only drc,lvs` on a configuration pointing at the copy, 19003 um2 with the earlier placement).
+To check that the script follows a fingered netlist, xmtp and xmtn were split into four W=3.26 instances each in a copy of the netlist. That copy was drawn by the same script and passed Magic DRC, the kit's KLayout deck and netgen LVS (`signoff run --only drc,lvs` on a configuration pointing at the copy, 11748 um2).
 
-Results of `signoff run signoff/nevlin_ota.toml -j 2` on commit 829c66a, extracted layout with capacitance only:
+Results of `signoff run signoff/nevlin_ota.toml -j 2` on commit 9371d1c, extracted layout with capacitance only:
 
 | Check | Result |
 |---|---|
@@ -117,15 +117,17 @@ Results of `signoff run signoff/nevlin_ota.toml -j 2` on commit 829c66a, extract
 | netgen LVS | 39 devices and 13 ports match |
 | Gm deviation, typical / slow / fast | 0.082 / 0.464 / 0.585 % (limit 1.5 %) |
 | Gm at zero input, typical / slow / fast | 89.81 / 102.37 / 69.18 uS |
-| Gm phase at 10.03 MHz, typical / slow / fast | -0.89 / -0.63 / -1.34 degrees |
+| Gm phase at 10.03 MHz, typical / slow / fast | -0.55 / -0.31 / -0.91 degrees |
 | area | 11388 um2 (96.5 x 118.0 um) |
-| wiring capacitance | 962 fF, all nets |
+| wiring capacitance | 870 fF over all nets, 66 fF on gp, 56 fF on gn, 82 fF on rp, 78 fF on rn |
 | planted fault (crossed centroid drains) | caught by LVS |
 
-The schematic reads -0.24 degrees and 90.40 uS at typical in the same bench (`signoff sim signoff/nevlin_ota.toml gm_sweep --corner typical --schematic`), so the drawn parasitics add 0.65 degrees of lag and take 0.65% off Gm.
+The schematic reads -0.24, +0.005 and -0.53 degrees with 90.40, 103.49 and 69.17 uS in the same bench (`signoff sim signoff/nevlin_ota.toml gm_sweep --corner CORNER --schematic`).
 
 **Diffusion too far from a tap.** With one tap strip above each row, the 16 um mirror fingers and 20 um amplifier fingers left diffusion more than 15 um from a tap, and Magic reported 30 LU.3 and 6 LU.2 errors (`signoff run signoff/nevlin_ota.toml --only drc,lvs`). Fix: a second strip below the gate heads, joined to the first at both ends of the island.
 
 **Two via2 arrays merged into a bar.** A spine placed over its own net's MIM stub put its via2 array on top of the stub's, and the KLayout deck reported six via2.1a_b errors (via2 longer than 0.2 um). Fix: spines keep 0.3 um from every MIM stripe, whatever its net.
 
-**First placement was large.** One row for each group, dummies on every matched group and spines along the right edge gave 31530 um2 and 1715 fF of wiring capacitance, because every track crossed the cell to reach its spine. Fix: dummies only on the two common-centroid groups, wells shared by bulk within a row, spines over their own tracks and the MIMs at the ends of the two tallest rows, 11388 um2 and 962 fF.
+**First placement was large.** One row for each group, dummies on every matched group and spines along the right edge gave 31530 um2 and 1715 fF of wiring capacitance, because every track crossed the cell to reach its spine. Fix: dummies only on the two common-centroid groups, wells shared by bulk within a row, spines over their own tracks and the MIMs at the ends of the two tallest rows.
+
+**Wiring on the cascode gates lags Gm.** The first compact layout lagged Gm by 0.89, 0.63 and 1.34 degrees at typical, slow and fast, against 0.24, 0.00 and 0.53 on the schematic. The extracted netlist with the capacitors on gp and gn removed read 0.26 degrees at typical, while removing those on rp and rn, inp and inn, mp and mn or tp and tn each moved it by under 0.12 degrees. The 60 to 70 fF of wiring on each cascode gate sits beside the 80 fF of xcgp, so the feed-forward of xcfp moves the gate less than the schematic assumed. Reordering the rows (triode row under the loads) and the ABBA order cut the lag to the figures in the table. Fix, not made because the netlist is not part of the layout: in a copy of the netlist with xcgp and xcgn at w = l = 4.2 the drawn transconductor reads -0.21, +0.03 and -0.54 degrees (3.4 gives -0.11, +0.14 and -0.42), the schematic's figures, with the same Gm deviation. The regulation loop's peaking and margin were not run with that change.
