@@ -14,13 +14,21 @@ SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (
 def main():
     if len(sys.argv) != 4:
         sys.exit("usage: plot_layout.py LAYOUT.gds PICTURE.png WIDTH")
-    source, picture, width = sys.argv[1], sys.argv[2], int(sys.argv[3])
+    source, picture, width = sys.argv[1:]
+    if not width.isdigit() or int(width) < 1:
+        sys.exit(f"plot_layout.py: error: width {width} is not a positive number of pixels")
+    width = int(width)
     if not os.path.isfile(source):
         sys.exit(f"plot_layout.py: error: {source} not found")
 
     # load the layout with the kit's colours
     view = lay.LayoutView()
-    view.load_layout(source, True)
+    try:
+        view.load_layout(source, True)
+    except RuntimeError as error:
+        sys.exit(f"plot_layout.py: error: cannot read {source}: {error}")
+    if view.cellview(0).layout().top_cell() is None:
+        sys.exit(f"plot_layout.py: error: {source} has no single top cell")
     if os.path.isfile(LAYER_PROPERTIES):
         view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
