@@ -131,3 +131,10 @@ The schematic reads -0.24, +0.005 and -0.53 degrees with 90.40, 103.49 and 69.17
 **First placement was large.** One row for each group, dummies on every matched group and spines along the right edge gave 31530 um2 and 1715 fF of wiring capacitance, because every track crossed the cell to reach its spine. Fix: dummies only on the two common-centroid groups, wells shared by bulk within a row, spines over their own tracks and the MIMs at the ends of the two tallest rows.
 
 **Wiring on the cascode gates lags Gm.** The first compact layout lagged Gm by 0.89, 0.63 and 1.34 degrees at typical, slow and fast, against 0.24, 0.00 and 0.53 on the schematic. The extracted netlist with the capacitors on gp and gn removed read 0.26 degrees at typical, while removing those on rp and rn, inp and inn, mp and mn or tp and tn each moved it by under 0.12 degrees. The 60 to 70 fF of wiring on each cascode gate sits beside the 80 fF of xcgp, so the feed-forward of xcfp moves the gate less than the schematic assumed. Reordering the rows (triode row under the loads) and the ABBA order cut the lag to the figures in the table. Fix, not made because the netlist is not part of the layout: in a copy of the netlist with xcgp and xcgn at w = l = 4.2 the drawn transconductor reads -0.21, +0.03 and -0.54 degrees (3.4 gives -0.11, +0.14 and -0.42), the schematic's figures, with the same Gm deviation. The regulation loop's peaking and margin were not run with that change.
+
+| Filter with four drawn transconductors (`ac`) | Pole, typical (Mrad/s) | Q, typical | Pole, fast (Mrad/s) | Q, fast |
+|---|---|---|---|---|
+| as drawn | 57.68 | 1.334 | 48.21 | 1.377 |
+| xcgp and xcgn at 4.2 um | 58.04 | 1.299 | 48.54 | 1.343 |
+
+These come from a copy of `signoff/nevlin.toml` outside the project that gives nevlin_ota its layout key, with C1 and C2 as they are (`signoff sim COPY ac --corner CORNER`). The lag raises Q by about 0.035 at both corners, which a C2/C1 trim can also absorb, and the pole falls about 8% below 63.0 Mrad/s until C1 and C2 are trimmed for the drawn parasitics.
