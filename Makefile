@@ -29,10 +29,11 @@ signoff: layout
 		signoff run $$config || exit 1; \
 	done
 
-# transconductor layout from its netlist, always redrawn because it takes a second
+# draw the transconductor from its netlist, every time since it takes a second
 layout:
 	$(PYTHON_EXE) layout/nevlin_ota.py spice/nevlin_ota.spice $(LAYOUT)
 
+# picture of the drawn transconductor for the docs
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT) doc/nevlin_ota_layout.png 480
 
