@@ -1,4 +1,5 @@
 Nevlin transconductor DC sweep
+.include spice/nevlin_bias.spice
 .include benches/lib/fixture.inc
 
 vdd vdd 0 {vdd}
