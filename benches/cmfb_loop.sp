@@ -24,7 +24,7 @@ xreplica vdd drive vtun pd steered_gates
 .ends loop_break
 
 vdd vdd 0 {vdd}
-vtun vtun 0 0.11
+vtun vtun 0 0.10
 vpd pd 0 0
 vzero zero 0 0
 vinject injection 0 dc 0 ac 1

@@ -3,7 +3,7 @@ Nevlin supply current, active and powered down
 .include benches/lib/fixture.inc
 
 vdd vdd 0 {vdd}
-vtun vtun 0 0.11
+vtun vtun 0 0.10
 vpd pd 0 pwl(0 0 2.5u 0 2.501u {vdd})
 xref ibias reference
 xdut vdd 0 inp inn outp outn vtun ibias pd vcm nevlin_biquad

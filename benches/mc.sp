@@ -3,7 +3,7 @@ Nevlin mismatch sample
 .include benches/lib/fixture.inc
 
 vdd vdd 0 {vdd}
-vtun vtun 0 0.11
+vtun vtun 0 0.10
 vpd pd 0 0
 
 * one transconductor with outputs held at vcm

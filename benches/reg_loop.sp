@@ -11,7 +11,7 @@ vzero zero 0 0
 xdrive vcm inp inn zero 0 drive
 
 * tuning source with 1 kOhm output resistance
-vtunsource tunesource 0 dc 0.11 ac 1
+vtunsource tunesource 0 dc 0.10 ac 1
 rtun tunesource vtun 1k
 
 .control

@@ -4,12 +4,15 @@
 Vdd vdd 0 {vdd}
 
 * drains held at vtun
-Vtun vtun 0 0.11
+Vtun vtun 0 0.10
 
-* threshold replica, same size as the transconductor's triode device
+* threshold replica, the transconductor's triode fingers
 Vrg rg 0 0.8
 Vrd rd vtun 0
-XMr rd rg 0 0 sky130_fd_pr__nfet_01v8 W=13.03 L=2 ad=3.7787 as=3.7787 pd=26.64 ps=26.64
+XMr1 rd rg 0 0 sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
+XMr2 rd rg 0 0 sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
+XMr3 rd rg 0 0 sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
+XMr4 rd rg 0 0 sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
 
 * bare triode pair with grounded sources
 Vcm cm 0 1.03
@@ -18,11 +21,17 @@ Ep inp cm vin 0 0.5
 En inn cm vin 0 -0.5
 Vdp dp vtun 0
 Vdn dn vtun 0
-XMp dp inp 0 0 sky130_fd_pr__nfet_01v8 W=13.03 L=2 ad=3.7787 as=3.7787 pd=26.64 ps=26.64
-XMn dn inn 0 0 sky130_fd_pr__nfet_01v8 W=13.03 L=2 ad=3.7787 as=3.7787 pd=26.64 ps=26.64
+XMp1 dp inp 0 0 sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
+XMp2 dp inp 0 0 sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
+XMp3 dp inp 0 0 sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
+XMp4 dp inp 0 0 sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
+XMn1 dn inn 0 0 sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
+XMn2 dn inn 0 0 sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
+XMn3 dn inn 0 0 sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
+XMn4 dn inn 0 0 sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
 
 .control
-save all @m.xmp.msky130_fd_pr__nfet_01v8[vdsat] @m.xmn.msky130_fd_pr__nfet_01v8[vdsat]
+save all @m.xmp1.msky130_fd_pr__nfet_01v8[vdsat] @m.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
 
 * sweep the replica gate at vds = vtun
 dc Vrg 0.3 1.5 0.005
@@ -41,7 +50,7 @@ while k < npts - 1
   end
   let k = k + 1
 end
-let vth = vg[best] - id[best] / gmv[best] - 0.055
+let vth = vg[best] - id[best] / gmv[best] - 0.05
 
 * set vcm 0.46 V above the threshold, as the bias block does
 let vcmv = vth + 0.46
@@ -51,7 +60,7 @@ echo "vcm_v = $&vcmv"
 
 * sweep the differential input over +-300 mV
 dc Vin -0.3 0.3 0.005
-wrdata triode_pair.txt v(inp) v(inn) i(Vdp) i(Vdn) @m.xmp.msky130_fd_pr__nfet_01v8[vdsat] @m.xmn.msky130_fd_pr__nfet_01v8[vdsat]
+wrdata triode_pair.txt v(inp) v(inn) i(Vdp) i(Vdn) @m.xmp1.msky130_fd_pr__nfet_01v8[vdsat] @m.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
 .endc
 
 .end

@@ -1,7 +1,7 @@
 Nevlin pole frequency at the ends of the vtun range
 .include spice/nevlin_biquad.spice
 .include benches/lib/fixture.inc
-.param vtune=0.075
+.param vtune=0.07
 
 vdd vdd 0 {vdd}
 vtun vtun 0 {vtune}

@@ -3,7 +3,7 @@ Nevlin wake-up from power-down
 .include benches/lib/fixture.inc
 
 vdd vdd 0 {vdd}
-vtun vtun 0 0.11
+vtun vtun 0 0.10
 vpd pd 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
 xref ibias reference
 xdut vdd 0 inp inn outp outn vtun ibias pd vcm nevlin_biquad

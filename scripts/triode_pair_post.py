@@ -6,7 +6,7 @@ import sys
 import numpy as np
 from scipy.optimize import curve_fit
 
-VTUN = 0.11
+VTUN = 0.10
 OVERDRIVE_SPAN = 0.15
 SWEEP_HALF = 0.3
 

@@ -1,12 +1,6 @@
 * Nevlin bias generator
 .subckt nevlin_bias vdd vss ibias pd vtun vcm nbias ptail pbias pdb
 
-* replica triode width
-* Each of the two stacked replica devices is as wide as the transconductor's triode device, so the stack
-* carries half its current. The value sits 1.5% above 13.03 to make up the stack's small deficit and the
-* current that the pbias diode loses to its larger drain voltage.
-.param replica_width=13.22
-
 * power-down inverter
 xinverter_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates of all blocks, L=0.35 for low leakage
 xinverter_n pdb pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pdb low in power-down, L=0.35 for low leakage
@@ -65,10 +59,18 @@ xvcm_diode4 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.88 ad=0.1218 as=0
 xclamp_vcm vcm pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vcm to vss in power-down
 
 * replica triode branch
-xtriode1 replica vcm midpoint vss sky130_fd_pr__nfet_01v8 W={replica_width} L=2 ad={replica_width*0.29} as={replica_width*0.29} pd={2*replica_width+0.58} ps={2*replica_width+0.58} $ upper half of the replica stack
-xtriode2 midpoint vcm vss vss sky130_fd_pr__nfet_01v8 W={replica_width} L=2 ad={replica_width*0.29} as={replica_width*0.29} pd={2*replica_width+0.58} ps={2*replica_width+0.58} $ lower half, the stack acts as L=4
+* Each half of the stack repeats the transconductor's triode fingers, so it carries half a triode
+* current with the same narrow-width loss.
+xtriode_upper1 replica vcm midpoint vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ upper half of the replica stack, one finger of the triode device
+xtriode_upper2 replica vcm midpoint vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xtriode_upper1
+xtriode_upper3 replica vcm midpoint vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xtriode_upper1
+xtriode_upper4 replica vcm midpoint vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xtriode_upper1
+xtriode_lower1 midpoint vcm vss vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ lower half, the stack acts as L=4
+xtriode_lower2 midpoint vcm vss vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xtriode_lower1
+xtriode_lower3 midpoint vcm vss vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xtriode_lower1
+xtriode_lower4 midpoint vcm vss vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xtriode_lower1
 xcascode pbias regulate replica vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, keeps the amplifier output near its mirror voltage
-xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same size as one fixed load, carries half a triode current
+xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=3 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ same size as one fixed load, carries half a triode current
 xclamp_pbias pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamps pbias to vdd in power-down
 xclamp_replica replica pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the replica drain at vss instead of letting it float negative
 

@@ -3,14 +3,26 @@
 
 * triode input pair
 * The device on inp pulls its current from outn, so a positive input drives current into outp.
-xmtp rp inp vss vss sky130_fd_pr__nfet_01v8 W=13.03 L=2 ad=3.7787 as=3.7787 pd=26.64 ps=26.64 $ beta*vtun = 180 uS for Gm = 90 uS at vtun 0.11 V, 26 um2 for matching
-xmtn rn inn vss vss sky130_fd_pr__nfet_01v8 W=13.03 L=2 ad=3.7787 as=3.7787 pd=26.64 ps=26.64 $ as xmtp
+xmtp1 rp inp vss vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ four fingers give beta*vtun = 180 uS (Gm 90 uS) at vtun 0.10 V, 30 um2 per side for matching
+xmtp2 rp inp vss vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xmtp1
+xmtp3 rp inp vss vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xmtp1
+xmtp4 rp inp vss vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xmtp1
+xmtn1 rn inn vss vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xmtp1
+xmtn2 rn inn vss vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xmtp1
+xmtn3 rn inn vss vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xmtp1
+xmtn4 rn inn vss vss sky130_fd_pr__nfet_01v8 W=3.68 L=2 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xmtp1
 
 * gate-drain neutralization
 * Each MOS capacitor returns the opposite input to the regulated drain. It cancels the triode device's
 * gate-to-drain current, which alone lags Gm by 2 degrees at 10 MHz.
-xmzp rp inn rp vss sky130_fd_pr__nfet_01v8 W=13.03 L=1 ad=3.7787 as=3.7787 pd=26.64 ps=26.64 $ half the triode gate area matches its Cgd at vds = vtun, and tracks it over corners
-xmzn rn inp rn vss sky130_fd_pr__nfet_01v8 W=13.03 L=1 ad=3.7787 as=3.7787 pd=26.64 ps=26.64 $ as xmzp
+xmzp1 rp inn rp vss sky130_fd_pr__nfet_01v8 W=3.68 L=1 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ one per triode finger, half its gate area matches its Cgd at vds = vtun and tracks it over corners
+xmzp2 rp inn rp vss sky130_fd_pr__nfet_01v8 W=3.68 L=1 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xmzp1
+xmzp3 rp inn rp vss sky130_fd_pr__nfet_01v8 W=3.68 L=1 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xmzp1
+xmzp4 rp inn rp vss sky130_fd_pr__nfet_01v8 W=3.68 L=1 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xmzp1
+xmzn1 rn inp rn vss sky130_fd_pr__nfet_01v8 W=3.68 L=1 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xmzp1
+xmzn2 rn inp rn vss sky130_fd_pr__nfet_01v8 W=3.68 L=1 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xmzp1
+xmzn3 rn inp rn vss sky130_fd_pr__nfet_01v8 W=3.68 L=1 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xmzp1
+xmzn4 rn inp rn vss sky130_fd_pr__nfet_01v8 W=3.68 L=1 ad=1.0672 as=1.0672 pd=7.94 ps=7.94 $ as xmzp1
 
 * cascodes
 xmcp outn gp rp vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion gives the most gm for 78 uA, short L keeps its gate light
@@ -24,7 +36,7 @@ xmap2 mp vtun tp tp sky130_fd_pr__pfet_01v8 W=100 L=2 ad=29 as=29 pd=200.58 ps=2
 xmap3 mp mp vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long mirror, low gm and large area for offset, pole below 10 MHz
 xmap4 gp mp vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
 xcgp gp vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 mult=1 $ 80 fF, the dominant pole of the regulation loop
-xcfp gp inp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 mult=1 $ 25 fF feedforward, see below
+xcfp gp inp sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 mult=1 $ 25 fF feedforward, see below
 xmsgp gp pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the cascode gate in power-down
 
 * regulation amplifier for rn
@@ -34,7 +46,7 @@ xman2 mn vtun tn tn sky130_fd_pr__pfet_01v8 W=100 L=2 ad=29 as=29 pd=200.58 ps=2
 xman3 mn mn vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
 xman4 gn mn vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
 xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 mult=1 $ as xcgp
-xcfn gn inn sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 mult=1 $ as xcfp
+xcfn gn inn sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 mult=1 $ as xcfp
 xmsgn gn pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmsgp
 
 * vtun decoupling
@@ -48,9 +60,9 @@ xcvt vtun vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1 $ 1 pF, under 0.7 
 * 100 um2 amplifier inputs.
 
 * output loads
-xmlpf outp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ fixed part, size agreed with the bias block
+xmlpf outp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=3 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ fixed part, size agreed with the bias block
 xmlps outp cmc vdd vdd sky130_fd_pr__pfet_01v8 W=21 L=1.4 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ steered part, 29 um2 for offset, as strong as the fixed part for start-up
-xmlnf outn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xmlpf
+xmlnf outn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=3 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ as xmlpf
 xmlns outn cmc vdd vdd sky130_fd_pr__pfet_01v8 W=21 L=1.4 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ as xmlps
 
 * output pull-downs

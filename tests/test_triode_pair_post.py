@@ -35,8 +35,8 @@ def test_known_theta_and_cubic_term(tmp_path):
     assert values["a3_per_v2"] == pytest.approx(-1.5 / 90, rel=0.01)
     # Gm(0.3 V) = a1 + 3 a3 0.09, so -0.45%
     assert values["gm_dev_bare_signed_pct"] == pytest.approx(-0.45, abs=0.01)
-    assert values["knee_margin_low_mv"] == pytest.approx(120.0, abs=0.5)
-    assert values["knee_margin_high_mv"] == pytest.approx(120.0, abs=0.5)
+    assert values["knee_margin_low_mv"] == pytest.approx(130.0, abs=0.5)
+    assert values["knee_margin_high_mv"] == pytest.approx(130.0, abs=0.5)
 
 
 @pytest.mark.parametrize("broken", ["missing", "empty", "garbled"])

@@ -68,7 +68,7 @@ def write_plain(name, columns):
     print(f"wrote {name}")
 
 
-def triode(beta=2.4e-3, vth=0.57, theta=0.2, vtun=0.11, vcm=1.03, a1=90e-6, a3=-1.5e-6):
+def triode(beta=2.4e-3, vth=0.57, theta=0.2, vtun=0.10, vcm=1.03, a1=90e-6, a3=-1.5e-6):
     """A replica sweep with a known theta and a pair sweep with a known cubic term."""
     gate = np.arange(0.3, 1.5001, 0.005)
     overdrive = gate - vth
