@@ -25,7 +25,7 @@ xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=10.87 l=10.87 mult=1 $ 0.25 pF, trimmed 
 xc1b xn xp sky130_fd_pr__cap_mim_m3_1 w=10.87 l=10.87 mult=1 $ as xc1a, reversed so both nodes see the same bottom plate
 
 * C2 as antiparallel halves
-xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=13.24 l=13.24 mult=1 $ 0.42 pF; C2 over C1 trimmed for Q 1.32 at typical, which absorbs the Q loss of the 0.3 to 0.5 MOhm outputs
+xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=13.24 l=13.24 mult=1 $ 0.35 pF; C2 over C1 trimmed for Q 1.35 at typical, the middle of the Q spread over the corners at 0 and 85 C
 xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=13.24 l=13.24 mult=1 $ as xc2a, reversed
 
 * grounded common-mode capacitance for the CMFB loops

@@ -36,7 +36,7 @@ xmap2 mp vtun tp tp sky130_fd_pr__pfet_01v8 W=100 L=2 ad=29 as=29 pd=200.58 ps=2
 xmap3 mp mp vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long mirror, low gm and large area for offset, pole below 10 MHz
 xmap4 gp mp vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
 xcgp gp vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 mult=1 $ 80 fF, the dominant pole of the regulation loop
-xcfp gp inp sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 mult=1 $ 25 fF feedforward, see below
+xcfp gp inp sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 mult=1 $ 15 fF feedforward, see below; sized for the least Q spread over the corners at 0 and 85 C
 xmsgp gp pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the cascode gate in power-down
 
 * regulation amplifier for rn
@@ -60,7 +60,7 @@ xcvt vtun vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1 $ 1 pF, under 0.7 
 * 100 um2 amplifier inputs.
 
 * output loads
-xmlpf outp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=3 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ fixed part, size agreed with the bias block
+xmlpf outp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=3 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ fixed part, same as the bias block's pbias diode; W/L 30 at L=3 gives 1.2 to 1.4 MOhm at slow and 85 C
 xmlps outp cmc vdd vdd sky130_fd_pr__pfet_01v8 W=21 L=1.4 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ steered part, 29 um2 for offset, as strong as the fixed part for start-up
 xmlnf outn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=3 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ as xmlpf
 xmlns outn cmc vdd vdd sky130_fd_pr__pfet_01v8 W=21 L=1.4 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ as xmlps
