@@ -31,7 +31,7 @@ xmcn outp gn rn vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58
 * regulation amplifier for rp
 * The input pair's well sits on its tail node. With the well on vdd the tail has 20 mV to spare at slow.
 xmapt tp ptail vdd vdd sky130_fd_pr__pfet_01v8 W=36 L=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 9 x the ptail promise, about 39 uA
-xmap1 gp rp tp tp sky130_fd_pr__pfet_01v8 W=150 L=2 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ 200 um2 for offset, which loads rp with about 1 pF
+xmap1 gp rp tp tp sky130_fd_pr__pfet_01v8 W=150 L=2 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ 300 um2 for offset, which loads rp with about 1.5 pF
 xmap2 mp vtun tp tp sky130_fd_pr__pfet_01v8 W=150 L=2 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ as xmap1
 xmap3 mp mp vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long mirror, low gm and large area for offset, pole below 10 MHz
 xmap4 gp mp vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
@@ -52,7 +52,7 @@ xmsgn gn pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * vtun decoupling
 * The amplifiers give the vtun pin a negative input conductance from about 1 to 300 MHz (-185 uS at
 * 100 MHz), and without this capacitor a 10 kOhm vtun source peaks 7.5 dB to the regulated node.
-xcvt vtun vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mult=1 $ 1 pF, under 0.7 dB of peaking for any source from 100 Ohm to 1 MOhm
+xcvt vtun vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mult=1 $ 1.5 pF for the 300 um2 amplifier inputs; 1 pF left 0.95 dB of peaking at typical (reg_loop)
 
 * Gm feedforward
 * xcfp and xcfn move each cascode gate with its own input by about gm/gm_cascode, so the regulated node
