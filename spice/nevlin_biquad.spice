@@ -21,7 +21,7 @@ xcmx vdd vss xp xn vcm cmcx_drive nbias pbias pd pdb nevlin_cmfb
 xcmo vdd vss outp outn vcm cmco_drive nbias pbias pd pdb nevlin_cmfb
 
 * C1 as antiparallel halves, sized with the node's parasitics
-xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1 mult=1 $ 0.25 pF, trimmed with C2 for 63.0 Mrad/s at typical (ac bench); the grounded MIMs and device parasitics make up the rest of C1
+xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1 mult=1 $ 0.26 pF, trimmed with C2 for 63.0 Mrad/s at typical (ac bench); the grounded MIMs and device parasitics make up the rest of C1
 xc1b xn xp sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1 mult=1 $ as xc1a, reversed so both nodes see the same bottom plate
 
 * C2 as antiparallel halves

@@ -2,7 +2,7 @@
 .subckt nevlin_cmfb vdd vss inp inn vcm cmc nbias pbias pd pdb
 
 * tail bias from pbias, so the balance current follows the triode current
-xmpb nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 W=9.4 L=3 ad=2.726 as=2.726 pd=19.38 ps=19.38 $ about 1/10 of a fixed load at its length; width trimmed so the output common mode sits at vcm (wake bench)
+xmpb nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=3 ad=2.842 as=2.842 pd=20.18 ps=20.18 $ about 1/10 of a fixed load at its length; width trimmed so the output common mode sits at vcm (wake bench)
 xmnd nsink nsink vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide diode, so the tails saturate at about 0.1 V
 
 * main pairs, each node against vcm

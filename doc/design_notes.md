@@ -91,3 +91,38 @@ Fix: attempt 3 is the circuit. The row is met with two samples to spare, so the 
 | wake | wake-up (us) | 0.74 | 0.64 |
 | cmfb_loop | lower phase margin (deg) | 65.6 | 62.3 |
 | reg_loop | peaking (dB) | 0.52 | 0.49 |
+
+## Output resistance, tuning reach and triode fingers
+
+These entries cover the misses at slow and 85 C, the tuning reach over temperature, the offset budget and the fingered triode device. Every figure comes from `signoff sim signoff/nevlin.toml BENCH --corner CORNER [--at temp=T]` on the schematic, with the bench and condition named beside it. Load and sensitivity figures come from plain ngspice decks built on the kit header that signoff writes.
+
+**Q and DC gain fell at slow and 85 C.** At ss, 1.62 V, 85 C vcm sits at 1.09 V, so each load has 0.53 V across it against a Vdsat of 0.26 V. A W=30 L=2 fixed load then has 1.26 uS and the W=21 L=1.4 steered load 1.71 uS at 36 uA, twice their conductance at typical. With Gm down to 65 uS, Q read 1.179 and the DC gain -0.457 dB (`ac --corner slow --at temp=85`). Fix: the fixed loads and the pbias diode are W=90 L=3. At W/L 30 their Vdsat falls to 0.19 V, and at slow and 85 C each has 0.75 uS. The CMFB tail copy (xmpb) follows at L=3 and was trimmed to W=9.8 for the output common mode (`wake` and `tune` common-mode figures). Q at slow and 85 C is now 1.233 and the DC gain -0.363 dB.
+
+**Steered loads moved under the cascode starved it.** The steered loads were tried on the regulated nodes, where their conductance is divided by the cascode's loop gain. The output conductance at slow and 85 C fell from 3.0 to 0.81 uS per output, but the cascode then carried the triode current less half of it. At -150 mV per side it kept under 10 uA, and the Gm deviation read 53% at typical (`gm_sweep`). With the fixed loads at 3/4 of the current and the steered part at 1/4 on the regulated node, the filter found a latched operating point (`ac` at typical read -30.9 dB, `cmfb_loop` had no loop gain). Fix: none, the steered loads stay on the outputs.
+
+**Moving current from the steered to the fixed loads cost CMFB margin.** With a W=60 L=3 pbias diode (fixed loads at 3/4 of the triode current) and the CMFB tails halved, Q at slow and 85 C rose only from 1.236 to 1.248, while the lower CMFB margin fell to 60.5 degrees at typical and the node x loop latched at ff, 0 C (`cmfb_loop`). Fix: rejected.
+
+**The feedforward capacitors set the Q spread over temperature.** The cascode's gm falls with temperature, so the lead from xcfp and xcfn grows at 85 C and lowers Q there. With the fixed loads enlarged, the largest over the smallest Q of the corners at 0 and 85 C was:
+
+| xcfp, xcfn (um) | Q at ss, 85 C | Q at ff, 0 C | Q spread | Gm phase at 10.03 MHz, typical / slow / fast (deg) |
+|---|---|---|---|---|
+| 3.4 x 3.4 | 1.198 | 1.409 | 1.176 | -0.26 / +0.01 / -0.59 |
+| 3.0 x 3.0 | 1.239 | 1.434 | 1.157 | not run |
+| 2.6 x 2.6 | 1.275 | 1.456 | 1.142 | -0.89 / -0.67 / -1.28 |
+
+The Q window of the specification spans 1.174, so 3.4 um leaves no room. Fix: 2.6 um (about 15 fF). The Gm lag at typical and fast now exceeds the 0.65 degree budget of the plan. The extra Q is absorbed by C2/C1, and what the budget protects, Q at every corner, holds with about 1.5% to spare at both ends.
+
+**Tuning reach at slow and 85 C.** At vtun 0.16 V the pole reached only 60.6 Mrad/s at ss, 85 C, and at ff, 0 C it sits at 83.2 Mrad/s at nominal vtun, so the range must span a factor of about 2.0. Fix: the triode device is widened by 10% and nominal vtun moves to 0.10 V, so the range of 0.07 to 0.16 V reaches from 0.7 to 1.6 times nominal. The knee rule (overdrive - 150 mV at least 1.3 vtun + 0.1 V) asks for 0.458 V of overdrive at 0.16 V, which the 0.46 V of the bias block still gives. The `triode_pair` bench at 0.10 V prints knee margins of 177, 169 and 192 mV at typical, slow and fast. The cost is the offset gain of the regulation amplifiers, (Vov - vtun)/vtun, which rises from 3.2 to 3.6. The passives crossings need no separate run for the reach, because the slow corner already has its capacitors high and the fast corner low, which are the binding cases for the top and bottom of the range.
+
+**Fingered triode devices.** The triode device is drawn as four fingers of W=3.68 L=2 per side (xmtp1 to xmtp4, xmtn1 to xmtn4), each with a neutralization finger of W=3.68 L=1 (xmzp1 to xmzp4, xmzn1 to xmzn4). Four fingers carry less than one device of the same total width, so the width was set by `gm_sweep` for 90.0 uS at vtun 0.10 V at typical. The bias replica (xtriode_upper1 to 4 over xtriode_lower1 to 4) and the `triode_pair` bench use the same fingers, so the narrow-width loss is shared. The 1.5% width allowance of the old replica is dropped, and the CMFB tail trim covers the residual. SPICE cannot share the size between these files, so `tests/test_triode_fingers.py` reads all three and fails when the finger width, length or count differ, or when a side has an odd count or unequal fingers.
+
+**Regulation loop peaking with larger amplifier inputs.** At W=150 L=2 (300 um2) each amplifier input adds about 0.5 pF to the vtun pin and the regulated node, and the peaking rose from 0.51 to 0.95 dB at typical (`reg_loop`). Fix: the vtun decoupling MIM grows from 1 to 1.5 pF (27.2 um square), 0.02 dB.
+
+**Offset.** Sensitivity runs at slow (1 mV in series with one gate of gm1, filter operating point) give these gains to the output: regulation amplifier input 3.38, its mirror 1.06, fixed load 1.93, steered load 1.42, one triode finger 0.24, cascode, follower and subthreshold pair under 0.01. With the kit's matching constants (3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8, over the root of the gate area) the predicted output sigma is 5.35 mV for the 200 um2 inputs and 4.87 mV for the 300 um2 inputs. The amplifier inputs (44%) and the steered loads (40%) lead. The Monte Carlo has read about 1.2 times the prediction in both runs. Attempts with `signoff sim signoff/nevlin.toml mc --corner slow -j 2` (50 seeds), numbered after the three earlier ones:
+
+| Attempt | Change | Output offset sigma (mV) | Yield | Other rows |
+|---|---|---|---|---|
+| 4 | fixed loads W=90 L=3, four triode fingers, vtun 0.10 V | 6.39 | 0.88 | Q 1.236 to 1.410 over the corners at 0 and 85 C |
+| 5 | attempt 4 with amplifier inputs W=150 L=2 (300 um2), vtun decoupling 1.5 pF | 5.76 | 0.92 | reg_loop peaking under 0.02 dB |
+
+The plan's 4 mV needs about half of the present variance. The steered loads cannot grow, because their gate capacitance sits on cmc (attempt 1), and a lower steered share lost CMFB margin (above). Larger amplifier inputs load the regulated node and the vtun pin further. The Monte Carlo yield row is missed.
