@@ -118,6 +118,32 @@ The Q window of the specification spans 1.174, so 3.4 um leaves no room. Fix: 2.
 
 **Regulation loop peaking with larger amplifier inputs.** At W=150 L=2 (300 um2) each amplifier input adds about 0.5 pF to the vtun pin and the regulated node, and the peaking rose from 0.51 to 0.95 dB at typical (`reg_loop`). Fix: the vtun decoupling MIM grows from 1 to 1.5 pF (27.2 um square), 0.02 dB.
 
+**Results.** The table gives the figures of the resized circuit at the locked corners, at 0 and 85 C and at the supply crossings, at nominal vtun (0.10 V) and at the ends of the range (`ac`, `tune` and `cmfb_loop` with `--at temp=0`, `--at temp=85` or `--at vdd=...`). The `ac` rows other than typical and the `cmfb_loop` rows at typical, 85 C and fast ran before the last CMFB tail trim (W=9.4 instead of 9.8), which moves only the common mode.
+
+| Condition | Q | DC gain (dB) | Pole at 0.10 V (Mrad/s) | Pole at 0.16 V | Pole at 0.07 V | CMFB margin (deg) |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1.346 | -0.134 | 62.93 | 100.4 | 44.5 | 64.3 |
+| tt, 1.8 V, 0 C | 1.359 | -0.124 | 73.8 | 116.4 | 52.1 | 61.9 |
+| tt, 1.8 V, 85 C | 1.321 | -0.186 | 47.5 | 74.5 | 34.6 | 67.6 |
+| ss, 1.62 V, 0 C | 1.288 | -0.219 | 65.6 | 104.7 | 46.1 | 62.7 |
+| ss, 1.62 V, 85 C | 1.233 | -0.363 | 42.0 | 66.0 | 30.6 | 68.5 |
+| ss, 1.98 V, 0 C | 1.308 | -0.125 | 65.3 | not run | not run | not run |
+| ff, 1.98 V, 85 C | 1.393 | -0.123 | 53.8 | 84.5 | 39.0 | 67.2 |
+| ff, 1.98 V, 0 C | 1.406 | -0.083 | 83.3 | 133.3 | 58.8 | 61.0 |
+| ff, 1.62 V, 85 C | 1.378 | -0.198 | 53.9 | 84.9 | 38.9 | not run |
+
+The output common mode stays within 7 mV of vcm at both ends of the range wherever `tune` ran. At typical, slow and fast the other benches read:
+
+| Bench | Figure | typical | slow | fast |
+|---|---|---|---|---|
+| gm_sweep | Gm deviation (%) | 0.107 | 0.309 | 0.781 |
+| gm_sweep | Gm phase at 10.03 MHz (deg) | -0.98 | -0.77 | -1.39 |
+| reg_loop | peaking (dB) | 0.02 | 0.00 | 0.00 |
+| thd | THD at 1 MHz, 300 mVpp (dB) | -74.3 | -75.4 | -70.1 |
+| wake | wake-up (us) | 0.84 | 0.78 | 0.87 |
+| powerup | settling (us) | 0.46 | 0.50 | 0.39 |
+| idd | active current (mA) | 1.163 | | 1.065 |
+
 **Offset.** Sensitivity runs at slow (1 mV in series with one gate of gm1, filter operating point) give these gains to the output: regulation amplifier input 3.38, its mirror 1.06, fixed load 1.93, steered load 1.42, one triode finger 0.24, cascode, follower and subthreshold pair under 0.01. With the kit's matching constants (3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8, over the root of the gate area) the predicted output sigma is 5.35 mV for the 200 um2 inputs and 4.87 mV for the 300 um2 inputs. The amplifier inputs (44%) and the steered loads (40%) lead. The Monte Carlo has read about 1.2 times the prediction in both runs. Attempts with `signoff sim signoff/nevlin.toml mc --corner slow -j 2` (50 seeds), numbered after the three earlier ones:
 
 | Attempt | Change | Output offset sigma (mV) | Yield | Other rows |
