@@ -102,7 +102,7 @@ These entries cover the misses at slow and 85 C, the tuning reach over temperatu
 
 **Moving current from the steered to the fixed loads cost CMFB margin.** With a W=60 L=3 pbias diode (fixed loads at 3/4 of the triode current) and the CMFB tails halved, Q at slow and 85 C rose only from 1.236 to 1.248, while the lower CMFB margin fell to 60.5 degrees at typical and the node x loop latched at ff, 0 C (`cmfb_loop`). Fix: rejected.
 
-**The feedforward capacitors set the Q spread over temperature.** The cascode's gm falls with temperature, so the lead from xcfp and xcfn grows at 85 C and lowers Q there. With the fixed loads enlarged, the largest over the smallest Q of the corners at 0 and 85 C was:
+**The feedforward capacitors set the Q spread over temperature.** The cascode's gm falls with temperature, so the lead from xcfp and xcfn grows at 85 C and lowers Q there. With the fixed loads enlarged and C1 and C2 not yet retrimmed, the two ends of the Q spread over the corners at 0 and 85 C (`ac`) were:
 
 | xcfp, xcfn (um) | Q at ss, 85 C | Q at ff, 0 C | Q spread | Gm phase at 10.03 MHz, typical / slow / fast (deg) |
 |---|---|---|---|---|
@@ -150,5 +150,6 @@ The output common mode stays within 7 mV of vcm at both ends of the range wherev
 |---|---|---|---|---|
 | 4 | fixed loads W=90 L=3, four triode fingers, vtun 0.10 V | 6.39 | 0.88 | Q 1.236 to 1.410 over the corners at 0 and 85 C |
 | 5 | attempt 4 with amplifier inputs W=150 L=2 (300 um2), vtun decoupling 1.5 pF | 5.76 | 0.92 | reg_loop peaking under 0.02 dB |
+| 6 | attempt 5 with the CMFB tail copy retrimmed to W=9.8 (the circuit as committed) | 5.79 | 0.90 | five samples between 10.0 and 11.1 mV |
 
 The plan's 4 mV needs about half of the present variance. The steered loads cannot grow, because their gate capacitance sits on cmc (attempt 1), and a lower steered share lost CMFB margin (above). Larger amplifier inputs load the regulated node and the vtun pin further. The Monte Carlo yield row is missed.
