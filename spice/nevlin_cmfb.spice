@@ -13,19 +13,25 @@ xmav nr vcm sa vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=
 xmbp vdd inn sb vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmap
 xmbv nr vcm sb vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmap
 
-* Start-up helper. The vcm device conducts only when both nodes sit about
-* 0.13 V below vcm, so it adds its tail current to nr at start-up and stays off under
-* normal differential swing.
-xmt3 sh nsink vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1.5x the diode, 6.0 uA at typical
-xmhp vdd inp sh vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, takes the tail while either node is near vcm
-xmhn vdd inn sh vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xmhp
-xmhv nr vcm sh vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 32x narrower than xmhp plus xmhn, sets the offset
+* start-up helper
+* The helper senses cmc alone, so nothing on the node pair switches with the differential signal. It copies
+* half the replica current, takes away a threshold from nsink and mirrors the excess into nr. Near balance the
+* copy is below the threshold and the helper is off. Far below vcm its positive gain G (0.49 to 0.56) raises the
+* largest steered current from 2x to about 2.6x to 3x nominal, by 1/(1 - G), so node x cannot latch low after release.
+* The threshold device has its own diode. Sitting in triode, it couples cmc to its gate, and on nsink that
+* path moved the tails and cost 10 degrees of CMFB margin.
+xmxc ex cmc vdd vdd sky130_fd_pr__pfet_01v8 W=1.925 L=1.4 ad=0.558 as=0.558 pd=4.43 ps=4.43 $ half of xmr, light on cmc
+xmxt ex nthreshold vss vss sky130_fd_pr__nfet_01v8 W=27 L=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ threshold 1.35 times the balance current of xmr, in copy units
+xmxb nthreshold nthreshold vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of xmnd at half its current
+xmxp nthreshold pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.36 L=2 ad=0.394 as=0.394 pd=3.3 ps=3.3 $ half of xmpb
+xmxd ex ex vss vss sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 9 um2 so that mismatch moves G by about 0.01
+xmxm nr ex vss vss sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unity mirror, G = 0.5 with the half-size copy
 
 * replica of the steered loads and the cmc follower
 xmr nr cmc vdd vdd sky130_fd_pr__pfet_01v8 W=3.85 L=1.4 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ copy of the steered loads at 3.85/21 of their width
 xmsf vdd nr cmc vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near weak inversion for a low-impedance cmc
-xmss cmc nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA follower sink, 4x the nbias promise
-xcr nr vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ damps the replica and follower loop
+xmss cmc nbias vss vss sky130_fd_pr__nfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 60 uA follower sink, 12x the nbias promise, puts the replica and follower resonance near 150 MHz
+xcr nr vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 $ damps the replica and follower loop, 6 dB of gain margin at the resonance
 
 * power-down clamps
 xmpc cmc pdb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the steered loads off
