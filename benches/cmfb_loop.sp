@@ -12,18 +12,14 @@ cfilter filtered 0 1
 ecopy gate injection filtered 0 1
 .ends loop_break
 
-* Hold a copy's node pair at its own vcm at DC only.
-* The copy's steered loads hang on the driving side of a break, and its node
-* pair has no CMFB of its own, so without this servo its common mode would
-* rest on an open-loop gain. At AC the servo is open and the node pair moves
-* as the filter's does, so the Miller charge of the loads reaches the break.
-.subckt common_mode_servo copyp copyn vcm
-berror error 0 v = (v(copyp) + v(copyn)) / 2 - v(vcm)
-rfilter error filtered 1g
-cfilter filtered 0 1
-gservop copyp 0 filtered 0 10m
-gservon copyn 0 filtered 0 10m
-.ends common_mode_servo
+* Load the driving side of a break with the steered loads of a copy of the
+* filter. The copy's own CMFB holds its gates at DC through 1 GOhm, and the
+* break's output drives them at AC through 1 F, so the copy's node pair moves
+* as the filter's does and the Miller charge of the loads reaches the break.
+.subckt copy_link drive copy_gate copy_drive
+rdc copy_drive copy_gate 1g
+cac drive copy_gate 1
+.ends copy_link
 
 vdd vdd 0 {vdd}
 vtun vtun 0 0.11
@@ -38,12 +34,12 @@ xbx dx gx injection loop_break
 xlx vdd outpx outnx vtun pd next_stage
 xdx vcmx inpx innx zero 0 drive
 
-* copy whose node x loads drive dx
+* copy whose node x loads dx
 xrefxc ibiasxc reference
-xfxc vdd 0 inpxc innxc outpxc outnxc vtun ibiasxc pd vcmxc openx dx coc coc nevlin_biquad_core
+xfxc vdd 0 inpxc innxc outpxc outnxc vtun ibiasxc pd vcmxc dxc gxc coc coc nevlin_biquad_core
 xlxc vdd outpxc outnxc vtun pd next_stage
 xdxc vcmxc inpxc innxc zero 0 drive
-xsx xfxc.xp xfxc.xn vcmxc common_mode_servo
+xkx dx gxc dxc copy_link
 
 * output loop broken, node x loop closed
 xrefo ibiaso reference
@@ -52,12 +48,12 @@ xbo do go injection loop_break
 xlo vdd outpo outno vtun pd next_stage
 xdo vcmo inpo inno zero 0 drive
 
-* copy whose outputs load drive do
+* copy whose outputs load do
 xrefoc ibiasoc reference
-xfoc vdd 0 inpoc innoc outpoc outnoc vtun ibiasoc pd vcmoc cxc cxc openo do nevlin_biquad_core
+xfoc vdd 0 inpoc innoc outpoc outnoc vtun ibiasoc pd vcmoc cxc cxc doc goc nevlin_biquad_core
 xloc vdd outpoc outnoc vtun pd next_stage
 xdoc vcmoc inpoc innoc zero 0 drive
-xso outpoc outnoc vcmoc common_mode_servo
+xko do goc doc copy_link
 
 .control
 set wr_singlescale

@@ -8,30 +8,29 @@ xmnd nsink nsink vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58
 * main pairs, each node against vcm
 xmt1 sa nsink vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice the diode, 7.8 uA at typical
 xmt2 sb nsink vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice the diode, 7.8 uA at typical
-xmap vdd inp sa vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long to hold the loop gain near 400 uS per side
-xmav nr vcm sa vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmap
-xmbp vdd inn sb vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmap
-xmbv nr vcm sb vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmap
+xmap vdd inp sa vss sky130_fd_pr__nfet_01v8 W=1.2 L=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ narrow and long; W=1.2 lifts the crossover out of the lag of the positive common-mode loop
+xmav nr vcm sa vss sky130_fd_pr__nfet_01v8 W=1.2 L=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches xmap
+xmbp vdd inn sb vss sky130_fd_pr__nfet_01v8 W=1.2 L=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches xmap
+xmbv nr vcm sb vss sky130_fd_pr__nfet_01v8 W=1.2 L=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches xmap
 
 * start-up helper
-* The helper senses cmc alone, so nothing on the node pair switches with the differential signal. It copies
-* half the replica current, takes away a threshold from nsink and mirrors the excess into nr. Near balance the
-* copy is below the threshold and the helper is off. Far below vcm its positive gain G (0.49 to 0.56) raises the
-* largest steered current from 2x to about 2.6x to 3x nominal, by 1/(1 - G), so node x cannot latch low after release.
-* The threshold device has its own diode. Sitting in triode, it couples cmc to its gate, and on nsink that
-* path moved the tails and cost 10 degrees of CMFB margin.
+* The helper senses cmc, never the node pair, so it does not move with the differential signal. Near balance
+* it is off. Far below vcm it mirrors the excess of a half-size replica copy over a fixed threshold into nr,
+* a positive gain G of 0.50 to 0.58 that lifts the largest steered current to 2.7x to 3x nominal.
+* The threshold device sits in triode and couples cmc to its gate, so it has a diode of its own. On nsink
+* that path cost 10 degrees of CMFB margin.
 xmxc ex cmc vdd vdd sky130_fd_pr__pfet_01v8 W=1.925 L=1.4 ad=0.558 as=0.558 pd=4.43 ps=4.43 $ half of xmr, light on cmc
 xmxt ex nthreshold vss vss sky130_fd_pr__nfet_01v8 W=27 L=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ threshold 1.35 times the balance current of xmr, in copy units
-xmxb nthreshold nthreshold vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of xmnd at half its current
-xmxp nthreshold pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1.36 L=2 ad=0.394 as=0.394 pd=3.3 ps=3.3 $ half of xmpb
-xmxd ex ex vss vss sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 9 um2 so that mismatch moves G by about 0.01
+xmxb nthreshold nthreshold vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xmnd
+xmxp nthreshold pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2.72 L=2 ad=0.789 as=0.789 pd=6.02 ps=6.02 $ copy of xmpb, since a half-width copy set the threshold 20% high
+xmxd ex ex vss vss sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 9 um2, so mismatch moves G by about 0.02
 xmxm nr ex vss vss sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unity mirror, G = 0.5 with the half-size copy
 
 * replica of the steered loads and the cmc follower
 xmr nr cmc vdd vdd sky130_fd_pr__pfet_01v8 W=3.85 L=1.4 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ copy of the steered loads at 3.85/21 of their width
 xmsf vdd nr cmc vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near weak inversion for a low-impedance cmc
-xmss cmc nbias vss vss sky130_fd_pr__nfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 60 uA follower sink, 12x the nbias promise, puts the replica and follower resonance near 150 MHz
-xcr nr vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 $ damps the replica and follower loop, 6 dB of gain margin at the resonance
+xmss cmc nbias vss vss sky130_fd_pr__nfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 60 uA follower sink, 12x the nbias promise, puts the replica and follower resonance near 160 MHz
+xcr nr vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 $ damps the replica and follower loop, 5.6 dB or more of gain margin at the resonance
 
 * power-down clamps
 xmpc cmc pdb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the steered loads off

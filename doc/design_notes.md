@@ -94,43 +94,59 @@ Fix: attempt 3 is the circuit. The row is met with two samples to spare, so the 
 
 ## Start-up, distortion and CMFB margin
 
-**The start-up helper set the THD.** The helper pair of R9 had its gates on the node pair (xmhp, xmhn), so it switched fully with the differential swing and loaded both node pairs with a non-linear gate charge and current. THD at typical, 300 mVpp, was -84.9, -75.3 and -57.2 dB at 0.1, 1 and 5 MHz (review R12). Fix: the helper now senses cmc alone. A half-size copy of the replica load (xmxc) carries half the steered-load current of one cell, a threshold sink (xmxt) takes 1.35 times half the balance current away from it, and only the excess is mirrored into nr (xmxd, xmxm). Near balance the copy is below the threshold and the mirror carries about 1 pA. Far below vcm the positive gain G of that branch raises the steered current by 1/(1 - G). Because cmc carries only the common mode, nothing in the helper moves with the differential signal.
+**The start-up helper set the THD.** The helper pair of R9 had its gates on the node pair (xmhp, xmhn), so it switched fully with the differential swing and loaded both node pairs with a non-linear gate charge and current. THD at typical, 300 mVpp, was -84.9, -75.3 and -57.2 dB at 0.1, 1 and 5 MHz (review R12). Fix: the helper now senses cmc alone. A half-size copy of the replica load (xmxc) carries half the steered current of the replica, a threshold sink (xmxt, on its own diode xmxb fed by xmxp from pbias) takes about 1.35 times half the balance current away from it, and only the excess is mirrored into nr (xmxd, xmxm). Near balance the copy is below the threshold and the mirror carries under 0.05 nA. Far below vcm the positive gain G of the branch raises the steered current by 1/(1 - G). Since cmc carries only the common mode, nothing in the helper moves with the differential signal.
 
-The helper was characterized by a DC sweep of one CMFB (bias block, one steered load on cmc with its drain at 0.75 V, both inputs swept together from vcm - 0.5 V to vcm + 0.2 V). G is the slope of the mirror current against the replica current where the mirror is on.
+The helper is characterized by a DC sweep of one CMFB: the bias block, one steered load on cmc with its drain at 0.75 V, and both inputs swept together from vcm - 0.5 V to vcm + 0.2 V. G is the slope of the mirror current against the replica current where the mirror is on. The sweep is a scratch deck on the kit header that signoff writes, not a bench of `signoff/nevlin.toml`.
 
 | Condition | Largest steered current (x nominal) | At vcm - 0.2 V | Largest G | Turn-on below vcm (mV) |
 |---|---|---|---|---|
-| typical | 2.80 | 2.31 | 0.53 | 75 |
-| slow | 2.65 | 2.18 | 0.50 | 90 |
-| fast | 3.02 | 2.48 | 0.56 | 55 |
-| slow, 85 C | 2.83 | 2.19 | 0.52 | 75 |
-| fast, 0 C | 2.79 | 2.41 | 0.55 | 65 |
-| fast, 1.62 V | 2.92 | 2.41 | 0.54 | 60 |
-| slow, 1.98 V | 2.75 | 2.23 | 0.53 | 85 |
+| typical | 2.85 | 2.43 | 0.52 | 65 |
+| slow | 2.73 | 2.31 | 0.50 | 75 |
+| fast | 2.99 | 2.54 | 0.54 | 45 |
+| slow, 85 C | 2.84 | 2.31 | 0.51 | 65 |
+| fast, 0 C | 2.86 | 2.53 | 0.53 | 60 |
+| fast, 1.62 V | 2.94 | 2.51 | 0.53 | 50 |
+| slow, 1.98 V | 2.80 | 2.35 | 0.51 | 75 |
 
-Twelve mismatch samples at fast (the kit's mismatch switch on, seeds 1 to 12) put G between 0.53 and 0.56, so the branch stays far from latching. The old helper reached 2.27x to 2.46x at vcm - 0.3 V. With the helper removed altogether, the wake-up bench still settled at typical, slow, fast, slow at 85 C, fast at 0 C and fast at 1.62 V, and an operating point started from the latched guess (node x at 0.15 V, outputs at 1.05 V) at slow returned to balance. The latch of R9 was therefore not reached in the present circuit, and the helper is kept as margin for changes of the load currents.
+Six mismatch samples at fast (the kit's mismatch switch on, seeds 1 to 6) put G between 0.53 and 0.58, so the branch stays far from latching. The old helper reached 2.27x to 2.46x at vcm - 0.3 V. With the helper removed altogether, the wake-up bench still settled at typical, slow, fast, slow at 85 C, fast at 0 C and fast at 1.62 V, and an operating point started from the latched guess of R9 (node x at 0.15 V, outputs at 1.05 V) returned to balance at slow. The latch was therefore not reached in the present circuit, and the helper is kept as margin for changes of the load currents.
 
-These sweeps were run as scratch decks on the kit header that signoff writes, not as a bench of `signoff/nevlin.toml`. The threshold device first sat on nsink, which is the tail diode. In triode it coupled cmc to its gate, and through the tails that path cost 10 degrees of CMFB margin (52.8 against 62.9 degrees at typical). It now has its own diode (xmxb, xmxp), and the table was taken with the threshold on nsink at the same current ratio.
+Two versions failed on the way. With the threshold device on nsink, the tail diode, the device sat in triode and coupled cmc to its gate, and through the tails that path cost 10 degrees of CMFB margin (52.8 against 62.9 degrees at typical). With a half-width copy of xmpb feeding its own diode, the threshold came out 20% high and the largest steered current fell to 2.38x at slow. The threshold diode and its source are now full copies of xmnd and xmpb.
 
-An input common-mode step of +100 mV and then -100 mV (scratch deck, +150 mV held differentially) settled at typical and slow. The differential output settled to 1% within 90 ns of each step, the output common mode moved by at most 33 mV, and both returned to their earlier values.
+An input common-mode step of +100 mV and then -100 mV (scratch deck, +150 mV held) settles at typical and slow. The differential output settles to 1% within 90 ns of each step, and the output common mode moves by at most 29 mV and returns to within 0.1 mV of its earlier value.
 
-**Distortion after the change.** Scratch copies of `benches/thd.sp` at 300 mVpp, typical, with the tone changed and whole periods (2 periods with 1 ns steps at 0.1 MHz, 8 periods with 0.5 ns steps at 1 and 5 MHz):
+**What sets the THD now.** The figures come from scratch copies of `benches/thd.sp` at typical, 300 mVpp, with the tone changed and whole periods (2 periods with 1 ns steps at 0.1 MHz, 8 periods with 0.5 ns steps at 5 MHz). The 1 MHz figures of the present circuit come from `signoff sim signoff/nevlin.toml thd`.
 
 | Circuit | 0.1 MHz | 1 MHz | 5 MHz |
 |---|---|---|---|
 | helper on the node pair (review R12) | -84.9 dB | -75.3 dB | -57.2 dB |
-| helper on cmc | not run | -93.3 dB | -67.6 dB |
+| helper on cmc, first sizes | not run | -93.3 dB | -67.6 dB |
+| present circuit | -98.9 dB | -90.9 dB | -71.1 dB |
 
-At 1 and 5 MHz the third harmonic sets the figure (H3 -93.3 and -67.6 dBc, H2 below -190 dBc). The ideal-transconductor model of R16 gives -99 dB at 1 MHz, so the static Gm curve now accounts for most of the 1 MHz figure. The remaining suspects of R12 (sense pairs, followers and subthreshold pair, output-voltage dependence, regulation loops, switches, junctions) have not been run one at a time yet.
+Every figure is set by the third harmonic (H2 below -190 dBc). The ideal-transconductor model of R16 gives -99 dB at 1 MHz, so the static Gm curve accounts for most of the low-frequency figure, and the rise with frequency points at a dynamic mechanism. Each suspect was then taken out of a copy of the present circuit and the 5 MHz THD compared with -71.1 dB:
 
-**CMFB margin with the drains of the copied loads free.** `benches/cmfb_loop.sp` used to hold the drains of the copied steered loads at vcm. The driving side of each break now feeds the steered loads of a whole copy of the filter core, whose node pair has no CMFB of its own. A servo through a 1e-9 Hz low-pass holds that pair at the copy's vcm at DC only, so at AC the pair moves as in the filter and the Miller charge of the loads reaches the break. The change read 0.1 degree lower at typical, less than the 0.5 to 1.2 degrees that R15 estimated.
+| Suspect taken out | 5 MHz THD | Fundamental (mV) |
+|---|---|---|
+| none | -71.1 dB | 171.5 |
+| CMFB sense gates driven by the ideal mean of the node pair | -77.3 dB | 171.4 |
+| sense pairs at a quarter of their area (W=0.6 L=0.75) | -66.0 dB | 171.3 |
+| follower gates driven by ideal copies of the inputs | -70.9 dB | 171.2 |
+| neutralization gates driven by ideal copies | -72.9 dB | 167.9 |
+| triode gates driven by ideal copies | -72.2 dB | 164.6 |
 
-With the new helper the node x loop read 61.9, 59.9 and 65.3 degrees at typical, slow and fast, and 57.9 at fast, 0 C. The loop gain showed a resonance of the replica and follower loop near 110 MHz with about 3 dB of gain margin, whose lag reached down to the crossover near 32 MHz. A larger nr capacitor (5x5 um) gave 48.7 degrees, a smaller one (2x2 um) 60.7 but only 1.7 dB of gain margin, and larger grounded MIMs at node x (20.5 and 22 um) gained only 0.4 and 0.6 degrees, because the loop phase falls below the crossover too. Fix: the follower sink carries 60 uA (W=24) instead of 20 uA, which moves the resonance to about 150 MHz with 7 dB of gain margin, and the nr capacitor is 2x2 um. The grounded MIMs are unchanged.
+The common-mode path is the largest part at 5 MHz. The triode pair's output carries a common-mode current at twice the tone, which the CMFB suppresses only with its loop gain at that frequency, and the sense pairs add their own even-order term because their two drains sit at different voltages (vdd and nr). The common-mode ripple then mixes with the differential swing through the dependence of Gm on the input common mode (the theta term). Smaller sense devices made it worse, and the CMFB changes below moved the 5 MHz figure from -67.6 to -71.1 dB, so this is a property of the common-mode loop, not of the sense gate charge. With ideal sensing the 1 MHz figure is -90.4 dB, no better, so at 1 MHz the remainder sits in the transconductor itself. A behavioural model must carry the common-mode transconductance of each cell, the Gm sensitivity to the input common mode and the CMFB's common-mode gain against frequency, each taken from an AC run of the block at the same corner. The output-voltage dependence, the regulation loops, the power-down switches and the MIMs were not taken out one at a time.
 
-| Corner | nominal | 0 C | 85 C |
+At slow, 85 C, the 1 MHz THD was -65.2 dB with the helper on cmc (`signoff sim signoff/nevlin.toml thd --corner slow --at temp=85`), against -65.5 dB with the old helper, so the helper did not set it there.
+
+**CMFB margin with the drains of the copied loads free.** `benches/cmfb_loop.sp` used to hold the drains of the copied steered loads at vcm. The driving side of each break now feeds the steered loads of a whole copy of the filter core. The copy's own CMFB holds those gates at DC through 1 GOhm, and the break drives them at AC through 1 F, so the copy's node pair moves as in the filter and the Miller charge reaches the break. A first version held the copy's node pair with a servo through a low-pass instead, and its operating point failed at fast, 0 C, for some sizes. The change read 0.1 degree lower at typical, less than R15 estimated.
+
+With the new helper the node x loop read 61.9, 59.9 and 65.3 degrees at typical, slow and fast, and 57.9 at fast, 0 C. The loop gain showed a resonance of the replica and follower loop near 110 MHz with about 3 dB of gain margin, and the phase below the crossover is held down by the positive common-mode loop of R8. A larger nr capacitor (5x5 um) gave 48.7 degrees, a smaller one (2x2 um) 60.7 but only 1.7 dB of gain margin, and larger grounded MIMs at node x (20.5 and 22 um) gained only 0.4 and 0.6 degrees. Fix: the follower sink carries 60 uA (W=24) instead of 20 uA, which moves the resonance to about 160 MHz, the nr capacitor is 2x2 um, and the sense devices are W=1.2 instead of W=1, which moves the crossover into the phase recovery above 30 MHz. At W=1.5 the margin was 66.4 degrees at fast, 0 C, but the gain margin fell to 4.1 dB. The grounded MIMs are unchanged.
+
+| Corner | Nominal | 0 C | 85 C |
 |---|---|---|---|
-| typical | 65.2 | 62.1 | 69.2 |
-| slow | 63.4 | 63.4 | 70.4 |
-| fast | 68.3 | 60.7 | 68.3 |
+| typical | 67.5 (6.0 dB) | 65.4 (5.8 dB) | 70.1 (6.4 dB) |
+| slow | 66.3 (6.6 dB) | 66.3 (6.6 dB) | 71.2 (7.1 dB) |
+| fast | 69.5 (5.8 dB) | 64.1 (5.6 dB) | 69.5 (5.8 dB) |
 
-The table gives the lower CMFB margin in degrees (`signoff sim signoff/nevlin.toml cmfb_loop --corner typical,slow,fast` and the same with `--at temp=0,85`). At 1.62 V, fast reads 67.9 degrees, and at 1.98 V, slow reads 64.8 degrees. Fast at 0 C stays under the 61.5 degrees aimed for. The two followers add 80 uA to the supply current.
+The table gives the lower CMFB phase margin in degrees and the gain margin at the resonance (`signoff sim signoff/nevlin.toml cmfb_loop --corner typical,slow,fast`, and the same with `--at temp=0,85`). At 1.62 V, fast reads 69.4 degrees, and at 1.98 V, slow reads 67.2 degrees. The landed circuit had about 3.5 dB of gain margin at typical. The two followers add 80 uA to the supply current.
+
+Wake-up and power-up were run with `signoff sim signoff/nevlin.toml wake powerup` at typical, slow and fast and at the four crossings. Every final output and common mode lies within 10 mV, and the slowest wake-up is 0.72 us (fast at 1.62 V). Removing the helper gates from the node pairs moved the pole at typical from 63.08 to 64.00 Mrad/s (ac bench), still inside its row, with Q at 1.327.
