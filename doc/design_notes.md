@@ -135,7 +135,18 @@ Every figure is set by the third harmonic (H2 below -190 dBc). The ideal-transco
 
 The common-mode path is the largest part at 5 MHz. The triode pair's output carries a common-mode current at twice the tone, which the CMFB suppresses only with its loop gain at that frequency, and the sense pairs add their own even-order term because their two drains sit at different voltages (vdd and nr). The common-mode ripple then mixes with the differential swing through the dependence of Gm on the input common mode (the theta term). Smaller sense devices made it worse, and the CMFB changes below moved the 5 MHz figure from -67.6 to -71.1 dB, so this is a property of the common-mode loop, not of the sense gate charge. With ideal sensing the 1 MHz figure is -90.4 dB, no better, so at 1 MHz the remainder sits in the transconductor itself. A behavioural model must carry the common-mode transconductance of each cell, the Gm sensitivity to the input common mode and the CMFB's common-mode gain against frequency, each taken from an AC run of the block at the same corner. The output-voltage dependence, the regulation loops, the power-down switches and the MIMs were not taken out one at a time.
 
-At slow, 85 C, the 1 MHz THD was -65.2 dB with the helper on cmc (`signoff sim signoff/nevlin.toml thd --corner slow --at temp=85`), against -65.5 dB with the old helper, so the helper did not set it there.
+The 1 MHz THD of the present circuit at the other corners and crossings (`signoff sim signoff/nevlin.toml thd --corner slow,fast`, and the crossings with `--at`):
+
+| Condition | THD at 1 MHz | Before (review) |
+|---|---|---|
+| slow | -75.3 dB | -73.9 dB |
+| fast | -90.0 dB | -71.7 dB |
+| slow, 85 C | -65.1 dB | -65.5 dB |
+| fast, 0 C | -90.5 dB | not run |
+| fast, 1.62 V | -86.9 dB | not run |
+| slow, 1.98 V | -85.6 dB | not run |
+
+**Slow corners at 1.62 V are set by supply headroom.** At slow and 85 C, ideal sensing in the CMFB (-65.1 dB) and ideal copies on every transconductor input gate (-66.2 dB) left the figure where it was, while the same corner at 1.98 V read -84.9 dB (scratch copies of the 1 MHz deck). At 1.62 V vcm sits at 1.092 V, so each PMOS load has 0.53 V across it against a Vdsat of 0.26 V, and 0.19 V at the peak of a 300 mVpp swing. At 1.98 V it has 0.87 V (operating point of the filter, gm3). The load current then depends non-linearly on the output voltage, which is the output-voltage dependence of R5. It belongs to the loads and the operating point, not to the CMFB, and a behavioural model must take it from a DC sweep of one transconductor's output current with its outputs at vcm +-75 mV at the same corner.
 
 **CMFB margin with the drains of the copied loads free.** `benches/cmfb_loop.sp` used to hold the drains of the copied steered loads at vcm. The driving side of each break now feeds the steered loads of a whole copy of the filter core. The copy's own CMFB holds those gates at DC through 1 GOhm, and the break drives them at AC through 1 F, so the copy's node pair moves as in the filter and the Miller charge reaches the break. A first version held the copy's node pair with a servo through a low-pass instead, and its operating point failed at fast, 0 C, for some sizes. The change read 0.1 degree lower at typical, less than R15 estimated.
 
