@@ -160,4 +160,4 @@ With the new helper the node x loop read 61.9, 59.9 and 65.3 degrees at typical,
 
 The table gives the lower CMFB phase margin in degrees and the gain margin at the resonance (`signoff sim signoff/nevlin.toml cmfb_loop --corner typical,slow,fast`, and the same with `--at temp=0,85`). At 1.62 V, fast reads 69.4 degrees, and at 1.98 V, slow reads 67.2 degrees. The landed circuit had about 3.5 dB of gain margin at typical. The two followers add 80 uA to the supply current.
 
-Wake-up and power-up were run with `signoff sim signoff/nevlin.toml wake powerup` at typical, slow and fast and at the four crossings. Every final output and common mode lies within 10 mV, and the slowest wake-up is 0.72 us (fast at 1.62 V). Removing the helper gates from the node pairs moved the pole at typical from 63.08 to 64.00 Mrad/s (ac bench), still inside its row, with Q at 1.327.
+Wake-up and power-up were run with `signoff sim signoff/nevlin.toml wake powerup` at typical, slow and fast and at the four crossings. Every final output and common mode lies within 10 mV, and the slowest wake-up is 0.72 us (fast at 1.62 V). Removing the helper gates from the node pairs moved the pole at typical from 63.08 to 64.00 Mrad/s (ac bench), still inside its row, with Q at 1.327. The supply current at typical is 1.262 mA (`idd`), and `mc` at slow with 50 samples gives a yield of 0.96 with an output offset sigma of 5.16 mV, as before.
