@@ -8,24 +8,29 @@ xmnd nsink nsink vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58
 * main pairs, each node against vcm
 xmt1 sa nsink vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice the diode, 7.8 uA at typical
 xmt2 sb nsink vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice the diode, 7.8 uA at typical
-xmap vdd inp sa vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long to hold the loop gain near 400 uS per side
-xmav nr vcm sa vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmap
-xmbp vdd inn sb vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmap
-xmbv nr vcm sb vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmap
+xmap vdd inp sa vss sky130_fd_pr__nfet_01v8 W=1.2 L=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ narrow and long; W=1.2 lifts the crossover out of the lag of the positive common-mode loop
+xmav nr vcm sa vss sky130_fd_pr__nfet_01v8 W=1.2 L=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches xmap
+xmbp vdd inn sb vss sky130_fd_pr__nfet_01v8 W=1.2 L=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches xmap
+xmbv nr vcm sb vss sky130_fd_pr__nfet_01v8 W=1.2 L=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches xmap
 
-* Start-up helper. The vcm device conducts only when both nodes sit about
-* 0.13 V below vcm, so it adds its tail current to nr at start-up and stays off under
-* normal differential swing.
-xmt3 sh nsink vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1.5x the diode, 6.0 uA at typical
-xmhp vdd inp sh vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, takes the tail while either node is near vcm
-xmhn vdd inn sh vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xmhp
-xmhv nr vcm sh vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 32x narrower than xmhp plus xmhn, sets the offset
+* start-up helper
+* The helper senses cmc, never the node pair, so it does not move with the differential signal. Near balance
+* it is off. Far below vcm it mirrors the excess of a half-size replica copy over a fixed threshold into nr,
+* a positive gain G of 0.50 to 0.58 that lifts the largest steered current to 2.7x to 3x nominal.
+* The threshold device sits in triode and couples cmc to its gate, so it has a diode of its own. On nsink
+* that path cost 10 degrees of CMFB margin.
+xmxc ex cmc vdd vdd sky130_fd_pr__pfet_01v8 W=1.925 L=1.4 ad=0.558 as=0.558 pd=4.43 ps=4.43 $ half of xmr, light on cmc
+xmxt ex nthreshold vss vss sky130_fd_pr__nfet_01v8 W=27 L=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ threshold 1.35 times the balance current of xmr, in copy units
+xmxb nthreshold nthreshold vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xmnd
+xmxp nthreshold pbias vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=3 ad=2.842 as=2.842 pd=20.18 ps=20.18 $ copy of xmpb, since a half-width copy set the threshold 20% high
+xmxd ex ex vss vss sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 9 um2, so mismatch moves G by about 0.02
+xmxm nr ex vss vss sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unity mirror, G = 0.5 with the half-size copy
 
 * replica of the steered loads and the cmc follower
 xmr nr cmc vdd vdd sky130_fd_pr__pfet_01v8 W=3.85 L=1.4 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ copy of the steered loads at 3.85/21 of their width
 xmsf vdd nr cmc vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near weak inversion for a low-impedance cmc
-xmss cmc nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA follower sink, 4x the nbias promise
-xcr nr vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ damps the replica and follower loop
+xmss cmc nbias vss vss sky130_fd_pr__nfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 60 uA follower sink, 12x the nbias promise, puts the replica and follower resonance near 160 MHz
+xcr nr vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 $ damps the replica and follower loop, 5.6 dB or more of gain margin at the resonance
 
 * power-down clamps
 xmpc cmc pdb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the steered loads off
