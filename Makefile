@@ -14,7 +14,7 @@ LAYOUT := build/layout/nevlin_ota.gds
 all: typical
 
 # run the typical benches and print their figures
-typical:
+typical: layout
 	@for bench in $(TYPICAL_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner typical || exit 1; \
 	done

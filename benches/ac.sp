@@ -3,7 +3,8 @@ Nevlin filter response
 .include benches/lib/fixture.inc
 
 vdd vdd 0 {vdd}
-vtun vtun 0 0.10
+.param vtun_dc=0.10
+vtun vtun 0 {vtun_dc}
 vpd pd 0 0
 xref ibias reference
 xdut vdd 0 inp inn outp outn vtun ibias pd vcm nevlin_biquad

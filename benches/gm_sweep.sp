@@ -3,7 +3,8 @@ Nevlin transconductor DC sweep
 .include benches/lib/fixture.inc
 
 vdd vdd 0 {vdd}
-vtun vtun 0 0.10
+.param vtun_dc=0.10
+vtun vtun 0 {vtun_dc}
 vpd pd 0 0
 xref ibias reference
 xbias vdd 0 ibias pd vtun vcm nbias ptail pbias pdb nevlin_bias

@@ -35,7 +35,7 @@ xmap1 gp rp tp tp sky130_fd_pr__pfet_01v8 W=150 L=2 ad=43.5 as=43.5 pd=300.58 ps
 xmap2 mp vtun tp tp sky130_fd_pr__pfet_01v8 W=150 L=2 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ as xmap1
 xmap3 mp mp vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long mirror, low gm and large area for offset, pole below 10 MHz
 xmap4 gp mp vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
-xcgp gp vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 mult=1 $ 80 fF, the dominant pole of the regulation loop
+xcgp gp vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 mult=1 $ 37 fF, with about 75 fF of drawn wiring on gp the dominant pole of the regulation loop
 xcfp gp inp sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 mult=1 $ 15 fF feedforward, see below; sized for the least Q spread over the corners at 0 and 85 C
 xmsgp gp pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the cascode gate in power-down
 
@@ -45,7 +45,7 @@ xman1 gn rn tn tn sky130_fd_pr__pfet_01v8 W=150 L=2 ad=43.5 as=43.5 pd=300.58 ps
 xman2 mn vtun tn tn sky130_fd_pr__pfet_01v8 W=150 L=2 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ as xmap1
 xman3 mn mn vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
 xman4 gn mn vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
-xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 mult=1 $ as xcgp
+xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 mult=1 $ as xcgp
 xcfn gn inn sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 mult=1 $ as xcfp
 xmsgn gn pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmsgp
 
