@@ -100,6 +100,100 @@ Bench names refer to the benches in ``signoff/nevlin.toml``.
      - Gm deviation is judged on the schematic, though the specification
        asks for the extracted transconductor.
      - Risks Gm deviation
-     - Not built yet: a configuration of kind analog for the drawn
-       transconductor, with gm_deviation on the extracted netlist.
-     - Open in ``signoff/pending``
+     - The transconductor is drawn by ``layout/nevlin_ota.py``, and its own
+       configuration of kind analog judges gm_deviation on the extracted
+       netlist, with DRC and LVS.
+     - ``signoff/nevlin_ota.toml`` at every corner
+
+Review of the first circuit
+---------------------------
+
+The first circuit was run at conditions inside the specification's ranges
+that the three locked corners do not reach, and copies of it were run with
+one part changed. Cases R17 to R20 came from a reading of the plan for the
+drawn transconductor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Typical, 300 mVpp: the CMFB start-up pair had its gates on the node
+       pairs and switched with the differential swing, so THD was -84.9,
+       -75.3 and -57.2 dB at 0.1, 1 and 5 MHz.
+     - Sets the main figure
+     - The start-up helper senses cmc alone and mirrors only the excess of
+       a copied steered current over a threshold into the summing node.
+       Nothing on the node pairs moves with the differential signal. The
+       remaining THD is traced in the design notes.
+     - ``thd`` at every corner; ``wake`` and ``powerup`` with their
+       final-output rows
+   * - R13
+     - ss, 1.62 V, 85 C: each output was 0.3 to 0.5 MOhm, so Q fell to
+       1.179 and the DC gain to -0.457 dB.
+     - Blocks Q
+     - Fixed loads W=90 L=3 with a lower saturation voltage, which halves
+       their conductance at that corner; C2/C1 centred on the Q spread.
+     - ``q_factor_temperature_ends`` and
+       ``dc_gain_temperature_ends`` (ac at 0 and 85 C, every corner)
+   * - R14
+     - ss, 1.62 V, 85 C: the pole reached only 60.6 Mrad/s at the top of
+       the vtun range.
+     - Blocks tuning
+     - Triode device 10% wider, nominal vtun 0.10 V, range 0.07 to
+       0.16 V, with the knee rule kept at 0.16 V.
+     - ``pole_reachable_top`` and ``_bottom`` rows on ``tune`` at every
+       corner and at 0 and 85 C; ``make retune``
+   * - R15
+     - ff, 1.98 V, 0 C: the lower CMFB margin was 60.8 degrees, and the
+       loop bench held the copied loads' drains at vcm.
+     - Risks CMFB margin
+     - The loop bench drives the steered loads of a whole copy of the
+       filter core; stronger cmc followers and wider sense devices restore
+       the margin.
+     - ``cmfb_phase_margin`` and ``cmfb_phase_margin_temperature_ends``
+   * - R16
+     - A model built on the static Gm curve alone gives -99 dB at 1 MHz,
+       14 to 24 dB below the transistors.
+     - Risks model agreement
+     - R12 first. The mechanisms that still set the THD (common-mode
+       ripple through the input common-mode dependence of Gm, and the
+       output-voltage dependence at slow and 1.62 V) are recorded for the
+       model with the block runs that give their parameters.
+     - Open with the model (``signoff/pending``)
+   * - R17
+     - Once the transconductor is drawn, a fault patched into its schematic
+       no longer reaches a filter bench.
+     - Fault never caught
+     - The circuit fault now swaps the inputs of the bias block's replica
+       amplifier, which stays schematic. The layout fault is a patch to the
+       layout script, rebuilt by ``make layout``.
+     - ``[[fault]]`` entries of both configurations
+   * - R18
+     - A swapped subthreshold pair or a tail ten times too large moves the
+       worst Gm deviation to under 1.5%, so no row flips.
+     - Fault never caught
+     - The circuit fault raises the regulation peaking to about 60 dB
+       against a row limit of 1 dB with 0.9 dB to spare. The layout fault
+       crosses drains, which LVS reports.
+     - ``regulation_peaking``; LVS of ``signoff/nevlin_ota.toml``
+   * - R19
+     - Output offset sigma of 5.2 mV at slow leaves about a 29% chance that
+       a new draw of 50 samples fails the yield row.
+     - Risks yield
+     - See the offset attempts in the design notes.
+     - ``offset_sigma`` (sigma over the 50 samples of ``mc`` at slow)
+   * - R20
+     - Common centroid splits each triode device into narrow fingers, which
+       carry less current than the full-width replica that sets the fixed
+       loads.
+     - Risks common mode and pole
+     - The schematic, the bias replica and the characterization bench use
+       the same four fingers, held equal by a test.
+     - ``tests/test_triode_fingers.py``; wake, powerup and tune
+       common-mode rows on the drawn transconductor

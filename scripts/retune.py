@@ -26,17 +26,19 @@ VTUN_LIMITS = (0.03, 0.30)
 CONFIG = "signoff/nevlin.toml"
 PASSIVES = "corners/passives.toml"
 
-# name: (configuration, corner, extra --at settings)
+# name: (configuration, corner, --at settings)
+# Every condition names its temperature, so that rows repeated at other
+# temperatures do not add runs of their own.
 CONDITIONS = {
-    "typical": (CONFIG, "typical", []),
-    "slow": (CONFIG, "slow", []),
-    "fast": (CONFIG, "fast", []),
+    "typical": (CONFIG, "typical", ["temp=27"]),
+    "slow": (CONFIG, "slow", ["temp=0"]),
+    "fast": (CONFIG, "fast", ["temp=85"]),
     "slow_85c": (CONFIG, "slow", ["temp=85"]),
     "fast_0c": (CONFIG, "fast", ["temp=0"]),
-    "fast_1v62": (CONFIG, "fast", ["vdd=1.62"]),
-    "slow_1v98": (CONFIG, "slow", ["vdd=1.98"]),
-    "slow_passives_low": (PASSIVES, "slow_passives_low", []),
-    "fast_passives_high": (PASSIVES, "fast_passives_high", []),
+    "fast_1v62": (CONFIG, "fast", ["temp=85", "vdd=1.62"]),
+    "slow_1v98": (CONFIG, "slow", ["temp=0", "vdd=1.98"]),
+    "slow_passives_low": (PASSIVES, "slow_passives_low", ["temp=0"]),
+    "fast_passives_high": (PASSIVES, "fast_passives_high", ["temp=85"]),
 }
 
 
