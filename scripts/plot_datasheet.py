@@ -38,7 +38,7 @@ def main():
     for axis in (magnitude, phase):
         axis.grid(True, which="both", alpha=0.3)
     magnitude.legend()
-    magnitude.set_title("Nevlin response, schematic, sign-off run")
+    magnitude.set_title("Nevlin response, drawn transconductors, sign-off run")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "ac_response.png", dpi=90)
     print("wrote doc/ac_response.png")
@@ -57,7 +57,7 @@ def main():
     axis.axhline(-1.5, color="k", linestyle=":")
     axis.set_xlabel("differential input (mV)")
     axis.set_ylabel("Gm deviation (%)")
-    axis.set_title("Transconductor linearity, schematic, sign-off run")
+    axis.set_title("Transconductor linearity, extracted layout, sign-off run")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

@@ -34,7 +34,7 @@ Each entry is a design failure met while building Nevlin, with its cause and fix
 
 Fix: attempt 3 is the circuit. The row is met with two samples to spare, so the offset remains the block's weakest figure.
 
-**Output resistance.** The loads set each output to 275 to 500 kOhm against the 3 MOhm of the Q budget, since there is no room for a PMOS cascode at slow. The Q loss is absorbed at typical by the C2/C1 ratio.
+**Output resistance.** The loads set each output to 275 to 500 kOhm against the 3 MOhm of the Q budget, since there is no room for a PMOS cascode at slow. The Q loss is absorbed at typical by the C2/C1 ratio. This no longer held at slow and 85 C, and the larger fixed loads below replace it.
 
 ## Filter
 
@@ -68,9 +68,9 @@ Fix: attempt 3 is the circuit. The row is met with two samples to spare, so the 
 
 **Tails mirrored from nbias lacked headroom.** Their Vdsat was about 0.19 V. Fix: the tails run from a wide weak-inversion diode fed by ptail, so they saturate near 0.1 V.
 
-**A pair alone doubles the steered current at most.** After power-down release node x can latch low unless the steered loads give more than one triode current beyond nominal. A fully switched pair gives 2x. Fix: a helper pair whose vcm device is 32 times narrower adds current only when both nodes sit about 0.13 V below vcm. In the first version, with a 7.5 uA helper tail, the steered load reached 2.27x to 2.46x at -0.3 V over the three corners (CMFB DC deck, behavioural transconductors). The tails now follow pbias and the helper carries 6.0 uA at typical, so the start-up is judged in the filter instead: the wake-up and power-up benches start with both node pairs at vss and settle to +150 mV and vcm at every corner.
+**A pair alone doubles the steered current at most.** After power-down release node x can latch low unless the steered loads give more than one triode current beyond nominal. A fully switched pair gives 2x. Fix: a helper pair whose vcm device is 32 times narrower adds current only when both nodes sit about 0.13 V below vcm. In the first version, with a 7.5 uA helper tail, the steered load reached 2.27x to 2.46x at -0.3 V over the three corners (CMFB DC deck, behavioural transconductors). The tails now follow pbias and the helper carries 6.0 uA at typical, so the start-up is judged in the filter instead: the wake-up and power-up benches start with both node pairs at vss and settle to +150 mV and vcm at every corner. This helper pair was later found to set the THD and was replaced by one that senses cmc (section Start-up, distortion and CMFB margin).
 
-**Local loop of the cmc follower.** Wide input devices (W=20) on the summing node slowed the local loop to about 90 MHz, and with only 8 fF on that node it peaked near 150 MHz with 3 dB of gain margin. Fix: narrow inputs and an 18 fF MIM on the summing node.
+**Local loop of the cmc follower.** Wide input devices (W=20) on the summing node slowed the local loop to about 90 MHz, and with only 8 fF on that node it peaked near 150 MHz with 3 dB of gain margin. Fix: narrow inputs and an 18 fF MIM on the summing node. The later 60 uA follower sinks moved this resonance again (section Start-up, distortion and CMFB margin).
 
 **Copy device sized by current ratio.** The narrow copy device has a lower threshold than the steered loads, so the loads carried 36 uA instead of 45. Fix: the copy width was trimmed by simulation to W=2.75 L=1.
 
