@@ -19,7 +19,7 @@ xmbv nr vcm sb vss sky130_fd_pr__nfet_01v8 W=1.2 L=1.5 ad=0.348 as=0.348 pd=2.98
 * a positive gain G of 0.50 to 0.58 that lifts the largest steered current to 2.7x to 3x nominal.
 * The threshold device sits in triode and couples cmc to its gate, so it has a diode of its own. On nsink
 * that path cost 10 degrees of CMFB margin.
-xmxc ex cmc vdd vdd sky130_fd_pr__pfet_01v8 W=1.925 L=1.4 ad=0.558 as=0.558 pd=4.43 ps=4.43 $ half of xmr, light on cmc
+xmxc ex cmc vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=2 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ half of xmr, light on cmc
 xmxt ex nthreshold vss vss sky130_fd_pr__nfet_01v8 W=27 L=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ threshold 1.35 times the balance current of xmr, in copy units
 xmxb nthreshold nthreshold vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xmnd
 xmxp nthreshold pbias vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=3 ad=2.842 as=2.842 pd=20.18 ps=20.18 $ copy of xmpb, since a half-width copy set the threshold 20% high
@@ -27,10 +27,10 @@ xmxd ex ex vss vss sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.
 xmxm nr ex vss vss sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unity mirror, G = 0.5 with the half-size copy
 
 * replica of the steered loads and the cmc follower
-xmr nr cmc vdd vdd sky130_fd_pr__pfet_01v8 W=3.85 L=1.4 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ copy of the steered loads at 3.85/21 of their width
-xmsf vdd nr cmc vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near weak inversion for a low-impedance cmc
-xmss cmc nbias vss vss sky130_fd_pr__nfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 60 uA follower sink, 12x the nbias promise, puts the replica and follower resonance near 160 MHz
-xcr nr vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 $ damps the replica and follower loop, 5.6 dB or more of gain margin at the resonance
+xmr nr cmc vdd vdd sky130_fd_pr__pfet_01v8 W=5.64 L=2 ad=1.6356 as=1.6356 pd=11.86 ps=11.86 $ copy of the steered loads at about 5.5/30 of their width, trimmed so the output common mode sits near vcm (wake and tune)
+xmsf vdd nr cmc vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion for a low-impedance cmc. At W=10 the 120 uA sink left the replica and follower loop unstable.
+xmss cmc nbias vss vss sky130_fd_pr__nfet_01v8 W=48 L=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 120 uA follower sink, 24x the nbias promise, for the 60 um2 steered gates on cmc
+xcr nr vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 $ damps the replica and follower loop
 
 * power-down clamps
 xmpc cmc pdb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the steered loads off

@@ -87,7 +87,7 @@ Internal bias lines:
 | nbias | an nfet_01v8 W=2 L=2 with its gate on nbias carries 5 uA |
 | ptail | a pfet_01v8 W=4 L=2 with its gate on ptail carries 5 uA |
 | pbias | a fixed load (pfet_01v8 W=30 L=2) carries half the current of one triode device at vcm and vtun |
-| cmc | steered loads (pfet_01v8 W=21 L=1.4), one line for each node pair |
+| cmc | steered loads (pfet_01v8 W=30 L=2), one line for each node pair |
 | pdb | pd inverted |
 
 The port `pcas` of the first plan is replaced by `ptail`, and `nevlin_bias` takes `vtun`, because pbias follows it. This table is the reference for the ports.

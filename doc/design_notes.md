@@ -270,3 +270,46 @@ With the new helper the node x loop read 61.9, 59.9 and 65.3 degrees at typical,
 The table gives the lower CMFB phase margin in degrees and the gain margin at the resonance (`signoff sim signoff/nevlin.toml cmfb_loop --corner typical,slow,fast`, and the same with `--at temp=0,85`). At 1.62 V, fast reads 69.4 degrees, and at 1.98 V, slow reads 67.2 degrees. The landed circuit had about 3.5 dB of gain margin at typical. The two followers add 80 uA to the supply current.
 
 Wake-up and power-up were run with `signoff sim signoff/nevlin.toml wake powerup` at typical, slow and fast and at the four crossings. Every final output and common mode lies within 10 mV, and the slowest wake-up is 0.72 us (fast at 1.62 V). Removing the helper gates from the node pairs moved the pole at typical from 63.08 to 64.00 Mrad/s (ac bench), still inside its row, with Q at 1.327. The supply current at typical is 1.262 mA (`idd`), and `mc` at slow with 50 samples gives a yield of 0.96 with an output offset sigma of 5.16 mV, as before.
+
+## Offset with the sensing start-up
+
+The merged circuit (resized transconductor and the CMFB whose start-up helper senses cmc) read an output offset sigma of 5.80 mV and a yield of 0.90 at slow, with five samples beyond 10 mV (`signoff sim signoff/nevlin.toml mc --corner slow -j 2`, 50 seeds). The plan's budget is 4 mV. With the sensitivities above, the predicted variance at slow splits into 10.5 mV2 from the amplifier inputs, 9.4 from the steered loads, 1.9 from the fixed loads, 1.4 from the triode fingers and 0.4 from the mirrors. In strong inversion a load's share of that variance goes as its current over L squared, whatever its width, so at a fixed current and overdrive it falls only as its gate area on cmc grows.
+
+Attempts with the same command, numbered after the earlier ones:
+
+| Attempt | Change | Output offset sigma (mV) | Yield | Other rows |
+|---|---|---|---|---|
+| 7 | amplifier inputs W=150 L=3 (450 um2), steered loads W=30 L=2 (60 um2) with xmr and xmxc at L=2, follower sink 120 uA with the follower at W=10 | 4.75 | 0.84 | every offset under 8.8 mV, but eight samples lost Gm linearity (42 to 432%); CMFB unstable at typical and at fast, 0 C |
+| 8 | amplifier inputs as before (W=150 L=2); steered loads W=30 L=2, xmr W=5.5 L=2, xmxc W=2.75 L=2, follower sink W=48 (120 uA), follower W=20 | 5.25 | 1.00 | three samples between 9.4 and 9.7 mV |
+| 9 | attempt 8 with xmr at W=5.64, which centres the output common mode (the circuit as committed) | 5.23 | 1.00 | largest offset 9.64 mV, three samples above 9.3 mV |
+
+The yield row is met again, but the 4 mV budget is not, and three samples sit within 0.7 mV of the 10 mV limit. The predicted sigma of attempts 8 and 9 is 4.34 mV, and the Monte Carlo again read about 1.2 times the prediction. The amplifier inputs now carry 55% of the predicted variance, and the entries below show why they could not grow.
+
+**Larger amplifier inputs raise Q at fast, 0 C.** Every larger input that kept the regulation loop also raised Q at the top of its spread, where the circuit had 1.413 against the 1.428 limit (`ac --corner fast --at temp=0`).
+
+| Inputs | Gate area (um2) | reg_loop peaking, typical (dB) | Other figures |
+|---|---|---|---|
+| W=200 L=3 | 600 | 2.75 | 4.13 dB with a 3 pF vtun MIM, so the peak near 89 MHz belongs to the regulation loop, not to the vtun pin |
+| W=245 L=2.45 | 600 | 0.74 | CMFB margin 58.5 degrees at fast, 0 C |
+| W=212 L=2.12 | 450 | 0.19 | Q 1.449 at fast, 0 C; CMFB margin 65.0 degrees at slow |
+| W=150 L=3 | 450 | 0.61 | Gm linearity lost in eight Monte Carlo samples (attempt 7) |
+
+The Gm failures of attempt 7 were not isolated. The longer inputs need more gate voltage, and at slow the amplifier tail has only about 75 mV of drain-source margin. Fix: none, the inputs stay at W=150 L=2. Q at fast, 0 C is set by the feedforward capacitors and C2/C1, which are being trimmed for the drawn layout, so the inputs can be enlarged once that trim leaves room for the extra lag.
+
+**A lower steered share cost CMFB margin again.** The fixed loads were set to 3/4 of the triode current (pbias diode W=60) and the steered loads to 1/4 (W=15 L=2, the same gate area). The common-mode transconductance of the CMFB is the steered current times half the gm/Id of the sense pairs, so it was held by halving the replica current against a pbias copy feeding nr. That slowed nr, and with the W=150 L=3 inputs the node x margin at slow fell to 53.8 degrees (59.9 without xcr). With the tails and sense pairs doubled instead, the replica at its old current and the W=212 L=2.12 inputs, the margin at slow was 62.2 degrees, but the `cmfb_loop` operating point failed at fast, 0 C, and Q there read 1.470 with the 450 um2 inputs (1.449 with the inputs alone), because the lighter steered loads also raise the output resistance. Fix: rejected before Monte Carlo.
+
+**Twice the steered gate area needs a stronger follower.** With W=30 L=2 steered loads and the 60 uA follower sink, the node x loop was unstable at typical, slow, fast and fast at 0 C (negative margins in `cmfb_loop`), as in attempt 1. A 120 uA sink with the W=10 follower left the replica and follower resonance above 0 dB at typical and at fast, 0 C. Fix: a 120 uA sink (W=48) and a W=20 follower, so the follower keeps its current density. The cost is about 3 dB of gain margin at the resonance and 142 uA of supply current.
+
+**Results.** The table gives the committed circuit (attempt 9) from `signoff sim signoff/nevlin.toml BENCH --corner CORNER [--at temp=T]` with `ac`, `cmfb_loop` and `tune`. The gain margin is read at the replica and follower resonance.
+
+| Condition | Q | DC gain (dB) | CMFB margin (deg), gain margin | Common mode at vtun 0.07 / 0.16 V (mV) |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1.360 | -0.098 | 65.0, 2.8 dB | 4.3 / 3.1 |
+| tt, 1.8 V, 0 C | 1.366 | -0.176 | 62.9, 2.9 dB | 3.2 / 4.5 |
+| tt, 1.8 V, 85 C | 1.332 | -0.129 | 67.7, 3.2 dB | 1.2 / 6.1 |
+| ss, 1.62 V, 0 C | 1.299 | -0.170 | 63.7, 4.2 dB | 3.3 / 0.3 |
+| ss, 1.62 V, 85 C | 1.244 | -0.292 | 68.8, 4.5 dB | 0.1 / 6.5 |
+| ff, 1.98 V, 85 C | 1.404 | -0.077 | 66.8, 2.5 dB | 2.1 / 5.3 |
+| ff, 1.98 V, 0 C | 1.417 | -0.054 | 61.4, 2.3 dB | 2.8 / -6.9 |
+
+At typical the pole is 63.42 Mrad/s. The pole at vtun 0.16 V is at least 66.2 Mrad/s (slow, 85 C) and at 0.07 V at most 59.4 Mrad/s (fast, 0 C). Wake-up takes 0.84, 0.78 and 0.89 us and power-up 0.46, 0.50 and 0.42 us at typical, slow and fast, with every final output and common mode within 7 mV. These figures ran on attempt 8, which differs only in xmr: Gm deviation 0.107, 0.309 and 0.781% (`gm_sweep`), THD at 1 MHz -87.0, -75.3 and -87.5 dB (`thd`) at typical, slow and fast, regulation peaking 0.01 dB at typical (`reg_loop`). The committed circuit draws 1.401 mA at typical (`idd`). The fast, 0 C margin stays under the 62 degrees aimed for, and the gain margin at the resonance is about half of what the landed CMFB had. `make layout` draws the larger steered loads in a cell of 156.8 x 122.2 um (150.4 x 122.2 um before), and `signoff run signoff/nevlin_ota.toml --only drc,lvs` passes DRC and LVS. The crossings and the Monte Carlo on the extracted transconductor were not run.
