@@ -2,7 +2,7 @@
 .subckt nevlin_cmfb vdd vss inp inn vcm cmc nbias pbias pd pdb
 
 * tail bias from pbias, so the balance current follows the triode current
-xmpb nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 W=9.0 L=3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ about 1/10 of a fixed load at its length; width trimmed on the drawn transconductor so the output common mode sits at vcm (wake and tune benches)
+xmpb nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8.6 L=3 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ about 1/10 of a fixed load at its length; width trimmed on the drawn transconductor so the output common mode sits at vcm (wake and tune benches)
 xmnd nsink nsink vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide diode, so the tails saturate at about 0.1 V
 
 * main pairs, each node against vcm
@@ -22,7 +22,7 @@ xmbv nr vcm sb vss sky130_fd_pr__nfet_01v8 W=1.2 L=1.5 ad=0.348 as=0.348 pd=2.98
 xmxc ex cmc vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=2 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ half of xmr, light on cmc
 xmxt ex nthreshold vss vss sky130_fd_pr__nfet_01v8 W=27 L=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ threshold 1.35 times the balance current of xmr, in copy units
 xmxb nthreshold nthreshold vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xmnd
-xmxp nthreshold pbias vdd vdd sky130_fd_pr__pfet_01v8 W=9.0 L=3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ copy of xmpb, since a half-width copy set the threshold 20% high
+xmxp nthreshold pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8.6 L=3 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ copy of xmpb, since a half-width copy set the threshold 20% high
 xmxd ex ex vss vss sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 9 um2, so mismatch moves G by about 0.02
 xmxm nr ex vss vss sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unity mirror, G = 0.5 with the half-size copy
 
