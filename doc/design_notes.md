@@ -313,3 +313,13 @@ The Gm failures of attempt 7 were not isolated. The longer inputs need more gate
 | ff, 1.98 V, 0 C | 1.417 | -0.054 | 61.4, 2.3 dB | 2.8 / -6.9 |
 
 At typical the pole is 63.42 Mrad/s. The pole at vtun 0.16 V is at least 66.2 Mrad/s (slow, 85 C) and at 0.07 V at most 59.4 Mrad/s (fast, 0 C). Wake-up takes 0.84, 0.78 and 0.89 us and power-up 0.46, 0.50 and 0.42 us at typical, slow and fast, with every final output and common mode within 7 mV. These figures ran on attempt 8, which differs only in xmr: Gm deviation 0.107, 0.309 and 0.781% (`gm_sweep`), THD at 1 MHz -87.0, -75.3 and -87.5 dB (`thd`) at typical, slow and fast, regulation peaking 0.01 dB at typical (`reg_loop`). The committed circuit draws 1.401 mA at typical (`idd`). The fast, 0 C margin stays under the 62 degrees aimed for, and the gain margin at the resonance is about half of what the landed CMFB had. `make layout` draws the larger steered loads in a cell of 156.8 x 122.2 um (150.4 x 122.2 um before), and `signoff run signoff/nevlin_ota.toml --only drc,lvs` passes DRC and LVS. The crossings and the Monte Carlo on the extracted transconductor were not run.
+
+## Filter on the drawn transconductor
+
+Every filter bench now simulates the four transconductors from the extracted layout (capacitance only), while the bias block, the CMFBs and the biquad level stay schematic. The figures below come from `signoff sim signoff/nevlin.toml BENCH --corner CORNER` with nevlin_ota's layout key in place.
+
+**The drawn cascode gates lagged Gm.** The extraction put 79 fF of wiring on gp and 69 fF on gn beside the 80 fF of xcgp and xcgn, so the feed-forward through xcfp moved the cascode gate less, and the Gm phase at 10.03 MHz read -1.37, -1.16 and -1.88 degrees at typical, slow and fast against -0.98, -0.77 and -1.39 on the schematic (`gm_sweep`). Q rose to 1.374, 1.313 and 1.416 (`ac`), which left 0.8% to the upper limit at fast before the 0 C end was run. Fix: xcgp and xcgn are 4.2 um squares (37 fF), which brings the drawn transconductor back to -1.00, -0.78 and -1.46 degrees with regulation peaking of 0.11 dB or less (`reg_loop`). The gate wiring of gp is 10 fF heavier than that of gn, so the two halves lag by slightly different amounts.
+
+**The output common mode moved on the drawn transconductor.** With the CMFB tail copy trimmed on the schematic, the final output common mode read 10.6 and 12.7 mV above vcm at typical and fast (`wake`), against the project rows' 10 mV. The drawn load and triode fingers carry slightly different currents from the schematic's single devices. Fix: the tail copy (xmpb, with its threshold copy xmxp) was trimmed again on the drawn transconductor, first to W=9.0 and, after the steered loads doubled in area, to W=8.6. Every common-mode figure of `wake`, `powerup` and `tune` at the corners and at 0 and 85 C now lies within 5.5 mV of vcm.
+
+**The pole fell with the drawn parasitics.** The extracted transconductor adds about 0.1 pF to node x and 0.17 pF to the output, differentially, and the pole at typical fell to 57.85 Mrad/s. Fix: the C1 halves are 10.0 um squares and the C2 halves 11.6 um squares, which give 63.24 Mrad/s and Q 1.352 at typical and a Q spread of 1.252 (ss, 85 C) to 1.399 (ff, 0 C) over the corners at 0 and 85 C.
