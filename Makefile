@@ -9,7 +9,7 @@ CORNERS := typical slow fast
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/nevlin_ota.gds
 
-.PHONY: all typical test pytest signoff layout layout-plot characterize crossings retune plots cases clean
+.PHONY: all typical test pytest signoff layout layout-plot characterize crossings retune sheet plots cases clean
 
 all: typical
 
@@ -79,9 +79,23 @@ retune:
 	@mkdir -p build
 	set -o pipefail; python3 scripts/retune.py --jobs 4 | tee build/retune.txt
 
-# datasheet curves from the last sign-off run
+# every filter bench at each corner its rows are judged at, one run each,
+# for the datasheet table and curves; a run that fails to simulate fails it
+SHEET_RUNS := $(foreach bench,gm_sweep ac thd wake powerup cmfb_loop reg_loop tune,\
+	$(foreach corner,$(CORNERS),$(bench):$(corner))) idd:typical idd:fast mc:slow
+
+sheet: layout
+	@mkdir -p build/sheet
+	@status=0; for run in $(SHEET_RUNS); do \
+		IFS=: read -r bench corner <<< "$$run"; \
+		signoff sim $(CONFIG) $$bench --corner $$corner -j 2 --out build/sheet/$$bench-$$corner; \
+		code=$$?; [ $$code -le 1 ] || status=1; \
+	done; exit $$status
+	set -o pipefail; python3 scripts/sheet_table.py build/sheet | tee build/sheet/table.md
+
+# datasheet curves from the runs of make sheet
 plots:
-	python3 scripts/plot_datasheet.py
+	python3 scripts/plot_datasheet.py build/sheet
 
 cases:
 	python3 tests/cases/make_cases.py

@@ -21,10 +21,10 @@ Bench names refer to the benches in ``signoff/nevlin.toml``.
        device sits on its saturation knee at -300 mV, so the bare pair is
        compressive and a tanh pair would add to the error.
      - Blocks Gm deviation and yield
-     - Overdrive 0.46 V at vcm, vtun 0.11 V. The bare pair's third-order
-       sign and knee margins are printed from a sweep at every corner, and
-       the subthreshold pair is connected with the polarity that the sweep
-       calls for.
+     - Overdrive 0.46 V at vcm, vtun 0.11 V (0.10 V since R14). The bare
+       pair's third-order sign and knee margins are printed from a sweep
+       at every corner, and the subthreshold pair is connected with the
+       polarity that the sweep calls for.
      - ``triode_pair`` at every corner (``make characterize``);
        ``gm_sweep`` at every corner
    * - R2
@@ -186,7 +186,11 @@ drawn transconductor.
      - Output offset sigma of 5.2 mV at slow leaves about a 29% chance that
        a new draw of 50 samples fails the yield row.
      - Risks yield
-     - See the offset attempts in the design notes.
+     - Steered loads of twice the area at L=2 with a stronger cmc
+       follower (attempts 7 to 9 in the design notes). The sigma reads
+       4.22 mV with the drawn transconductor and 5.23 mV on the
+       schematic, so the 4 mV budget is still missed and the row stays in
+       ``signoff/pending``.
      - ``offset_sigma`` (sigma over the 50 samples of ``mc`` at slow)
    * - R20
      - Common centroid splits each triode device into narrow fingers, which

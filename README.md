@@ -15,45 +15,57 @@ Nevlin is a hard macro for the analog front end of a disk and optical-storage re
                  +--------------------------------------------------------------------+
 ```
 
-## Results at typical
+## Results
 
-The figures below are schematic: transistor-level ngspice runs of the hand-written netlists with junction areas and estimated wire loads, since nothing is drawn yet. They come from `signoff run signoff/nevlin.toml` on commit 88acf26, run from a clean clone by `.ci/run` (`build/signoff/nevlin/spec/table.md` and `values.csv`). Typical is tt, 1.8 V, 27 C; the worst column covers typical, slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 85 C).
+Every filter figure below simulates the four transconductors from their extracted layout (capacitance only), with the bias block, the two CMFBs and the biquad level as hand-written schematic netlists; the Netlist column says so for each row. The figures come from `make sheet` on commit 5fffb9f: one `signoff sim signoff/nevlin.toml BENCH --corner CORNER` run for each bench at each corner its rows are judged at (`build/sheet/table.md`), and the Monte Carlo run `signoff sim signoff/nevlin.toml mc --corner slow -j 2` on the same commit. They are not a sign-off run; the sign-off is `signoff run`, which CI runs. Typical is tt, 1.8 V, 27 C; the worst column covers typical, slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low), and for the rows marked "0 and 85 C" each corner at both temperature ends.
 
-| Row | Limit | Typical | Worst (corner) |
-|---|---|---|---|
-| Gm deviation over +-300 mV | at most 1.5% | 0.12% (Gm 90.4 uS) | 0.55% (fast) |
-| THD, 1 MHz, 300 mVpp differential | at most -50 dB (stretch -58 dB) | -75.3 dB | -71.7 dB (fast) |
-| Q | 1.216 to 1.428 | 1.321 | 1.253 (slow) |
-| DC gain | -0.5 to 0.5 dB | -0.19 dB | -0.28 dB (slow) |
-| Pole frequency at vtun 0.11 V | 61.11 to 64.89 Mrad/s, typical only | 63.08 Mrad/s | |
-| Wake-up | at most 2 us | 0.67 us | 0.73 us (fast) |
-| Settling after a 1 us supply ramp | at most 5 us | 0.30 us | 0.34 us (slow) |
-| CMFB phase margin, lower loop | at least 60 deg | 63.6 deg | 61.9 deg (slow) |
-| Peaking, vtun to regulated drain | at most 1 dB | 0.68 dB | 0.68 dB (typical) |
-| Monte Carlo yield, 50 seeds | at least 0.94, slow only | | 0.96 (slow) |
-| Active supply current | at most 1.8 mA, typical only | 1.165 mA | |
-| Power-down current, vdd pin | at most 2 uA, fast only | | 3.1 nA (fast) |
-| Tuning up, stretch | at least 1.25 | 1.45 | 1.21 (fast), missed |
-| Tuning down, stretch | at most 0.75 | 0.69 | 0.72 (slow) |
-| Model THD against transistors | at most 3 dB | not built | |
+| Row | Limit | Typical | Worst (where) | Netlist |
+|---|---|---|---|---|
+| Gm deviation over +-300 mV | at most 1.5% | 0.10% (Gm 90.0 uS) | 0.77% (fast) | extracted transconductor |
+| THD, 1 MHz, 300 mVpp differential | at most -50 dB (stretch -58 dB at typical) | -90.8 dB | -77.9 dB (slow) | extracted transconductors |
+| THD of a 3 mVpp input below the full-swing figure | at least 30 dB | 60.1 dB | 53.6 dB (fast) | extracted transconductors |
+| Q | 1.216 to 1.428 | 1.352 | 1.398 (fast) | extracted transconductors |
+| Q at 0 and 85 C | 1.216 to 1.428 | 1.337 to 1.357 | 1.252 (slow, 85 C), 1.398 (fast, 0 C) | extracted transconductors |
+| DC gain | -0.5 to 0.5 dB | -0.10 dB | -0.17 dB (slow) | extracted transconductors |
+| DC gain at 0 and 85 C | -0.5 to 0.5 dB | | -0.29 dB (slow, 85 C) | extracted transconductors |
+| Pole frequency at vtun 0.10 V | 61.11 to 64.89 Mrad/s, typical only | 63.24 Mrad/s | | extracted transconductors |
+| Pole at vtun 0.16 V, reachable | at least 63.0 Mrad/s | 101.1 Mrad/s | 84.1 (fast); 66.8 (slow, 85 C) | extracted transconductors |
+| Pole at vtun 0.07 V, reachable | at most 63.0 Mrad/s | 44.7 Mrad/s | 46.7 (slow); 58.5 (fast, 0 C) | extracted transconductors |
+| Wake-up | at most 2 us | 0.87 us | 0.90 us (fast) | extracted transconductors |
+| Final output and common mode after wake-up and power-up | within 10 mV of +150 mV and of vcm | -1.7, +3.0 mV | -2.9 mV (slow), +4.4 mV (fast) | extracted transconductors |
+| Settling after a 1 us supply ramp | at most 5 us | 0.48 us | 0.52 us (slow) | extracted transconductors |
+| CMFB phase margin, lower loop | at least 60 deg | 65.4 deg | 64.2 deg (slow); 62.2 deg (fast, 0 C) | extracted transconductors |
+| Peaking, vtun to regulated drain | at most 1 dB | 0.12 dB | 0.12 dB (typical) | extracted transconductors |
+| Output common mode at vtun 0.07 and 0.16 V | within 10 mV of vcm | +3.8, +0.7 mV | +3.8 mV (typical) | extracted transconductors |
+| Monte Carlo yield, 50 seeds | at least 0.94, slow only | | 0.98 (slow) | extracted transconductors |
+| Output offset sigma, 50 seeds | at most 4 mV, slow only | | 4.22 mV (slow), missed | extracted transconductors |
+| Active supply current | at most 1.8 mA, typical only | 1.407 mA | | extracted transconductors |
+| Power-down current, vdd pin | at most 2 uA, fast only | | 4.6 nA (fast) | extracted transconductors |
+| Tuning up, stretch | at least 1.25 | 1.61 | 1.34 (fast) | extracted transconductors |
+| Tuning down, stretch | at most 0.75 | 0.71 | 0.74 (slow) | extracted transconductors |
+| Model THD against transistors | at most 3 dB | not built | | |
 
-The project's own rows hold too: the 3 mVpp THD reads 75.6 dB below the full-swing figure at typical, and after wake-up, power-up and at both vtun ends the output sits within 10 mV of +150 mV and of vcm at every corner. The Gm phase at 10.03 MHz is -0.24 degrees at typical (`gm_sweep`). Only the model row is open, with the parts listed in `signoff/pending`.
-
-Note that in `mc` and in `tune` at slow some operating points converge only through ngspice's transient fallback, which the sign-off run notes. The Monte Carlo figures are taken after a 4 us transient, so they do not rest on that operating point. The tuning ratios at slow do. Their quotient, 1.537 over 0.721 or 2.13, equals the vtun ratio of the range (0.16 V over 0.075 V), as Gm = beta vtun predicts.
+The Gm phase at 10.03 MHz is -1.00 degrees at typical, -0.78 at slow and -1.46 at fast (`gm_sweep`); the Q spread above absorbs it through C2/C1. The offset sigma misses the plan's budget by 5.5% after the attempts recorded in `doc/design_notes.md` (section Offset with the sensing start-up), and stands in `signoff/pending` with the model, its fault and the datasheet. The lower CMFB loop kept only 2.3 to 4.5 dB of gain margin at the resonance of the replica loads and the cmc follower over the corners on the schematic (`cmfb_loop`, design notes, section Offset with the sensing start-up); no row judges it, and it was not read on the drawn transconductor. `make crossings` and `make retune` carry the same rows to the crossings of supply, temperature and passives that the three corners do not reach; their tables are in the design notes (section Crossings and retuning on the drawn transconductor).
 
 ![Filter response](doc/ac_response.png)
 
 ![Gm deviation](doc/gm_deviation.png)
 
-Both plots are drawn by `scripts/plot_datasheet.py` (`make plots`) from the same sign-off run.
+Both plots are drawn by `scripts/plot_datasheet.py` (`make plots`) from the `ac` and `gm_sweep` runs of the same `make sheet`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | runs every filter bench at typical with `signoff sim` and prints its rows |
-| `make test` | runs the extractor tests (pytest), then `signoff run` on each configuration in `signoff/` |
+| `make` | draws the transconductor, runs every filter bench at typical with `signoff sim` and prints its rows |
+| `make test` | runs the extractor and netlist tests (pytest), then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws `nevlin_ota` from its netlist into `build/layout/nevlin_ota.gds` |
+| `make layout-plot` | draws the picture of the layout in `doc/nevlin_ota_layout.png` |
 | `make characterize` | sweeps the bare triode pair at the three corners |
+| `make crossings` | runs the shortest benches at the crossings of supply, temperature and passives that the three corners do not reach, and lists the rows missed there |
+| `make retune` | finds the vtun that restores 63.0 Mrad/s at every corner and crossing, and runs Gm deviation and THD there (`build/retune/retune.md`) |
+| `make sheet` | runs every filter bench at each corner its rows are judged at, one run each, and prints the table below (`build/sheet/table.md`) |
+| `make plots` | draws the curves below from the runs of `make sheet` |
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items that stand in `signoff/pending`, which lists every unmet row and every part of the specification not built yet, with its reason. CI (`.ci/run`) installs the Python packages in `requirements.txt`, runs `make test` and prints that list.
 
@@ -63,7 +75,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|---|
 | inp, inn | input | differential input, common mode at vcm |
 | outp, outn | output | differential output, common mode held at vcm |
-| vtun | input | tuning voltage, 0.075 to 0.16 V, 0.11 V nominal, drives gates only |
+| vtun | input | tuning voltage, 0.07 to 0.16 V, 0.10 V nominal, drives gates only |
 | ibias | input | 10 uA reference sourced into the pin from its own supply |
 | pd | input | power-down, active high, CMOS level |
 | vcm | output | common-mode reference, drives gates only |
@@ -75,9 +87,9 @@ A positive differential input drives current into outp. In power-down the vdd cu
 
 | Cell | Count | Contents |
 |---|---|---|
-| `nevlin_ota` | 4 | triode pair with neutralizing MOS capacitors, two PMOS-input regulation amplifiers driving NMOS cascodes, feed-forward capacitors to the cascode gates, source followers into a PMOS subthreshold pair, fixed loads on pbias and steered loads on cmc, power-down switches |
-| `nevlin_cmfb` | 2 | differential-difference amplifier against vcm with a start-up helper pair, a replica of the steered loads and a follower driving cmc |
-| `nevlin_bias` | 1 | reference diode, ptail and nbias mirrors, vcm replica, pbias from a replica triode branch regulated at vtun, pd inverter and clamps |
+| `nevlin_ota` | 4 | triode pair of four fingers a side with neutralizing MOS capacitors, two PMOS-input regulation amplifiers driving NMOS cascodes, feed-forward capacitors to the cascode gates, source followers into a PMOS subthreshold pair, fixed loads on pbias and steered loads on cmc, power-down switches; drawn by `layout/nevlin_ota.py` |
+| `nevlin_cmfb` | 2 | differential-difference amplifier against vcm, a replica of the steered loads and a follower driving cmc, and a start-up helper that senses cmc and adds only the excess of a copied steered current over a threshold |
+| `nevlin_bias` | 1 | reference diode, ptail and nbias mirrors, vcm replica, pbias from a replica triode branch of the same fingers regulated at vtun, pd inverter and clamps |
 | `nevlin_biquad` | 1 | four transconductors, two CMFBs, the bias block, C1 and C2 as antiparallel MIM halves, grounded MIMs for the CMFB loops |
 
 Internal bias lines:
@@ -86,7 +98,7 @@ Internal bias lines:
 |---|---|
 | nbias | an nfet_01v8 W=2 L=2 with its gate on nbias carries 5 uA |
 | ptail | a pfet_01v8 W=4 L=2 with its gate on ptail carries 5 uA |
-| pbias | a fixed load (pfet_01v8 W=30 L=2) carries half the current of one triode device at vcm and vtun |
+| pbias | a fixed load (pfet_01v8 W=90 L=3) carries half the current of one triode device at vcm and vtun |
 | cmc | steered loads (pfet_01v8 W=30 L=2), one line for each node pair |
 | pdb | pd inverted |
 
@@ -94,17 +106,25 @@ The port `pcas` of the first plan is replaced by `ptail`, and `nevlin_bias` take
 
 ## Mobility compensation
 
-The operating point comes from a DC sweep of the bare triode pair (`benches/triode_pair.sp`, run at each corner by `make characterize`), with its drains held at 0.11 V and vcm at the extrapolated threshold plus 0.46 V. The same bench fits theta to Id = beta (Vov Vds - Vds^2/2) / (1 + theta Vov) at Vds = vtun over vcm +-150 mV.
+The operating point comes from a DC sweep of the bare triode pair (`benches/triode_pair.sp`, run at each corner by `make characterize`), four fingers a side as in the transconductor, with its drains held at vtun = 0.10 V and vcm at the extrapolated threshold plus 0.46 V. The same bench fits theta to Id = beta (Vov Vds - Vds^2/2) / (1 + theta Vov) at Vds = vtun over vcm +-150 mV.
 
 | Corner | theta (1/V) | a3/a1 of the bare pair (1/V^2) | third-order sign | bare Gm deviation (%) | knee margin at +-300 mV (mV) |
 |---|---|---|---|---|---|
-| typical | 0.210 | -0.00011 | compressive | 0.04 | 170 |
-| slow | 0.206 | -0.0147 | compressive | 0.42 | 162 |
-| fast | 0.251 | +0.0277 | expansive | 0.64 | 185 |
+| typical | 0.204 | +0.0073 | expansive | 0.17 | 177 |
+| slow | 0.194 | -0.0083 | compressive | 0.24 | 169 |
+| fast | 0.259 | +0.0364 | expansive | 0.88 | 192 |
 
-These figures are from `signoff sim signoff/nevlin.toml triode_pair` at each corner, schematic. In SKY130 the knee's compression nearly cancels the mobility term at typical, so the bare pair's sign changes across the corners, and the largest deviation is the expansive one at fast. The subthreshold pair is therefore connected so that its tanh adds to Gm, which gives a compressive cubic: each PMOS drain feeds the regulated node of the triode device on its own input. With the drains swapped the pair subtracted from Gm and made the cubic expansive, which was checked by simulation.
+These figures are from `make characterize` (`signoff sim signoff/nevlin.toml triode_pair --corner CORNER`, schematic) on commit 5fffb9f. In SKY130 the knee's compression nearly cancels the mobility term at typical, so the bare pair's sign changes across the corners, and the largest deviation is the expansive one at fast. The subthreshold pair is therefore connected so that its tanh adds to Gm, which gives a compressive cubic: each PMOS drain feeds the regulated node of the triode device on its own input. With the drains swapped the pair subtracted from Gm and made the cubic expansive, which was checked by simulation on the first circuit.
 
-With the fitted theta, eq. (6) of the reference paper (Section II.1) gives a3 = 1.64 uA/V^3 for the triode pair, and the cancellation condition of eq. (15) (Section III), with a follower gain of 0.823 and n = 2.15, gives a subthreshold tail of 12 nA. Expressed as the paper's triode-to-subthreshold W/L ratio, that is 3.3. The DC sweep of the whole transconductor settled the tail at 25 nA, a ratio of 1.6, which minimizes the worst Gm deviation over the three corners at nominal vtun and at the vtun that restores 90 uS. The paper's own values of 6 and 4 belong to another process.
+With the fitted theta of the first circuit (0.210 /V at vtun 0.11 V and a single device a side), eq. (6) of the reference paper (Section II.1) gives a3 = 1.64 uA/V^3 for the triode pair, and the cancellation condition of eq. (15) (Section III), with a follower gain of 0.823 and n = 2.15, gives a subthreshold tail of 12 nA. Expressed as the paper's triode-to-subthreshold W/L ratio, that is 3.3. The DC sweep of the whole transconductor settled the tail at 25 nA, a ratio of 1.6, which minimizes the worst Gm deviation over the three corners at nominal vtun and at the vtun that restores 90 uS. The paper's own values of 6 and 4 belong to another process. The tail was kept at 25 nA for the fingered pair at 0.10 V, whose compensated deviation is 0.10, 0.31 and 0.77% at typical, slow and fast (`make sheet`).
+
+## Layout
+
+![nevlin_ota layout](doc/nevlin_ota_layout.png)
+
+`layout/nevlin_ota.py` draws one transconductor with the klayout module. It reads each device's nets, W and L from `spice/nevlin_ota.spice` and places it by its instance name, so a size changed in the netlist is drawn at the next `make layout`; a device with no place, a size it cannot read or a missing file stops it with an error. The triode fingers and their neutralizing devices sit in one common centroid with a dummy at each end, the subthreshold pair in another, and the loads, amplifiers and mirrors are interleaved ABBA. The cell is 156.8 x 122.2 um (19167 um2).
+
+`signoff run signoff/nevlin_ota.toml --only drc,lvs` on commit 5fffb9f passes Magic DRC with the full rules and the kit's KLayout deck, and netgen LVS matches 52 devices; density and antenna rules are not run. On the extracted netlist (capacitance only) the Gm deviation is 0.10, 0.31 and 0.77% with Gm 90.0, 101.8 and 70.7 uS at typical, slow and fast, and the Gm phase at 10.03 MHz is -1.00, -0.78 and -1.46 degrees (`signoff sim signoff/nevlin_ota.toml gm_sweep --corner CORNER`). Every filter bench simulates the four transconductors from this extraction; the bias block, the CMFBs and the biquad level stay schematic. The planted layout fault (`tests/faults/crossed_centroid_drains.patch`) exchanges the drains of the second finger in every ABBA-ordered pair of the layout script and is caught by LVS; the circuit fault (`tests/faults/swapped_replica_inputs.patch`) swaps the inputs of the bias block's replica amplifier and fails the regulation peaking row.
 
 ## Documents
 

@@ -312,7 +312,7 @@ The Gm failures of attempt 7 were not isolated. The longer inputs need more gate
 | ff, 1.98 V, 85 C | 1.404 | -0.077 | 66.8, 2.5 dB | 2.1 / 5.3 |
 | ff, 1.98 V, 0 C | 1.417 | -0.054 | 61.4, 2.3 dB | 2.8 / -6.9 |
 
-At typical the pole is 63.42 Mrad/s. The pole at vtun 0.16 V is at least 66.2 Mrad/s (slow, 85 C) and at 0.07 V at most 59.4 Mrad/s (fast, 0 C). Wake-up takes 0.84, 0.78 and 0.89 us and power-up 0.46, 0.50 and 0.42 us at typical, slow and fast, with every final output and common mode within 7 mV. These figures ran on attempt 8, which differs only in xmr: Gm deviation 0.107, 0.309 and 0.781% (`gm_sweep`), THD at 1 MHz -87.0, -75.3 and -87.5 dB (`thd`) at typical, slow and fast, regulation peaking 0.01 dB at typical (`reg_loop`). The committed circuit draws 1.401 mA at typical (`idd`). The fast, 0 C margin stays under the 62 degrees aimed for, and the gain margin at the resonance is about half of what the landed CMFB had. `make layout` draws the larger steered loads in a cell of 156.8 x 122.2 um (150.4 x 122.2 um before), and `signoff run signoff/nevlin_ota.toml --only drc,lvs` passes DRC and LVS. The crossings and the Monte Carlo on the extracted transconductor were not run.
+At typical the pole is 63.42 Mrad/s. The pole at vtun 0.16 V is at least 66.2 Mrad/s (slow, 85 C) and at 0.07 V at most 59.4 Mrad/s (fast, 0 C). Wake-up takes 0.84, 0.78 and 0.89 us and power-up 0.46, 0.50 and 0.42 us at typical, slow and fast, with every final output and common mode within 7 mV. These figures ran on attempt 8, which differs only in xmr: Gm deviation 0.107, 0.309 and 0.781% (`gm_sweep`), THD at 1 MHz -87.0, -75.3 and -87.5 dB (`thd`) at typical, slow and fast, regulation peaking 0.01 dB at typical (`reg_loop`). The committed circuit draws 1.401 mA at typical (`idd`). The fast, 0 C margin stays under the 62 degrees aimed for, and the gain margin at the resonance is about half of what the landed CMFB had. `make layout` draws the larger steered loads in a cell of 156.8 x 122.2 um (150.4 x 122.2 um before), and `signoff run signoff/nevlin_ota.toml --only drc,lvs` passes DRC and LVS. The crossings and the Monte Carlo on the extracted transconductor had not been run at that point; they are in the last section.
 
 ## Filter on the drawn transconductor
 
@@ -323,3 +323,40 @@ Every filter bench now simulates the four transconductors from the extracted lay
 **The output common mode moved on the drawn transconductor.** With the CMFB tail copy trimmed on the schematic, the final output common mode read 10.6 and 12.7 mV above vcm at typical and fast (`wake`), against the project rows' 10 mV. The drawn load and triode fingers carry slightly different currents from the schematic's single devices. Fix: the tail copy (xmpb, with its threshold copy xmxp) was trimmed again on the drawn transconductor, first to W=9.0 and, after the steered loads doubled in area, to W=8.6. Every common-mode figure of `wake`, `powerup` and `tune` at the corners and at 0 and 85 C now lies within 5.5 mV of vcm.
 
 **The pole fell with the drawn parasitics.** The extracted transconductor adds about 0.1 pF to node x and 0.17 pF to the output, differentially, and the pole at typical fell to 57.85 Mrad/s. Fix: the C1 halves are 10.0 um squares and the C2 halves 11.6 um squares, which give 63.24 Mrad/s and Q 1.352 at typical and a Q spread of 1.252 (ss, 85 C) to 1.399 (ff, 0 C) over the corners at 0 and 85 C.
+
+## Crossings and retuning on the drawn transconductor
+
+`make crossings` and `make retune` ran on commit 5fffb9f with the four transconductors from the extracted layout. Rows with `at = {temp = [0, 85]}` also ran at both temperature ends of each crossing, which the table gives where they differ. Every row held at every crossing except pole_frequency, which sign-off judges at typical alone and which the tuning loop restores elsewhere (next table).
+
+| Bench | Figure | fast, 1.62 V, 85 C | slow, 1.98 V, 0 C | slow, 85 C | fast, 0 C | ss, res and cap low, 0 C | ff, res and cap high, 85 C | ff, res and cap high, 1.62 V, 85 C |
+|---|---|---|---|---|---|---|---|---|
+| gm_sweep | Gm (uS) | 70.8 | 101.4 | 64.9 | 109.1 | 101.8 | 70.7 | 70.8 |
+| gm_sweep | Gm deviation (%) | 0.76 | 0.32 | 0.52 | 0.65 | 0.31 | 0.77 | 0.76 |
+| gm_sweep | Gm phase at 10.03 MHz (deg) | -1.51 | -0.73 | -1.10 | -0.86 | -0.97 | -1.19 | -1.25 |
+| ac | pole at vtun 0.10 V (Mrad/s) | 53.5 | 66.1 | 42.5 | 82.8 | 76.4 | 46.3 | 46.3 |
+| ac | Q | 1.388 (1.392 at 0 C) | 1.309 (1.282 at 85 C) | 1.252 | 1.399 | 1.363 | 1.323 | 1.314 (1.324 at 0 C) |
+| ac | DC gain (dB) | -0.14 | -0.09 (-0.14 at 85 C) | -0.29 | -0.06 | -0.16 | -0.09 | -0.16 |
+| wake | wake-up (us) | 0.92 | 0.80 | 0.87 | 0.81 | 0.80 | 0.95 | 0.97 |
+| wake | final output, common mode (mV) | -2.5, 2.4 | -1.5, 2.6 | -4.9, 0.7 | -1.1, 2.8 | -2.9, 0.7 | -1.4, 4.4 | -2.5, 2.4 |
+| cmfb_loop | lower phase margin (deg) | 66.8 (60.9 at 0 C) | 65.3 (69.0 at 85 C) | 69.1 | 62.2 | 63.9 | 67.3 | 67.0 (61.2 at 0 C) |
+| reg_loop | peaking (dB) | 0.04 | 0.00 | 0.00 | 0.19 | 0.27 | 0.00 | 0.00 |
+
+The thinnest margin is the CMFB at fast, 1.62 V and 0 C, 60.9 degrees, where the lower supply slows the cmc follower; the Q spread runs from 1.252 to 1.399 against 1.216 to 1.428.
+
+`make retune` finds the vtun that restores 63.0 Mrad/s within 0.2% by a secant on `ac`, then runs `gm_sweep` and `thd` (1 MHz, 300 mVpp) there (`build/retune/retune.md`):
+
+| Condition | vtun (V) | Pole (Mrad/s) | Gm deviation (%) | THD (dB) |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.0996 | 63.01 | 0.11 | -90.7 |
+| ss, 1.62 V, 0 C | 0.0950 | 63.03 | 0.28 | -77.9 |
+| ff, 1.98 V, 85 C | 0.1192 | 63.01 | 0.68 | -92.8 |
+| ss, 1.62 V, 85 C | 0.1510 | 63.02 | 0.41 | -65.7 |
+| ff, 1.98 V, 0 C | 0.0756 | 63.01 | 0.37 | -85.5 |
+| ff, 1.62 V, 85 C | 0.1189 | 63.00 | 0.66 | -89.0 |
+| ss, 1.98 V, 0 C | 0.0953 | 63.03 | 0.29 | -85.6 |
+| ss, 1.62 V, 0 C, res and cap low | 0.0822 | 62.99 | 0.22 | -78.7 |
+| ff, 1.98 V, 85 C, res and cap high | 0.1385 | 63.02 | 0.58 | -99.6 |
+
+Every retuned vtun lies inside 0.07 to 0.16 V; the nearest ends are 0.151 V at ss, 85 C (9 mV to spare) and 0.0756 V at ff, 0 C (5.6 mV). The worst THD, -65.7 dB at ss, 1.62 V, 85 C, meets the -50 dB limit and the -58 dB stretch; it is the load headroom at 1.62 V recorded under Start-up, distortion and CMFB margin (-65.5 dB at the same corner on the first circuit, review R12 to R16). The THD at that corner was not run at vtun 0.10 V, so how it moves with vtun is not known.
+
+**Monte Carlo on the drawn transconductor.** `signoff sim signoff/nevlin.toml mc --corner slow -j 2` on commit 5fffb9f, with the extracted transconductors, reads an output offset sigma of 4.22 mV (largest offsets -7.2 and +10.6 mV) and a yield of 0.98, one sample failing on its 10.6 mV offset. The schematic of the same circuit read 5.23 mV (attempt 9); the seeds draw new samples once the device list changes, so the difference is not all layout. The 4 mV budget is still missed by 5.5%, and offset_sigma stays in `signoff/pending` with this figure.
