@@ -80,12 +80,13 @@ retune:
 	set -o pipefail; python3 scripts/retune.py --jobs 4 | tee build/retune.txt
 
 # every filter bench at each corner its rows are judged at, one run each,
-# for the datasheet table and curves; a run that fails to simulate fails it
+# for the datasheet table and curves; the folder starts empty, so the table
+# reads only these runs, and a run that fails to simulate fails the target
 SHEET_RUNS := $(foreach bench,gm_sweep ac thd wake powerup cmfb_loop reg_loop tune,\
 	$(foreach corner,$(CORNERS),$(bench):$(corner))) idd:typical idd:fast mc:slow
 
 sheet: layout
-	@mkdir -p build/sheet
+	@rm -rf build/sheet && mkdir -p build/sheet
 	@status=0; for run in $(SHEET_RUNS); do \
 		IFS=: read -r bench corner <<< "$$run"; \
 		signoff sim $(CONFIG) $$bench --corner $$corner -j 2 --out build/sheet/$$bench-$$corner; \
