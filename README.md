@@ -17,7 +17,7 @@ Nevlin is a hard macro for the analog front end of a disk and optical-storage re
 
 ## Results
 
-Every filter figure below simulates the four transconductors from their extracted layout (capacitance only), with the bias block, the two CMFBs and the biquad level as hand-written schematic netlists; the Netlist column says so for each row. The figures come from `make sheet` on commit 5fffb9f: one `signoff sim signoff/nevlin.toml BENCH --corner CORNER` run for each bench at each corner its rows are judged at (`build/sheet/table.md`), and the Monte Carlo run `signoff sim signoff/nevlin.toml mc --corner slow -j 2` on the same commit. They are not a sign-off run; the sign-off is `signoff run`, which CI runs. Typical is tt, 1.8 V, 27 C; the worst column covers typical, slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low), and for the rows marked "0 and 85 C" each corner at both temperature ends.
+Every filter figure below simulates the four transconductors from their extracted layout (capacitance only), with the bias block, the two CMFBs and the biquad level as hand-written schematic netlists; the Netlist column says so for each row. The figures come from the runs that `make sheet` makes, on commit 5fffb9f: one `signoff sim signoff/nevlin.toml BENCH --corner CORNER -j 2` run for each bench at each corner its rows are judged at, here started as the same commands in three parallel lists, with the Monte Carlo run `signoff sim signoff/nevlin.toml mc --corner slow -j 2` made once beforehand, and the table printed by `scripts/sheet_table.py` from their folders. The sign-off run of CI read the same offset sigma and yield. They are not a sign-off run; the sign-off is `signoff run`, which CI runs. Typical is tt, 1.8 V, 27 C; the worst column covers typical, slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low), and for the rows marked "0 and 85 C" each corner at both temperature ends.
 
 | Row | Limit | Typical | Worst (where) | Netlist |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ The Gm phase at 10.03 MHz is -1.00 degrees at typical, -0.78 at slow and -1.46 a
 
 ![Gm deviation](doc/gm_deviation.png)
 
-Both plots are drawn by `scripts/plot_datasheet.py` (`make plots`) from the `ac` and `gm_sweep` runs of the same `make sheet`.
+Both plots are drawn by `scripts/plot_datasheet.py` (`make plots`) from the `ac` and `gm_sweep` runs above.
 
 ## Commands
 
