@@ -1,11 +1,6 @@
 #!/usr/bin/env python3
-"""Draw the datasheet curves from the bench runs of `make sheet` or a sign-off run.
-
-Writes doc/ac_response.png and doc/gm_deviation.png from the ac and
-gm_sweep runs at each corner. RUNS is build/sheet by default, where
-`make sheet` leaves RUNS/BENCH-CORNER/spec/BENCH/CORNER; a sign-off run's
-build/signoff/nevlin/spec, which holds RUNS/BENCH/CORNER, serves too.
-"""
+"""Datasheet curves from the bench runs."""
+import math
 import sys
 from pathlib import Path
 
@@ -17,17 +12,43 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from nevlin.cli import printed_value
 from nevlin.measures import gm_curve
 from nevlin.table import ExtractError, column, read_table
 
 CORNERS = ("typical", "slow", "fast")
 
+# temperature ends that bound the tuning reach, as (corner, temp)
+REACH_ENDS = (("slow", 85), ("fast", 0))
 
-def run_file(runs, bench, corner, name):
-    """The file that one bench run at one corner left, in either layout of run folders."""
-    sheet = Path(runs) / f"{bench}-{corner}" / "spec" / bench / corner / name
-    signoff = Path(runs) / bench / corner / name
+# vtun of the ac deck and of the two ends that the tune deck steps to
+VTUN_NOMINAL = 0.10
+VTUN_LOW = 0.07
+VTUN_HIGH = 0.16
+POLE_MRAD_S = 63.0
+
+# power-down release in the wake deck
+WAKE_RELEASE_S = 0.2e-6
+
+
+def run_file(runs, bench, corner, name, temp=None):
+    """The file that one bench run at one corner left, at one of its temperature ends if temp is given.
+
+    make sheet leaves RUNS/BENCH-CORNER/spec/BENCH/CONDITION, and a sign-off
+    run leaves RUNS/BENCH/CONDITION under build/signoff/nevlin/spec.
+    """
+    condition = corner if temp is None else f"{corner}_temp_{temp}"
+    sheet = Path(runs) / f"{bench}-{corner}" / "spec" / bench / condition / name
+    signoff = Path(runs) / bench / condition / name
     return signoff if signoff.is_file() and not sheet.is_file() else sheet
+
+
+def printed_figure(path, name):
+    """A figure that a run printed once, which must be a finite number."""
+    value = printed_value(path, name)
+    if not math.isfinite(value):
+        raise ExtractError(f"{path}: {name} is {value}")
+    return value
 
 
 def main(runs):
@@ -71,6 +92,57 @@ def main(runs):
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "gm_deviation.png", dpi=90)
     print("wrote doc/gm_deviation.png")
+
+    # pole frequency at the vtun points that the ac and tune runs print
+    # The tune deck runs its AC analysis only at the two ends of the range,
+    # so each condition has three points, with the ac run giving the middle.
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    conditions = [(corner, None) for corner in CORNERS] + list(REACH_ENDS)
+    for corner, temp in conditions:
+        label = corner if temp is None else f"{corner}, {temp} C"
+        print(f"reading ac and tune at {label}")
+        nominal = printed_figure(run_file(runs, "ac", corner, "post.log", temp), "w0_mrad_s")
+        tune_log = run_file(runs, "tune", corner, "post.log", temp)
+        low = printed_figure(tune_log, "w0_low_mrad_s")
+        high = printed_figure(tune_log, "w0_high_mrad_s")
+        axis.plot([VTUN_LOW, VTUN_NOMINAL, VTUN_HIGH], [low, nominal, high], marker="o",
+                  linestyle="-" if temp is None else "--", label=label)
+    axis.axhline(POLE_MRAD_S, color="k", linestyle=":", label="63.0 Mrad/s")
+    axis.set_xlabel("vtun (V)")
+    axis.set_ylabel("pole frequency (Mrad/s)")
+    axis.set_title("Pole frequency against vtun, drawn transconductors")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "pole_vtun.png", dpi=90)
+    print("wrote doc/pole_vtun.png")
+
+    # wake-up after power-down release, +150 mV held at the input
+    figure, (differential, common) = plt.subplots(2, 1, figsize=(6, 3.5), sharex=True)
+    for corner in CORNERS:
+        print(f"reading wake at {corner}")
+        path = run_file(runs, "wake", corner, "wake.txt")
+        table = read_table(path)
+        time = column(table, "time", path) * 1e6
+        wake_us = printed_figure(run_file(runs, "wake", corner, "post.log"), "wake_us")
+        label = f"{corner}, {wake_us:.2f} us"
+        line, = differential.plot(time, column(table, "vdiff", path) * 1e3, label=label)
+        common.plot(time, (column(table, "vcmout", path) - column(table, "vcmref", path)) * 1e3,
+                    color=line.get_color())
+        for axis in (differential, common):
+            axis.axvline(WAKE_RELEASE_S * 1e6 + wake_us, color=line.get_color(), linestyle=":", linewidth=0.8)
+    differential.set_ylabel("output (mV)")
+    common.set_ylabel("cm - vcm (mV)")
+    common.set_ylim(-100, 100)
+    common.set_xlim(0, 2)
+    common.set_xlabel("time (us), pd released at 0.2 us")
+    for axis in (differential, common):
+        axis.grid(True, alpha=0.3)
+    differential.legend(fontsize=7, loc="lower right")
+    differential.set_title("Wake-up, drawn transconductors", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "wake_up.png", dpi=90)
+    print("wrote doc/wake_up.png")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,170 @@
+# Nevlin datasheet
+
+Nevlin is one second-order section of a 9th-order Bessel low-pass prefilter for a disk and optical-storage read channel. It is a fully differential gm-C biquad in SKY130 for a 1.8 V supply, with its pole at 63.0 Mrad/s (10.03 MHz) and a Q of 1.3219. Each transconductor is a grounded-source triode pair whose drains are regulated at vtun, so its Gm, and with it the pole frequency, is set by the voltage you apply to vtun. A subthreshold pair in parallel cancels the third-order distortion left in the triode pair, which keeps the Gm within 1% of its zero-input value over +-300 mV of differential input at every corner and crossing that was run.
+
+## Signal path
+
+| Stage | Contents | Node |
+|---|---|---|
+| Input | inp, inn, common mode at vcm | |
+| First integrator | gm1 from the input and gm2 fed back from the output, integrated on C1 | node x (xp, xn) |
+| Second integrator and damping | gm3 from node x, with gm4 connected from the output back to itself as the damping resistor, integrated on C2 | outp, outn |
+| Common-mode feedback | one CMFB on node x and one on the output, each holding its node pair at vcm through the steered loads | xp, xn and outp, outn |
+| Bias | nevlin_bias derives nbias, ptail, pbias and vcm from ibias and vtun, and inverts pd for the power-down switches | all blocks |
+
+A positive differential input drives current into outp. The nominal DC gain is 0 dB.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | input | differential input, with its common mode at vcm |
+| outp, outn | output | differential output, with its common mode held at vcm |
+| vtun | input | tuning voltage, 0.07 to 0.16 V, 0.10 V nominal |
+| ibias | input | 10 uA reference current sourced into the pin |
+| pd | input | power-down, active high, CMOS level |
+| vcm | output | common-mode reference, for gates only |
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground |
+
+The vtun pin drives only gates and a 1.5 pF MIM capacitor to vss in each of the four transconductors. Your tuning source does not have to supply DC current. The ibias current flows into a diode to vss and never reaches vdd. The vcm pin can drive gates only, so you must not load it with a resistive path.
+
+## Operating conditions
+
+The block is specified for a supply of 1.62 to 1.98 V and a temperature of 0 to 85 C. Every filter bench drives the input through 500 Ohm per side around vcm and loads the output with the input of the next section's transconductor and 50 fF per side.
+
+| Condition | Process | vdd (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| typical | tt | 1.80 | 27 | nominal |
+| slow | ss | 1.62 | 0 | high |
+| fast | ff | 1.98 | 85 | low |
+| fast at 1.62 V | ff | 1.62 | 85 | low |
+| slow at 1.98 V | ss | 1.98 | 0 | high |
+| slow at 85 C | ss | 1.62 | 85 | high |
+| fast at 0 C | ff | 1.98 | 0 | low |
+| slow, passives low | ss | 1.62 | 0 | low |
+| fast, passives high | ff | 1.98 | 85 | high |
+| fast, passives high, 1.62 V | ff | 1.62 | 85 | high |
+
+The first three rows are the sign-off corners. The others are the crossings that the three corners do not reach. The Q, DC gain, CMFB margin and tuning rows are also run at 0 and 85 C at every corner, which adds typical at 0 C and at 85 C.
+
+## Runs
+
+Every figure below names the run that made it. Most come from these three runs.
+
+| Run | What it ran |
+|---|---|
+| `make sheet` on commit dcdedd2 | `signoff sim signoff/nevlin.toml BENCH --corner CORNER -j 2` for every filter bench at typical, slow and fast (with the temperature ends of the rows that ask for them), `idd` at typical and fast, and `mc` at slow, one run after another as the target's loop makes them |
+| `make crossings` on commit 5fffb9f | `gm_sweep`, `ac`, `wake`, `cmfb_loop` and `reg_loop` at the seven crossings, as recorded in the Design notes (section Crossings and retuning on the drawn transconductor) |
+| `make retune` on commit 5fffb9f | the vtun that restores 63.0 Mrad/s at the nine conditions of the retune table below, with `gm_sweep` and `thd` there, as recorded in the same section |
+
+The circuit netlists, benches, post scripts and layout script are identical on the two commits, so the runs describe the same circuit. In every filter run the four transconductors are simulated from their extracted layout (capacitance only), while the bias block, the two CMFBs and the biquad level are schematic netlists. The table calls this source "extracted transconductors". The `gm_sweep` bench simulates one extracted transconductor with the schematic bias block.
+
+## Tuning
+
+You set the pole frequency with vtun, because Gm is proportional to the regulated drain voltage. At vtun 0.10 V the pole is 63.24 Mrad/s at typical, but it moves from 42.5 to 82.8 Mrad/s over the corners and crossings, so your system's tuning loop must set vtun. The range of 0.07 to 0.16 V reaches 63.0 Mrad/s at every condition where `tune` or `make retune` ran.
+
+![Pole frequency against vtun](pole_vtun.png)
+
+The curves join the pole at 0.07 V and 0.16 V (`tune`) and at 0.10 V (`ac`), the three points that each run prints, from `make sheet` on commit dcdedd2. The vtun that restores 63.0 Mrad/s within 0.2% is given below (`make retune` on commit 5fffb9f, extracted transconductors), with the Gm deviation and the THD at 1 MHz and 300 mVpp at that vtun.
+
+| Condition | vtun (V) | Pole (Mrad/s) | Gm deviation (%) | THD (dB) |
+|---|---|---|---|---|
+| typical | 0.0996 | 63.01 | 0.11 | -90.7 |
+| slow | 0.0950 | 63.03 | 0.28 | -77.9 |
+| fast | 0.1192 | 63.01 | 0.68 | -92.8 |
+| slow at 85 C | 0.1510 | 63.02 | 0.41 | -65.7 |
+| fast at 0 C | 0.0756 | 63.01 | 0.37 | -85.5 |
+| fast at 1.62 V | 0.1189 | 63.00 | 0.66 | -89.0 |
+| slow at 1.98 V | 0.0953 | 63.03 | 0.29 | -85.6 |
+| slow, passives low | 0.0822 | 62.99 | 0.22 | -78.7 |
+| fast, passives high | 0.1385 | 63.02 | 0.58 | -99.6 |
+
+The tightest ends are slow at 85 C, with 9 mV left below 0.16 V, and fast at 0 C, with 5.6 mV left above 0.07 V. The regulation loop peaks by at most 0.27 dB from vtun to the regulated drain when vtun is driven through 1 kOhm.
+
+## Performance
+
+Min and Max are taken over every condition in which the figure was run, and the condition is given in parentheses. Typical is the typical corner. A figure that `make crossings` did not run is taken over the three corners, and their temperature ends where they were run.
+
+| Figure | Min | Typical | Max | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| Gm at zero input (uS) | 64.9 (slow at 85 C) | 90.0 | 109.1 (fast at 0 C) | | extracted transconductor | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
+| Gm deviation over +-300 mV differential DC (%) | 0.10 (typical) | 0.10 | 0.77 (fast) | at most 1.5 | extracted transconductor | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
+| Gm phase at 10.03 MHz (deg) | -1.51 (fast at 1.62 V) | -1.00 | -0.73 (slow at 1.98 V) | | extracted transconductor | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
+| Pole frequency at vtun 0.10 V (Mrad/s) | 42.5 (slow at 85 C) | 63.24 | 82.8 (fast at 0 C) | 61.11 to 64.89 at typical only | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
+| Q | 1.252 (slow at 85 C) | 1.352 | 1.398 (fast at 0 C) | 1.216 to 1.428 | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
+| DC gain (dB) | -0.29 (slow at 85 C) | -0.10 | -0.06 (fast at 0 C) | -0.5 to 0.5 | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
+| THD at 1 MHz, 300 mVpp, vtun 0.10 V (dB) | -91.1 (fast) | -90.8 | -77.9 (slow) | at most -50, stretch -58 at typical | extracted transconductors | `make sheet` on dcdedd2 |
+| THD at 1 MHz, 300 mVpp, retuned vtun (dB) | -99.6 (fast, passives high) | -90.7 | -65.7 (slow at 85 C) | at most -50 | extracted transconductors | `make retune` on 5fffb9f |
+| THD of a 3 mVpp input below the 300 mVpp figure (dB) | 53.6 (fast) | 60.1 | 74.1 (slow) | at least 30 | extracted transconductors | `make sheet` on dcdedd2 |
+| Pole frequency at vtun 0.16 V (Mrad/s) | 66.8 (slow at 85 C) | 101.1 | 132.7 (fast at 0 C) | at least 63.0 | extracted transconductors | `make sheet` on dcdedd2 |
+| Pole frequency at vtun 0.07 V (Mrad/s) | 31.3 (slow at 85 C) | 44.7 | 58.5 (fast at 0 C) | at most 63.0 | extracted transconductors | `make sheet` on dcdedd2 |
+| Tuning up, pole at 0.16 V over 63.0 Mrad/s | 1.06 (slow at 85 C) | 1.61 | 2.11 (fast at 0 C) | stretch, at least 1.25 at the three corners (least 1.33, fast) | extracted transconductors | `make sheet` on dcdedd2 |
+| Tuning down, pole at 0.07 V over 63.0 Mrad/s | 0.50 (slow at 85 C) | 0.71 | 0.93 (fast at 0 C) | stretch, at most 0.75 at the three corners (greatest 0.74, slow) | extracted transconductors | `make sheet` on dcdedd2 |
+| Output common mode at vtun 0.07 V, against vcm (mV) | -5.5 (slow at 85 C) | +3.8 | +3.9 (fast at 0 C) | -10 to 10 | extracted transconductors | `make sheet` on dcdedd2 |
+| Output common mode at vtun 0.16 V, against vcm (mV) | -1.1 (slow) | +0.7 | +3.3 (fast) | -10 to 10 | extracted transconductors | `make sheet` on dcdedd2 |
+| Wake-up time (us) | 0.80 (slow at 1.98 V) | 0.87 | 0.97 (fast, passives high, 1.62 V) | at most 2 | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
+| Final output after wake-up, against +150 mV (mV) | -4.9 (slow at 85 C) | -1.7 | -1.1 (fast at 0 C) | -10 to 10 | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
+| Final common mode after wake-up, against vcm (mV) | +0.7 (slow) | +3.0 | +4.4 (fast) | -10 to 10 | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
+| Settling after a 1 us supply ramp (us) | 0.41 (fast) | 0.48 | 0.52 (slow) | at most 5 | extracted transconductors | `make sheet` on dcdedd2 |
+| Final output after the supply ramp, against +150 mV (mV) | -2.9 (slow) | -1.7 | -1.4 (fast) | -10 to 10 | extracted transconductors | `make sheet` on dcdedd2 |
+| Final common mode after the supply ramp, against vcm (mV) | +0.7 (slow) | +3.0 | +4.4 (fast) | -10 to 10 | extracted transconductors | `make sheet` on dcdedd2 |
+| CMFB phase margin, node x loop (deg) | 60.9 (fast at 1.62 V and 0 C) | 65.4 | 69.1 (slow at 85 C) | at least 60 | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
+| CMFB phase margin, output loop (deg) | 92.7 (fast at 0 C) | 93.7 | 94.0 (fast) | | extracted transconductors | `make sheet` on dcdedd2 |
+| Peaking from vtun to the regulated drain (dB) | 0.00 (four crossings) | 0.12 | 0.27 (slow, passives low) | at most 1 | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
+| Active supply current (mA) | 1.307 (fast) | 1.407 | 1.407 (typical) | at most 1.8 at typical | extracted transconductors | `make sheet` on dcdedd2 |
+| Power-down current, vdd pin (nA) | 3.6 (typical) | 3.6 | 4.6 (fast) | at most 2000 (2 uA) at fast | extracted transconductors | `make sheet` on dcdedd2 |
+
+The THD at the crossings was run only at the retuned vtun, and the supply current was not run at slow. The THD rows come from a transient of 8 periods after 1 us of settling, and the 3 mVpp row shows that the 300 mVpp figure stands well above the simulator's floor. The worst THD, -65.7 dB at slow and 85 C, comes from the PMOS loads running out of headroom at 1.62 V (Design notes, section Start-up, distortion and CMFB margin). The node x loop of the CMFB has only a few dB of gain margin at the resonance of its replica loads and cmc follower. On the schematic of the circuit of commit 522a59a, before the last trims, `signoff sim signoff/nevlin.toml cmfb_loop` read 2.3 to 4.5 dB over the corners and their temperature ends (Design notes, section Offset with the sensing start-up). The gain margin has not been read on the extracted transconductors.
+
+![Filter response](ac_response.png)
+
+![Gm deviation](gm_deviation.png)
+
+Both curves are drawn by `make plots` from the `ac` and `gm_sweep` runs of `make sheet` on commit dcdedd2. The dotted lines of the Gm plot mark the 1.5% limit.
+
+## Untrimmed offset
+
+The block has no offset trim. Its output offset was taken from 50 Monte Carlo samples with the kit's mismatch models at slow (`signoff sim signoff/nevlin.toml mc --corner slow -j 2` within `make sheet` on commit dcdedd2, extracted transconductors). Each sample lets the filter settle for 4 us with its input at vcm and takes the differential output over the last 100 ns.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Output offset, mean (mV) | +0.38 | |
+| Output offset, sigma (mV) | 4.22 | at most 4, missed |
+| Largest offsets (mV) | -7.24 and +10.63 | |
+| Samples with Gm deviation within 2% and offset below 10 mV | 49 of 50 (yield 0.98) | yield at least 0.94 |
+| Gm deviation of the transconductor over the samples (%) | 0.31 to 0.35 | |
+
+The failing sample misses on its offset of +10.63 mV alone. The same command on commit 5fffb9f read the same sigma, largest offsets and yield, as recorded in the Design notes (section Crossings and retuning on the drawn transconductor).
+
+## Power-down and wake-up
+
+When you assert pd, the bias block clamps nbias to vss and ptail to vdd, pulls vcm to vss and holds the steered loads off. Switches in each transconductor pull node x and both outputs to vss. The vdd pin then draws 3.6 nA at typical and 4.6 nA at fast (`idd` in `make sheet` on commit dcdedd2). The 10 uA into ibias keeps flowing into the reference diode, which lets ptail start the moment pd falls.
+
+![Wake-up](wake_up.png)
+
+The curves show the differential output and its common mode against vcm when pd falls at 0.2 us with +150 mV held at the input (`wake` in `make sheet` on commit dcdedd2). The dotted lines mark the end of the wake-up time, when the output stays within 1% of its final value and the common mode within 10 mV. The block wakes in 0.80 to 0.97 us over the corners and the crossings (`make crossings` on commit 5fffb9f). On the way the differential output swings to about +470 mV and down to -170 mV at typical, so your next stage must tolerate that excursion within the first microsecond after release. After a 1 us supply ramp with pd low, the block settles in 0.41 to 0.52 us (`powerup` in `make sheet` on commit dcdedd2).
+
+## Supply current
+
+The block draws 1.407 mA from vdd at typical and 1.307 mA at fast with +150 mV held at the input and vtun at 0.10 V (`idd` in `make sheet` on commit dcdedd2). The benches feed the next section from its own supply, so these figures are the block's own current. The current at slow was not run.
+
+## Area
+
+One transconductor (nevlin_ota) is drawn, and its cell measures 156.8 x 122.2 um (19167 um2) from `make layout` on commit dcdedd2. On commit 5fffb9f, `signoff run signoff/nevlin_ota.toml --only drc,lvs` passes Magic DRC with the full rules and the kit's KLayout deck, and netgen LVS matches 52 devices. Density and antenna rules were not run. The CMFBs, the bias block, C1, C2 and the biquad level are not drawn yet, so the area of the whole block is not known.
+
+## Model figures
+
+<!-- model figures: filled from make model; doc/thd_amplitude.png and doc/thd_frequency.png to be added -->
+
+## What is not met
+
+The pending list of the sign-off configuration holds these open items, each with its reason. A run that fails only on them ends in SIGNOFF OPEN.
+
+| Item | Reason |
+|---|---|
+| offset_sigma | The output offset sigma at slow is 4.22 mV on the extracted transconductors (5.23 mV on the schematic in attempt 9) against the 4 mV budget. Six attempts (4 to 9) did not close the gap. Larger regulation-amplifier inputs raise Q at fast and 0 C or cost regulation or CMFB margin, and a smaller steered share of the load cost CMFB margin (Design notes, section Offset with the sensing start-up). |
+| model_thd_agreement | The Python model is not built yet, so no model bench exists to compare its THD with the transistors. |
+| model | The Python model of THD, pole frequency, Q and noise, built from the block simulations, is not built yet. For this reason the datasheet gives no noise or dynamic range. |
+| model_fault | The planted circuit fault that moves a model figure comes with the model. |
+| datasheet | The list still records the datasheet as not written. This datasheet lacks the model figures, which wait for the model. |
