@@ -9,7 +9,7 @@ CORNERS := typical slow fast
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/nevlin_ota.gds
 
-.PHONY: all typical test pytest signoff layout layout-plot characterize crossings retune sheet plots cases clean
+.PHONY: all typical test pytest signoff layout layout-plot characterize crossings retune sheet model plots cases clean
 
 all: typical
 
@@ -93,6 +93,19 @@ sheet: layout
 		code=$$?; [ $$code -le 1 ] || status=1; \
 	done; exit $$status
 	set -o pipefail; python3 scripts/sheet_table.py build/sheet | tee build/sheet/table.md
+
+# THD against amplitude and frequency, model beside transistors, at typical
+# and at ss, 1.62 V, 85 C; MODEL_RECORD_JOBS tones run at once in each
+model: layout
+	@rm -rf build/model && mkdir -p build/model
+	@status=0; \
+	signoff sim corners/model_records.toml model_records --corner typical \
+		--out build/model/typical > build/model/typical.log 2>&1 & typical=$$!; \
+	signoff sim corners/model_records.toml model_records --corner slow --at temp=85 \
+		--out build/model/slow-85c > build/model/slow-85c.log 2>&1 & slow=$$!; \
+	wait $$typical || status=1; wait $$slow || status=1; \
+	cat build/model/typical.log build/model/slow-85c.log; exit $$status
+	set -o pipefail; python3 scripts/plot_model.py build/model | tee build/model/records.md
 
 # datasheet curves from the runs of make sheet
 plots:

@@ -6,7 +6,12 @@ from .table import ExtractError
 
 
 def harmonics(time, value, frequency, periods=8, count=9, points_per_period=512):
-    """Amplitudes of harmonics 1 to count over the last whole periods.
+    """Amplitudes of harmonics 1 to count over the last whole periods."""
+    return np.abs(phasors(time, value, frequency, periods, count, points_per_period))
+
+
+def phasors(time, value, frequency, periods=8, count=9, points_per_period=512):
+    """Complex amplitudes of harmonics 1 to count over the last whole periods.
 
     The waveform may have any time steps. It is resampled by a cubic spline
     onto a uniform grid that spans exactly the given number of periods, so
@@ -38,7 +43,7 @@ def harmonics(time, value, frequency, periods=8, count=9, points_per_period=512)
     # read one bin per harmonic
     spectrum = np.fft.rfft(uniform) / samples
     bins = periods * np.arange(1, count + 1)
-    return 2 * np.abs(spectrum[bins])
+    return 2 * spectrum[bins]
 
 
 def thd_db(time, value, frequency, periods=8, count=9):
