@@ -124,7 +124,7 @@ With the fitted theta of the first circuit (0.210 /V at vtun 0.11 V and a single
 
 `layout/nevlin_ota.py` draws one transconductor with the klayout module. It reads each device's nets, W and L from `spice/nevlin_ota.spice` and places it by its instance name, so a size changed in the netlist is drawn at the next `make layout`; a device with no place, a size it cannot read or a missing file stops it with an error. The triode fingers and their neutralizing devices sit in one common centroid with a dummy at each end, the subthreshold pair in another, and the loads, amplifiers and mirrors are interleaved ABBA. The cell is 156.8 x 122.2 um (19167 um2).
 
-`signoff run signoff/nevlin_ota.toml --only drc,lvs` on commit 5fffb9f passes Magic DRC with the full rules and the kit's KLayout deck, and netgen LVS matches 52 devices; density and antenna rules are not run. On the extracted netlist (capacitance only) the Gm deviation is 0.10, 0.31 and 0.77% with Gm 90.0, 101.8 and 70.7 uS at typical, slow and fast, and the Gm phase at 10.03 MHz is -1.00, -0.78 and -1.46 degrees (`signoff sim signoff/nevlin_ota.toml gm_sweep --corner CORNER`). Every filter bench simulates the four transconductors from this extraction; the bias block, the CMFBs and the biquad level stay schematic. The planted layout fault (`tests/faults/crossed_centroid_drains.patch`) exchanges the drains of the second finger in every ABBA-ordered pair of the layout script and is caught by LVS; the circuit fault (`tests/faults/swapped_replica_inputs.patch`) swaps the inputs of the bias block's replica amplifier and fails the regulation peaking row.
+`signoff run signoff/nevlin_ota.toml --only drc,lvs` on commit 5fffb9f passes Magic DRC with the full rules and the kit's KLayout deck, and netgen LVS matches 52 devices; density and antenna rules are not run. On the extracted netlist (capacitance only) the Gm deviation is 0.10, 0.31 and 0.77% with Gm 90.0, 101.8 and 70.7 uS at typical, slow and fast, and the Gm phase at 10.03 MHz is -1.00, -0.78 and -1.46 degrees (`signoff sim signoff/nevlin_ota.toml gm_sweep --corner CORNER`). Every filter bench simulates the four transconductors from this extraction; the bias block, the CMFBs and the biquad level stay schematic. The planted layout fault (`tests/faults/crossed_centroid_drains.patch`) exchanges the drains of the second finger in every ABBA-ordered pair of the layout script and is caught by LVS; the circuit fault (`tests/faults/swapped_replica_inputs.patch`) swaps the inputs of the bias block's replica amplifier and fails the regulation peaking row. The second circuit fault (`tests/faults/halved_ptail_mirror.patch`) draws the bias block's ptail diodes at twice their width, which leaves every ptail copy about half its current and raises Q to 1.529 at typical and 1.623 at fast, so it fails the q_factor row (design notes, section Planted circuit faults).
 
 ## Documents
 

@@ -360,3 +360,19 @@ The thinnest margin is the CMFB at fast, 1.62 V and 0 C, 60.9 degrees, where the
 Every retuned vtun lies inside 0.07 to 0.16 V; the nearest ends are 0.151 V at ss, 85 C (9 mV to spare) and 0.0756 V at ff, 0 C (5.6 mV). The worst THD, -65.7 dB at ss, 1.62 V, 85 C, meets the -50 dB limit and the -58 dB stretch; it is the load headroom at 1.62 V recorded under Start-up, distortion and CMFB margin (-65.5 dB at the same corner on the first circuit, review R12 to R16). The THD at that corner was not run at vtun 0.10 V, so how it moves with vtun is not known.
 
 **Monte Carlo on the drawn transconductor.** `signoff sim signoff/nevlin.toml mc --corner slow -j 2` on commit 5fffb9f, with the extracted transconductors, reads an output offset sigma of 4.22 mV (largest offsets -7.2 and +10.6 mV) and a yield of 0.98, one sample failing on its 10.6 mV offset. The schematic of the same circuit read 5.23 mV (attempt 9); the seeds draw new samples once the device list changes, so the difference is not all layout. The 4 mV budget is still missed by 5.5%, and offset_sigma stays in `signoff/pending` with this figure.
+
+## Planted circuit faults
+
+Two circuit faults are planted in the bias block, which stays schematic in every filter bench, and `signoff run signoff/nevlin.toml --only faults` checks that each one fails its row. The check first runs every spec row on a clean copy, so it took 58 minutes with `-j 2`, and it passed on both faults. The swapped replica inputs (`tests/faults/swapped_replica_inputs.patch`) fail regulation_peaking. The halved ptail mirror (`tests/faults/halved_ptail_mirror.patch`) fails q_factor, and it is the fault that moves a figure of the behavioural model.
+
+**Halved ptail mirror.** The eight ptail diodes are drawn at W=8 L=2 instead of W=4 L=2, so every W=4 copy on ptail carries about half its current. At typical the regulation amplifier tail of the transconductor falls from 40.0 to 22.2 uA and vcm from 1.016 to 0.897 V. These two figures come from an operating point of the deck that `signoff sim signoff/nevlin.toml gm_sweep --corner typical` writes, with a 0 V source in series with the amplifier tails. The Gm phase at 10.03 MHz goes from -1.00 to -2.11 degrees at typical and from -1.46 to -2.94 at fast, and Gm rises from 90.0 to 93.8 uS at typical (`gm_sweep`). When only the amplifier tail devices of the clean deck are narrowed by the same ratio (W=7.2 to 4.0 per finger), the phase reads -1.50 degrees, so the tails give about half of the extra lag and the other ptail copies the rest.
+
+The table gives Q from `signoff sim signoff/nevlin.toml ac -j 2` on commit dcdedd2, clean and in a copy with `patch -p1 < tests/faults/halved_ptail_mirror.patch`. The ratio is the change in Q over the clean distance to the 1.42765 limit.
+
+| Corner | Clean Q | Faulted Q | Clean distance to limit | Change | Ratio |
+|---|---|---|---|---|---|
+| typical | 1.3517 | 1.5290 | 0.0760 | 0.1773 | 2.3 |
+| slow | 1.2929 | 1.4545 | 0.1348 | 0.1616 | 1.2 |
+| fast | 1.3977 | 1.6230 | 0.0300 | 0.2253 | 7.5 |
+
+Q leaves the row at all three corners. The same copy also misses pole_frequency (65.88 Mrad/s at typical), gm_deviation (2.4 to 3.5%) and regulation_peaking at fast (1.01 dB), and it still simulates at every corner and at 0 and 85 C.
