@@ -188,7 +188,7 @@ def node_admittances(folder):
     return admittances
 
 
-def output_admittance(frequency, admittance, fmax=4e7):
+def output_admittance(frequency, admittance, fmax=3e7):
     """Fit g0 + s C0 + s Cx / (1 + s tau) to a transconductor's output admittance.
 
     Returns (g0, C0, Cx, tau). The fit must hold within 5% up to fmax.
