@@ -161,11 +161,14 @@ drawn transconductor.
      - A model built on the static Gm curve alone gives -99 dB at 1 MHz,
        14 to 24 dB below the transistors.
      - Risks model agreement
-     - R12 first. The mechanisms that still set the THD (common-mode
-       ripple through the input common-mode dependence of Gm, and the
-       output-voltage dependence at slow and 1.62 V) are recorded for the
-       model with the block runs that give their parameters.
-     - Open with the model (``signoff/pending``)
+     - R12 first. The model takes the output-voltage dependence, the
+       output admittance, the common-mode loops with the input common-mode
+       dependence of Gm, and the third-order current of a transconductor
+       under the tone, each from a block run at the same corner. Its THD
+       is still 4.1 to 5.3 dB from the transistors after four attempts
+       (design notes, Python model).
+     - ``model`` at every corner (``model_thd_agreement``, in
+       ``signoff/pending``); ``make model``
    * - R17
      - Once the transconductor is drawn, a fault patched into its schematic
        no longer reaches a filter bench.
@@ -179,9 +182,13 @@ drawn transconductor.
        worst Gm deviation to under 1.5%, so no row flips.
      - Fault never caught
      - The circuit fault raises the regulation peaking to about 60 dB
-       against a row limit of 1 dB with 0.9 dB to spare. The layout fault
-       crosses drains, which LVS reports.
-     - ``regulation_peaking``; LVS of ``signoff/nevlin_ota.toml``
+       against a row limit of 1 dB with 0.9 dB to spare. The second
+       circuit fault, ptail diodes of twice the width, raises Q by 2.3
+       times its margin at typical and 7.5 times at fast, and moves the
+       model's Q with it. The layout fault crosses drains, which LVS
+       reports.
+     - ``regulation_peaking``; ``q_factor``; LVS of
+       ``signoff/nevlin_ota.toml``
    * - R19
      - Output offset sigma of 5.2 mV at slow leaves about a 29% chance that
        a new draw of 50 samples fails the yield row.

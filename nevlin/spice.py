@@ -16,9 +16,9 @@ class Corner:
     """The header and cell netlist that sign-off wrote for one corner."""
 
     def __init__(self, header, netlist, folder):
-        self.header = Path(header)
-        self.netlist = Path(netlist)
-        self.folder = Path(folder)
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.folder = Path(folder).resolve()
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise ExtractError(f"{path}: no such file")

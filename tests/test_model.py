@@ -197,3 +197,19 @@ def test_noise_integral_of_a_flat_density():
     assert integrated_noise(frequency, np.full(101, 1e-7)) == pytest.approx(1e-4)
     with pytest.raises(ExtractError):
         integrated_noise(frequency, np.full(101, np.nan))
+
+
+def test_input_offset_of_gm1_reaches_the_output():
+    print("output offset from a 2 mV offset in gm1")
+    linear = Transconductor.linear(GM)
+    shifted = linear.varied(offset=2e-3)
+    filter_model = Biquad(shifted, linear, linear, linear, NodeCapacitance(C1), NodeCapacitance(C2))
+    assert filter_model.dc_output(0.0) == pytest.approx(2e-3, rel=1e-6)
+    assert filter_model.dc_output(0.01) == pytest.approx(12e-3, rel=1e-6)
+
+
+def test_larger_gm2_lowers_the_dc_gain():
+    print("DC gain with gm2 5% larger")
+    linear = Transconductor.linear(GM)
+    filter_model = Biquad(linear, linear.varied(scale=1.05), linear, linear, NodeCapacitance(C1), NodeCapacitance(C2))
+    assert filter_model.dc_output(0.01) / 0.01 == pytest.approx(1 / 1.05, rel=1e-6)

@@ -43,9 +43,9 @@ Every filter figure below simulates the four transconductors from their extracte
 | Power-down current, vdd pin | at most 2 uA, fast only | | 4.6 nA (fast) | extracted transconductors |
 | Tuning up, stretch | at least 1.25 | 1.61 | 1.34 (fast) | extracted transconductors |
 | Tuning down, stretch | at most 0.75 | 0.71 | 0.74 (slow) | extracted transconductors |
-| Model THD against transistors | at most 3 dB | not built | | |
+| Model THD against transistors, 1 MHz, 300 mVpp | at most 3 dB | 5.2 dB (model -96.0, transistors -90.8 dB) | 5.3 dB (slow), missed | extracted transconductors |
 
-The Gm phase at 10.03 MHz is -1.00 degrees at typical, -0.78 at slow and -1.46 at fast (`gm_sweep`); the Q spread above absorbs it through C2/C1. The offset sigma misses the plan's budget by 5.5% after the attempts recorded in `doc/design_notes.md` (section Offset with the sensing start-up), and stands in `signoff/pending` with the model, its fault and the datasheet. The lower CMFB loop kept only 2.3 to 4.5 dB of gain margin at the resonance of the replica loads and the cmc follower over the corners on the schematic (`cmfb_loop`, design notes, section Offset with the sensing start-up); no row judges it, and it was not read on the drawn transconductor. `make crossings` and `make retune` carry the same rows to the crossings of supply, temperature and passives that the three corners do not reach; their tables are in the design notes (section Crossings and retuning on the drawn transconductor).
+The Gm phase at 10.03 MHz is -1.00 degrees at typical, -0.78 at slow and -1.46 at fast (`gm_sweep`); the Q spread above absorbs it through C2/C1. The offset sigma misses the plan's budget by 5.5% after the attempts recorded in `doc/design_notes.md` (section Offset with the sensing start-up), and stands in `signoff/pending`. So does the model's THD agreement: the Python model built from block simulations (`nevlin/model.py`, bench `model`) gives the pole and Q within 0.8% and 0.4% but its THD at 1 MHz 4.1 to 5.3 dB from the transistors, after the four attempts recorded in the design notes (section Python model), from `signoff sim signoff/nevlin.toml model --corner typical,slow,fast` on commit 97a77cc. The datasheet (`doc/datasheet.md`) gives every figure with its run. The lower CMFB loop kept only 2.3 to 4.5 dB of gain margin at the resonance of the replica loads and the cmc follower over the corners on the schematic (`cmfb_loop`, design notes, section Offset with the sensing start-up); no row judges it, and it was not read on the drawn transconductor. `make crossings` and `make retune` carry the same rows to the crossings of supply, temperature and passives that the three corners do not reach; their tables are in the design notes (section Crossings and retuning on the drawn transconductor).
 
 ![Filter response](doc/ac_response.png)
 
@@ -58,7 +58,7 @@ Both plots are drawn by `scripts/plot_datasheet.py` (`make plots`) from the `ac`
 | Command | What it does |
 |---|---|
 | `make` | draws the transconductor, runs every filter bench at typical with `signoff sim` and prints its rows |
-| `make test` | runs the extractor and netlist tests (pytest), then `signoff run` on each configuration in `signoff/` |
+| `make test` | runs the extractor, model and netlist tests (pytest), then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws `nevlin_ota` from its netlist into `build/layout/nevlin_ota.gds` |
 | `make layout-plot` | draws the picture of the layout in `doc/nevlin_ota_layout.png` |
 | `make characterize` | sweeps the bare triode pair at the three corners |
@@ -66,6 +66,7 @@ Both plots are drawn by `scripts/plot_datasheet.py` (`make plots`) from the `ac`
 | `make retune` | finds the vtun that restores 63.0 Mrad/s at every corner and crossing, and runs Gm deviation and THD there (`build/retune/retune.md`) |
 | `make sheet` | runs every filter bench at each corner its rows are judged at, one run each, and prints the table below (`build/sheet/table.md`) |
 | `make plots` | draws the curves below from the runs of `make sheet` |
+| `make model` | runs the transistor filter and the model at 30 to 600 mVpp and 0.1 to 5 MHz, at typical and at ss, 1.62 V, 85 C, and draws `doc/thd_amplitude.png` and `doc/thd_frequency.png` (`build/model/records.md`) |
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items that stand in `signoff/pending`, which lists every unmet row and every part of the specification not built yet, with its reason. CI (`.ci/run`) installs the Python packages in `requirements.txt`, runs `make test` and prints that list.
 
@@ -128,6 +129,7 @@ With the fitted theta of the first circuit (0.210 /V at vtun 0.11 V and a single
 
 ## Documents
 
+- `doc/datasheet.md`: the integrator's guide, with every figure and the run that made it.
 - `doc/design_notes.md`: design failures with their causes and fixes.
 - `doc/design_review.rst`: the review findings and the runs that cover them.
 

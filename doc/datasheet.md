@@ -155,7 +155,26 @@ One transconductor (nevlin_ota) is drawn, and its cell measures 156.8 x 122.2 um
 
 ## Model figures
 
-<!-- model figures: filled from make model; doc/thd_amplitude.png and doc/thd_frequency.png to be added -->
+A Python model of the biquad (`nevlin/model.py`) integrates its two node equations in time, with every part taken from a block simulation at the same corner (Design notes, section Python model). Its pole frequency and Q agree with the transistor filter within 0.8% and 0.4%, but its THD does not yet meet the 3 dB agreement that the specification asks for, so use the transistor figures above for distortion. The figures below come from the model bench on commit 97a77cc (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3`), extracted transconductors.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| Pole frequency, model (Mrad/s) | 62.76 | 65.85 | 53.04 |
+| Q, model | 1.348 | 1.294 | 1.397 |
+| THD at 1 MHz, 300 mVpp, model and transistors (dB) | -96.0, -90.8 | -83.2, -77.9 | -87.0, -91.1 |
+| Pole frequency spread, one sigma (%) | 0.28 | 0.28 | 0.29 |
+| Q spread, one sigma | 0.0074 | 0.0070 | 0.0079 |
+| Output offset, one sigma (mV) | 5.15 | 5.12 | 5.35 |
+| Output noise, 1 kHz to 1 GHz (uV rms) | 835 | 771 | 918 |
+| Dynamic range at 300 mVpp (dB) | 42.1 | 42.8 | 41.3 |
+
+The spreads come from 16 fixed-seed mismatch samples of one transconductor, drawn into 400 model filters. The noise is an estimate from .noise of the whole filter with its load and the bench's 500 Ohm source resistors, integrated from 1 kHz to 1 GHz. The output noise density is about 106 nV/sqrt(Hz) at 1 MHz and peaks at 217 nV/sqrt(Hz) near the pole at typical. The dynamic range compares the 106 mV rms of a 300 mVpp sine with that noise.
+
+![THD against amplitude](thd_amplitude.png)
+
+![THD against frequency](thd_frequency.png)
+
+Both plots come from `make model` on commit 97a77cc, which runs the transistor filter and the model at each point at typical and at ss, 1.62 V, 85 C. The transistor curves are the reliable ones. At typical the THD at 300 mVpp rises from -94.5 dB at 0.1 MHz to -90.8 dB at 1 MHz and -66.9 dB at 5 MHz, and at 1 MHz it grows by about 2 dB per dB of amplitude up to -74.9 dB at 600 mVpp. At ss, 1.62 V, 85 C the 1 MHz figure is -68.6 dB at 300 mVpp and -54.1 dB at 600 mVpp, so keep the swing at or below 300 mVpp where the supply can fall to 1.62 V at high temperature.
 
 ## What is not met
 
@@ -164,7 +183,4 @@ The pending list of the sign-off configuration holds these open items, each with
 | Item | Reason |
 |---|---|
 | offset_sigma | The output offset sigma at slow is 4.22 mV on the extracted transconductors (5.23 mV on the schematic in attempt 9) against the 4 mV budget. Six attempts (4 to 9) did not close the gap. Larger regulation-amplifier inputs raise Q at fast and 0 C or cost regulation or CMFB margin, and a smaller steered share of the load cost CMFB margin (Design notes, section Offset with the sensing start-up). |
-| model_thd_agreement | The Python model is not built yet, so no model bench exists to compare its THD with the transistors. |
-| model | The Python model of THD, pole frequency, Q and noise, built from the block simulations, is not built yet. For this reason the datasheet gives no noise or dynamic range. |
-| model_fault | The planted circuit fault that moves a model figure comes with the model. |
-| datasheet | The list still records the datasheet as not written. This datasheet lacks the model figures, which wait for the model. |
+| model_thd_agreement | The model's THD at 1 MHz and 300 mVpp misses the transistors by 5.2, 5.3 and 4.1 dB at typical, slow and fast against 3 dB after four recorded attempts, the best worst-corner figure being 4.7 dB. Every part of the model matches its own block run, but the filter's common-mode current into node x is about a quarter above what the block runs give, and at ss, 1.62 V, 85 C a static effect of the low supply is missing from the model (Design notes, section Python model). |

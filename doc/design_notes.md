@@ -375,4 +375,85 @@ The table gives Q from `signoff sim signoff/nevlin.toml ac -j 2` on commit dcded
 | slow | 1.2929 | 1.4545 | 0.1348 | 0.1616 | 1.2 |
 | fast | 1.3977 | 1.6230 | 0.0300 | 0.2253 | 7.5 |
 
+The model moves with the transistors: the model bench on a copy of commit 97a77cc with the patch applied (`signoff sim signoff/nevlin.toml model --corner typical`) reads Q 1.495 and a pole of 64.11 Mrad/s, against 1.348 and 62.76 Mrad/s on the clean commit, because the sweep deck's transconductor sits on the faulted bias block and its Gm phase at 10.03 MHz sets the model's lag (583 ps against 276 ps).
+
 Q leaves the row at all three corners. The same copy also misses pole_frequency (65.88 Mrad/s at typical), gm_deviation (2.4 to 3.5%) and regulation_peaking at fast (1.01 dB), and it still simulates at every corner and at 0 and 85 C.
+
+## Python model
+
+`nevlin/model.py` integrates the two node equations of the biquad in time with scipy (Radau, relative tolerance 1e-10), C1 dv_x/dt = i1(v_in) - i2(v_out) and C2 dv_out/dt = i3(v_x) - i4(v_out), and reads THD with the same harmonic reader as the thd bench. The model bench (`signoff sim signoff/nevlin.toml model`, a command bench that sign-off runs at every corner) builds each part from a block run at the same corner, through the header and cell netlist that sign-off writes for it, and then runs the thd bench's own deck for the transistor figure.
+
+| Part of the model | Block run (deck in `benches/model`) | What it gives |
+|---|---|---|
+| i(v_in, v_out) of each transconductor | `ota_sweep.sp`: one extracted transconductor with the bias block, DC sweep of +-320 mV at five differential output voltages from -150 to +150 mV (outputs at vcm +-75 mV) | cubic splines over v_in of the polynomial through the five levels, made odd |
+| excess phase | the same deck, AC at 10.03 MHz | one lag, 276 ps at typical |
+| output admittance that fades with frequency | `node_caps.sp`, AC of the output from 1 to 40 MHz | g0 + sC0 + sCx/(1 + s tau), fitted up to 30 MHz: Cx -42 fF, tau 8.3 ns at typical |
+| C1 and C2 | `node_caps.sp`: the MIM and wire capacitors read from the biquad netlist, and the input, output, CMFB and next-stage admittance of each block, at -150, 0 and +150 mV | C(v) = c0 + c2 v^2; c0 1260 and 1722 fF at typical |
+| third-order current that the DC sweep does not show | `ota_tone.sp`: the transconductor under the 300 mVpp, 1 MHz tone, outputs held | gain and time constant of gain HP(v_in^3), fitted to its third harmonic |
+| common mode | `ota_sweep.sp` (common-mode current at each level, and sweeps at input common mode +-25 mV) and `cm_loop.sp` (AC of each node pair's common mode with its CMFB loop closed) | i_cm(v_in, v_out), dGm per volt of input common mode, common-mode transconductance, CMFB conductance and capacitance of each node |
+| mismatch | `mismatch.sp` at seeds 1 to 16 with the kit's mismatch switch on | Gm and input offset spread of one transconductor, drawn into 400 model filters |
+| noise | `noise.sp`: .noise of the filter with its load, 1 kHz to 1 GHz | integrated output noise, an estimate from .noise |
+
+**A 9th-order polynomial was not needed.** On the drawn transconductor the subthreshold pair saturates gently within the sweep, and a 9th-order odd polynomial fitted over +-320 mV reproduced the sweep's Gm deviation and its sign to 0.001% at all three corners (0.104, -0.310 and +0.774% at typical, slow and fast, the sign taken at the worst point), and the deviation at 150 mV to 0.0001%. The model uses splines through the sweep points instead, which need no choice of order, and the model bench prints both deviations (gm_dev_sweep_pct and gm_dev_fit_pct) at every corner.
+
+**The static curve alone gave a low Q.** With the output conductance from the sweep and the output capacitance read at 1 MHz, the model's pole pair was 65.7 Mrad/s with Q 1.20 at typical, against 63.24 Mrad/s and 1.352 from `ac`. A two-port of the transconductor (AC of each port with the other held, on a scratch deck) rebuilt the filter to 63.56 Mrad/s and Q 1.341, and replacing one admittance at a time showed that the output admittance set the loss: its conductance turns negative above 6 MHz (-0.64 uS at 10 MHz against +0.42 uS at DC) and its capacitance grows from 111 to 144 fF by 31 MHz, which points at the regulation loop, whose bandwidth lies in this range. Fix: the fading branch in the table above, and the model's pole and Q come from the ac bench's own fit (40 points a decade from 100 kHz, fitted below 30 MHz) of the model's small-signal response.
+
+**Slow pfet bins failed the model check.** A plain ngspice run of the sweep deck at slow stopped on `Pclm = -0.00102 is not positive` in one of the kit's pfet bins. Fix: the model's runs skip ngspice's model check (`set ng_nomodcheck`), as sign-off's own runs do.
+
+**The model's THD misses the transistors by 4 to 5 dB.** The block decks are deterministic, so each attempt changes only the model.
+
+| Attempt | Model | typical | slow | fast | Worst error |
+|---|---|---|---|---|---|
+| 1 | two-dimensional static curve, lag, fading output branch, C(v), and a lag that changes with input level (small-signal Gm phase at 1 MHz at +-150 mV DC input) | -91.2 (0.3) | -81.0 (3.1) | -83.5 (7.6) | 7.6 dB |
+| 2 | attempt 1 with the common-mode model | -93.9 (3.1) | -82.6 (4.7) | -88.1 (3.0) | 4.7 dB |
+| 3 | attempt 2 with the level-dependent lag replaced by the high-passed cube fitted to the tone run (the model as committed) | -96.0 (5.2) | -83.2 (5.3) | -87.0 (4.1) | 5.3 dB |
+| 4 | attempt 3 with the differential current's dependence on the output common mode (sweeps at output common mode +-25 mV) | -97.1 (6.3) | not run | not run | |
+
+The table gives the model's THD at 1 MHz and 300 mVpp in dB with its error in parentheses, against -90.8, -77.9 and -91.1 dB from the transistors (thd deck). Attempt 1 ran as the model bench on the working tree before commit 6b9e9e3 (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast`), attempt 2 from a scratch script that ran the same blocks again with the common-mode decks added, attempt 3 as the model bench on commit 97a77cc, and attempt 4 from a scratch script over the block runs of `make model` at typical; at ss, 1.62 V, 85 C it moved the THD at 0.1 MHz only from -82.1 to -80.8 dB against -72.8 dB from the transistors, so it was not kept. Attempt 2 had the smallest worst error, but its level-dependent lag made the single transconductor's third harmonic under the tone 3.44e-5 at 80 degrees against 3.93e-5 at 57 degrees from the transistors, so it was replaced by attempt 3, which matches the single transconductor by construction.
+
+Each part of the committed model was checked against a transistor run of its own block at typical on scratch decks: the pole pair (62.76 Mrad/s and Q 1.348 against 63.24 and 1.352), the single transconductor's third harmonic under the tone (exact by the fit), its common-mode current at 2 MHz under the tone (191.7 nA against 190.0 nA from the sweep), its differential response to a 0.5 mV, 2 MHz input common mode under the tone (1.289 nA at 88 degrees against 1.270 nA at 90 degrees from the sweep), and the common-mode impedance of the filter at 2 MHz seen from node x and from the output (1676 and 1116 Ohm against 1676 and 1116 Ohm, with the same phases, from AC runs of the whole filter with a common-mode current injected). What does not agree is the common-mode ripple in the filter: at typical, 1 MHz, 300 mVpp, the transistors carry 0.587 mV at node x and 0.173 mV at the output at 2 MHz (`thd` deck with the node pairs saved), the model 0.412 and 0.211 mV. Through the validated impedances the transistor ripple asks for about 483 nA of common-mode current into node x and 397 nA into the output, while the sweeps give 380 nA into each. The CMFB's own response to the differential swing was measured at 51 nA at 2 MHz, mostly opposite to the transconductors' current (scratch deck of one CMFB on two transconductors' loads under the tone), and the vcm line carries only 10 uV, so neither accounts for it. Raising the node x sources by the missing 27% in the model moved its THD by only 0.9 dB, so the 4 to 5 dB gap is not in that ripple alone. At ss, 1.62 V, 85 C the model misses by about 9 dB even at 0.1 and 0.2 MHz (below), where the filter is quasi-static, so a static effect of the low supply is still missing from the model there. model_thd_agreement stays in `signoff/pending` with the best figure, 4.7 dB from attempt 2, and the committed model's 5.3 dB.
+
+**Model figures** from the model bench on commit 97a77cc (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3`):
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| Pole frequency (Mrad/s), model and `ac` | 62.76, 63.24 | 65.85, 66.31 | 53.04, 53.46 |
+| Q, model and `ac` | 1.348, 1.352 | 1.294, 1.293 | 1.397, 1.398 |
+| THD at 1 MHz, 300 mVpp (dB), model and transistors | -96.0, -90.8 | -83.2, -77.9 | -87.0, -91.1 |
+| Gm spread of one transconductor, 16 seeds (%) | 0.42 | 0.42 | 0.43 |
+| Input offset spread of one transconductor, 16 seeds (mV) | 3.79 | 3.79 | 3.94 |
+| Pole and Q spread over 400 model filters | 0.28%, 0.0074 | 0.28%, 0.0070 | 0.29%, 0.0079 |
+| Output offset sigma over 400 model filters (mV) | 5.15 | 5.12 | 5.35 |
+| Output noise, 1 kHz to 1 GHz, estimate from .noise (uV rms) | 835 | 771 | 918 |
+| Dynamic range, 300 mVpp against that noise (dB) | 42.1 | 42.8 | 41.3 |
+
+The output noise density is about 106 nV/sqrt(Hz) at 1 MHz and 217 nV/sqrt(Hz) at the pole (typical); it includes the two 500 Ohm resistors of the bench's source. The model's output offset sigma at slow (5.1 mV) is not the same experiment as the 50-seed filter Monte Carlo (4.22 mV): each mismatch sample of the model carries its own bias block, whose mismatch the filter's four transconductors share. The difference was not analysed further.
+
+**THD against amplitude and frequency.** `make model` on commit 97a77cc runs the model bench's blocks and the transistor filter at each point (`corners/model_records.toml`, tones from `benches/model/tone.sp` with 1 us of settling and 8 periods at 0.5 ns from 1 MHz up, 2 periods at 1 ns below), at typical and at ss, 1.62 V, 85 C, and draws `doc/thd_amplitude.png` and `doc/thd_frequency.png`. Every run simulated.
+
+| Condition | Amplitude (mVpp) | Frequency (MHz) | Model (dB) | Transistors (dB) | Model less transistors (dB) |
+|---|---|---|---|---|---|
+| typical | 30 | 1 | -133.2 | -127.5 | -5.6 |
+| typical | 60 | 1 | -121.2 | -117.2 | -4.0 |
+| typical | 150 | 1 | -106.1 | -102.2 | -3.9 |
+| typical | 300 | 1 | -96.0 | -90.8 | -5.2 |
+| typical | 450 | 1 | -90.1 | -83.2 | -6.9 |
+| typical | 600 | 1 | -85.5 | -74.9 | -10.6 |
+| typical | 300 | 0.1 | -91.3 | -94.5 | +3.2 |
+| typical | 300 | 0.2 | -91.4 | -94.5 | +3.0 |
+| typical | 300 | 0.5 | -92.2 | -93.7 | +1.5 |
+| typical | 300 | 2 | -88.0 | -81.6 | -6.4 |
+| typical | 300 | 5 | -71.1 | -66.9 | -4.2 |
+| ss, 1.62 V, 85 C | 30 | 1 | -115.7 | -109.0 | -6.7 |
+| ss, 1.62 V, 85 C | 60 | 1 | -103.6 | -97.0 | -6.7 |
+| ss, 1.62 V, 85 C | 150 | 1 | -87.8 | -81.0 | -6.8 |
+| ss, 1.62 V, 85 C | 300 | 1 | -76.0 | -68.6 | -7.4 |
+| ss, 1.62 V, 85 C | 450 | 1 | -69.2 | -60.6 | -8.6 |
+| ss, 1.62 V, 85 C | 600 | 1 | -64.4 | -54.1 | -10.4 |
+| ss, 1.62 V, 85 C | 300 | 0.1 | -82.1 | -72.8 | -9.4 |
+| ss, 1.62 V, 85 C | 300 | 0.2 | -81.8 | -72.6 | -9.3 |
+| ss, 1.62 V, 85 C | 300 | 0.5 | -80.1 | -71.5 | -8.6 |
+| ss, 1.62 V, 85 C | 300 | 2 | -68.5 | -62.6 | -6.0 |
+| ss, 1.62 V, 85 C | 300 | 5 | -67.8 | -64.2 | -3.6 |
+
+The model follows the transistors' slope against amplitude (about 2 dB per dB up to 450 mVpp) but lies 4 to 7 dB low at typical, and the gap widens to 10.6 dB at 600 mVpp. Against frequency the model is 1.5 to 3.2 dB high below 1 MHz and 4.2 to 6.4 dB low above it at typical. At ss, 1.62 V, 85 C it is 3.6 to 10.4 dB low everywhere, the static miss described above.
