@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from nevlin.blocks import simulate_blocks
-from nevlin.cli import report
+from nevlin.cli import main as run_main, report
 from nevlin.measures import gm_deviation
 from nevlin.model import integrated_noise
 from nevlin.polefit import fit_lowpass
@@ -148,8 +148,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ExtractError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(2)
+    run_main(main)

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from nevlin.blocks import simulate_blocks
+from nevlin.cli import main as run_main
 from nevlin.spice import Corner
 from nevlin.table import ExtractError, column, read_table
 from nevlin.thd import thd_db
@@ -86,8 +87,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ExtractError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(2)
+    run_main(main)

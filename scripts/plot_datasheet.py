@@ -51,6 +51,18 @@ def printed_figure(path, name):
     return value
 
 
+def finish(figure, axis, xlabel, ylabel, title, name):
+    """Label one single-axis plot and write it to doc/."""
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name, dpi=90)
+    print(f"wrote doc/{name}")
+
+
 def main(runs):
     # filter response at each corner
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
@@ -84,14 +96,8 @@ def main(runs):
         axis.plot(vin[inside] * 1e3, 100 * (gm[inside] / gm0 - 1), label=f"{corner}, Gm0 {gm0 * 1e6:.1f} uS")
     axis.axhline(1.5, color="k", linestyle=":")
     axis.axhline(-1.5, color="k", linestyle=":")
-    axis.set_xlabel("differential input (mV)")
-    axis.set_ylabel("Gm deviation (%)")
-    axis.set_title("Transconductor linearity, extracted layout")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "gm_deviation.png", dpi=90)
-    print("wrote doc/gm_deviation.png")
+    finish(figure, axis, "differential input (mV)", "Gm deviation (%)", "Transconductor linearity, extracted layout",
+           "gm_deviation.png")
 
     # pole frequency at the vtun points that the ac and tune runs print
     # The tune deck runs its AC analysis only at the two ends of the range,
@@ -108,14 +114,8 @@ def main(runs):
         axis.plot([VTUN_LOW, VTUN_NOMINAL, VTUN_HIGH], [low, nominal, high], marker="o",
                   linestyle="-" if temp is None else "--", label=label)
     axis.axhline(POLE_MRAD_S, color="k", linestyle=":", label="63.0 Mrad/s")
-    axis.set_xlabel("vtun (V)")
-    axis.set_ylabel("pole frequency (Mrad/s)")
-    axis.set_title("Pole frequency against vtun, drawn transconductors")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "pole_vtun.png", dpi=90)
-    print("wrote doc/pole_vtun.png")
+    finish(figure, axis, "vtun (V)", "pole frequency (Mrad/s)", "Pole frequency against vtun, drawn transconductors",
+           "pole_vtun.png")
 
     # wake-up after power-down release, +150 mV held at the input
     figure, (differential, common) = plt.subplots(2, 1, figsize=(6, 3.5), sharex=True)
