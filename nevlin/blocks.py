@@ -3,14 +3,12 @@ import re
 from pathlib import Path
 
 import numpy as np
-
+from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares
 
-from scipy.interpolate import CubicSpline
-
-from .model import (CommonModeNode, CommonModeTerms, DynamicCubic, NodeBranch, NodeCapacitance,
-                    Transconductor, lag_from_phase, level_terms)
 from .cli import printed_value
+from .model import (Biquad, CommonModeNode, CommonModeTerms, DynamicCubic, NodeBranch, NodeCapacitance,
+                    Transconductor, lag_from_phase, level_terms)
 from .table import ExtractError, column, read_table
 from .thd import phasors
 
@@ -30,8 +28,6 @@ PHASE_FREQUENCY = 10.03e6
 # the test tone of the transconductor's own transient run
 TONE_FREQUENCY = 1e6
 TONE_PERIODS = 8
-
-NODE_PAIRS = {"x": ("xp", "xn"), "out": ("outp", "outn")}
 
 
 def biquad_capacitors(netlist, subckt="nevlin_biquad_core"):
@@ -240,9 +236,7 @@ def node_capacitances(admittances):
 
 
 def simulate_blocks(corner, log=print):
-    """Run the transconductor sweeps and node admittances at a corner, and build the model."""
-    from .model import Biquad
-
+    """Run the model's block decks at a corner and build the filter from them."""
     capacitors = Path(__file__).resolve().parents[1] / "spice" / "nevlin_biquad.spice"
     (corner.folder / "biquad_capacitors.spice").write_text(biquad_capacitors(capacitors))
     log("running the transconductor sweeps")

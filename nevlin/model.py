@@ -10,7 +10,9 @@ its output currents for a differential input v_in and a differential voltage
 v_out across its own outputs. gm2 and gm4 are wired with their outputs
 crossed, so i2(v_out, v_x) = -i(v_out, -v_x) and i4 = i(v_out, -v_out) taken
 with its sign. Each current can lag its static value by the transconductor's
-excess phase, tau di/dt = i(v) - i.
+excess phase, tau di/dt = i(v) - i, and carries a high-passed cube of its
+input (DynamicCubic). Each node pair also carries the part of its admittance
+that fades with frequency (NodeBranch).
 
 The common mode of each node pair, c_x and c_out, is held by its CMFB loop,
 a conductance G_cm against a capacitance C_cm. Each transconductor puts a
@@ -194,9 +196,9 @@ class NodeCapacitance:
 class NodeBranch:
     """Part of a node's admittance that fades with frequency, g s tau / (1 + s tau).
 
-    The branch current is g (v - u) with tau du/dt = v - u. A negative g is the
-    output capacitance that a transconductor's regulation loop hides at low
-    frequency and shows above the loop's bandwidth.
+    The branch current is g (v - u) with tau du/dt = v - u. The transconductor
+    outputs give a negative g: capacitance that shows only above the branch's
+    corner, with a negative conductance around it.
     """
 
     def __init__(self, conductance=0.0, tau_s=1.0):

@@ -80,7 +80,7 @@ class Corner:
         path.write_text(text)
         return path
 
-    def run(self, deck, timeout=3600):
+    def run(self, deck):
         """Run one deck in batch mode in its own folder; fail on any error."""
         deck = Path(deck)
         folder = deck.parent
@@ -92,7 +92,7 @@ class Corner:
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
         with log.open("w") as output:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                    stderr=subprocess.STDOUT, env=environment, timeout=timeout)
+                                    stderr=subprocess.STDOUT, env=environment)
         text = log.read_text(errors="replace")
         errors = [line for line in text.splitlines() if ERROR.search(line)]
         if result.returncode != 0 or errors:
