@@ -9,6 +9,7 @@ from scipy.optimize import least_squares
 from .cli import printed_value
 from .model import (Biquad, CommonModeNode, CommonModeTerms, DynamicCubic, NodeBranch, NodeCapacitance,
                     Transconductor, lag_from_phase, level_terms)
+from .polefit import FIT_LIMIT_HZ
 from .table import ExtractError, column, read_table
 from .thd import phasors
 
@@ -172,8 +173,8 @@ def node_admittances(folder):
         path = folder / f"node_caps{step}.txt"
         table = read_table(path)
         frequency = np.real(column(table, "frequency", path))
-        if len(frequency) < 8 or not np.isclose(frequency[0], NODE_FREQUENCY) or frequency[-1] < 3e7:
-            raise ExtractError(f"{path}: expected a sweep from {NODE_FREQUENCY:g} Hz to 30 MHz or more")
+        if len(frequency) < 8 or not np.isclose(frequency[0], NODE_FREQUENCY) or frequency[-1] < FIT_LIMIT_HZ:
+            raise ExtractError(f"{path}: expected a sweep from {NODE_FREQUENCY:g} Hz to {FIT_LIMIT_HZ:g} Hz or more")
         for name in names:
             value = column(table, name, path)
             if not np.iscomplexobj(value):
@@ -184,10 +185,11 @@ def node_admittances(folder):
     return admittances
 
 
-def output_admittance(frequency, admittance, fmax=3e7):
+def output_admittance(frequency, admittance, fmax=FIT_LIMIT_HZ):
     """Fit g0 + s C0 + s Cx / (1 + s tau) to a transconductor's output admittance.
 
-    Returns (g0, C0, Cx, tau). The fit must hold within 5% up to fmax.
+    Returns (g0, C0, Cx, tau). The fit must hold within 5% up to fmax, by
+    default the band in which the pole pair is fitted.
     """
     keep = frequency <= fmax
     s = 2j * np.pi * frequency[keep]

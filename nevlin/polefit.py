@@ -4,6 +4,9 @@ from scipy.optimize import least_squares
 
 from .table import ExtractError
 
+# Fit below 30 MHz, about three times the pole, to keep far poles out.
+FIT_LIMIT_HZ = 30e6
+
 
 def fit_lowpass(frequency, response, fmax=None):
     """Fit H(s) = k w0^2 / (s^2 + s w0/q + w0^2) and return (k, w0, q).

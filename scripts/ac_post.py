@@ -7,11 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from nevlin.cli import load, main, report
-from nevlin.polefit import fit_lowpass
+from nevlin.polefit import FIT_LIMIT_HZ, fit_lowpass
 from nevlin.table import column
-
-# Fit below 30 MHz, about three times the pole, to keep far poles out.
-FIT_LIMIT_HZ = 30e6
 
 
 def run():

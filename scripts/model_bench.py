@@ -12,7 +12,7 @@ from nevlin.blocks import simulate_blocks
 from nevlin.cli import main as run_main, report
 from nevlin.measures import gm_deviation
 from nevlin.model import integrated_noise
-from nevlin.polefit import fit_lowpass
+from nevlin.polefit import FIT_LIMIT_HZ, fit_lowpass
 from nevlin.spice import Corner
 from nevlin.table import ExtractError, column, read_table
 from nevlin.thd import thd_db
@@ -23,7 +23,6 @@ PERIODS = 8
 MISMATCH_SEEDS = range(1, 17)
 FILTER_DRAWS = 400
 FULL_SWING_RMS = 0.3 / 2 / np.sqrt(2)
-FIT_LIMIT_HZ = 30e6
 
 
 def log(message):
@@ -55,11 +54,10 @@ def mismatch_samples(corner):
 
 
 def output_noise(corner):
-    """Integrated differential output noise (V rms) and the density table."""
+    """Integrated differential output noise in V rms."""
     corner.run(corner.deck("benches/model/noise.sp", "noise"))
     table = read_table(corner.folder / "noise.txt")
-    frequency, density = column(table, "frequency"), column(table, "onoise_spectrum")
-    return integrated_noise(frequency, density), frequency, density
+    return integrated_noise(column(table, "frequency"), column(table, "onoise_spectrum"))
 
 
 def fitted_pole(filter_model):
@@ -100,7 +98,7 @@ def main():
         log(f"running {len(MISMATCH_SEEDS)} mismatch samples")
         samples = mismatch_samples(corner)
         log("running the output noise")
-        noise, _, _ = output_noise(corner)
+        noise = output_noise(corner)
 
         # model at this corner
         _, sweep_deviation = gm_deviation(v_in, currents[len(currents) // 2])

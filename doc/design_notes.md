@@ -400,6 +400,10 @@ Q leaves the row at all three corners. The same copy also misses pole_frequency 
 
 **Slow pfet bins failed the model check.** A plain ngspice run of the sweep deck at slow stopped on `Pclm = -0.00102 is not positive` in one of the kit's pfet bins. Fix: the model's runs skip ngspice's model check (`set ng_nomodcheck`), as sign-off's own runs do.
 
+**The spreads picked the wrong poles.** The first model bench read a pole spread of 25.7% and a Q spread of 0.41 at fast. The four high-passed cubes share one time constant, and their repeated real poles came out of the eigenvalue solver with an imaginary part of 1e-7, so some draws took them for the filter's pair. In the same run the DC solution of the node equations (scipy fsolve) stopped without converging at typical and slow. Fix: the pole pair must ring (imaginary part above 0.3 of its magnitude), and the DC state comes from Newton steps on the full state equations.
+
+**The output admittance fit failed on the faulted bias block.** With the halved ptail mirror, the one-branch fit of the transconductor's output admittance up to 40 MHz missed by 7.1% against its 5% bound, and the model bench stopped. The slower regulation loop changes the admittance's shape in that band. Fix: the fit runs up to 30 MHz, the band in which the pole pair is fitted, which moved the clean model by at most 0.04 Mrad/s and 0.006 in Q at the three corners (commit 6b9e9e3 against 97a77cc).
+
 **The model's THD misses the transistors by 4 to 5 dB.** The block decks are deterministic, so each attempt changes only the model.
 
 | Attempt | Model | typical | slow | fast | Worst error |
