@@ -9,7 +9,7 @@ vpd pd 0 0
 * one transconductor with outputs held at vcm
 xref1 ibias1 reference
 xbias vdd 0 ibias1 pd vtun vcm1 nbias ptail pbias pdb nevlin_bias
-xota vdd 0 gp gn op on vtun pbias nbias pbias ptail pd pdb nevlin_ota
+xota vdd 0 gp gn op on vtun pbias nbias pbias ptail pd nevlin_ota
 eholdp op 0 vcm1 0 1
 eholdn on 0 vcm1 0 1
 * The sweep is a slow ramp in a transient. A DC sweep re-solves the whole

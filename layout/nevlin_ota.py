@@ -655,19 +655,14 @@ def route(canvas, rows, tracks, low, high):
     return spines
 
 
-def label_ports(canvas, ports, left, top):
-    x = left
+def label_ports(canvas, ports):
     for port in ports:
         boxes = canvas.met1.get(port)
         if boxes:
             box = max(boxes, key=lambda b: b.height())
             canvas.label(port, box.center().x, box.center().y)
             continue
-        print(f"port {port} reaches no device, labelled on a pad of its own")
-        canvas.cell = canvas.top
-        canvas.box("met1", x, top + 1000, x + 460, top + 1460, port)
-        canvas.label(port, x + 230, top + 1230)
-        x += 1000
+        raise SystemExit(f"port {port} reaches no device")
 
 
 def main():
@@ -702,7 +697,7 @@ def write_layout(netlist, output):
         canvas.top.insert(db.CellInstArray(row["cell"].cell_index(), db.Trans(0, row["offset"])))
     spines = route(canvas, rows, tracks, low, high)
     canvas.top.flatten(-1, True)
-    label_ports(canvas, ports, -1000, canvas.top.bbox().top)
+    label_ports(canvas, ports)
     print(f"routed {len(tracks)} tracks and {len(spines)} spines")
 
     box = canvas.top.bbox()

@@ -9,12 +9,12 @@
 xbias vdd vss ibias pd vtun vcm nbias ptail pbias pdb nevlin_bias
 
 * integrator into node x, with feedback from the output
-xgm1 vdd vss inp inn xp xn vtun cmcx_gate nbias pbias ptail pd pdb nevlin_ota
-xgm2 vdd vss outp outn xn xp vtun cmcx_gate nbias pbias ptail pd pdb nevlin_ota
+xgm1 vdd vss inp inn xp xn vtun cmcx_gate nbias pbias ptail pd nevlin_ota
+xgm2 vdd vss outp outn xn xp vtun cmcx_gate nbias pbias ptail pd nevlin_ota
 
 * second integrator and damping
-xgm3 vdd vss xp xn outp outn vtun cmco_gate nbias pbias ptail pd pdb nevlin_ota
-xgm4 vdd vss outp outn outn outp vtun cmco_gate nbias pbias ptail pd pdb nevlin_ota
+xgm3 vdd vss xp xn outp outn vtun cmco_gate nbias pbias ptail pd nevlin_ota
+xgm4 vdd vss outp outn outn outp vtun cmco_gate nbias pbias ptail pd nevlin_ota
 
 * common-mode feedback, one per node pair
 xcmx vdd vss xp xn vcm cmcx_drive nbias pbias pd pdb nevlin_cmfb

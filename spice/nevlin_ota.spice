@@ -1,5 +1,5 @@
 * Nevlin transconductor
-.subckt nevlin_ota vdd vss inp inn outp outn vtun cmc nbias pbias ptail pd pdb
+.subckt nevlin_ota vdd vss inp inn outp outn vtun cmc nbias pbias ptail pd
 
 * triode input pair
 * The device on inp pulls its current from outn, so a positive input drives current into outp.

@@ -10,7 +10,7 @@ iref supply ibias 10u
 .subckt next_stage vdd inp inn vtun pd
 xref ibias reference
 xbias vdd 0 ibias pd vtun vcm nbias ptail pbias pdb nevlin_bias
-xota vdd 0 inp inn holdp holdn vtun pbias nbias pbias ptail pd pdb nevlin_ota
+xota vdd 0 inp inn holdp holdn vtun pbias nbias pbias ptail pd nevlin_ota
 eholdp holdp 0 vcm 0 1
 eholdn holdn 0 vcm 0 1
 cwirep inp 0 50f

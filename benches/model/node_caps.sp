@@ -18,14 +18,14 @@ ecm cm 0 vcm 0 1
 * transconductor input: outputs held at vcm
 vinp ainp cm dc {vdc/2} ac 0.5
 vinn ainn cm dc {-vdc/2} ac -0.5
-xain vdd 0 ainp ainn aholdp aholdn vtun pbias nbias pbias ptail pd pdb nevlin_ota
+xain vdd 0 ainp ainn aholdp aholdn vtun pbias nbias pbias ptail pd nevlin_ota
 eaholdp aholdp 0 vcm 0 1
 eaholdn aholdn 0 vcm 0 1
 
 * transconductor output: inputs held at vcm
 voutp boutp cm dc {vdc/2} ac 0.5
 voutn boutn cm dc {-vdc/2} ac -0.5
-xbout vdd 0 cm cm boutp boutn vtun pbias nbias pbias ptail pd pdb nevlin_ota
+xbout vdd 0 cm cm boutp boutn vtun pbias nbias pbias ptail pd nevlin_ota
 
 * CMFB sense input, with its drive output on a copy's steered loads
 vcmfp ccmp cm dc {vdc/2} ac 0.5

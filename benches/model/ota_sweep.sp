@@ -8,7 +8,7 @@ vtun vtun 0 {vtun_dc}
 vpd pd 0 0
 xref ibias reference
 xbias vdd 0 ibias pd vtun vcm nbias ptail pbias pdb nevlin_bias
-xdut vdd 0 inp inn outp outn vtun pbias nbias pbias ptail pd pdb nevlin_ota
+xdut vdd 0 inp inn outp outn vtun pbias nbias pbias ptail pd nevlin_ota
 
 * outputs held at vcm plus and minus half of vod
 vodp offp 0 dc 0
