@@ -8,17 +8,16 @@ TYPICAL_BENCHES := gm_sweep ac thd wake powerup idd cmfb_loop reg_loop tune
 CORNERS := typical slow fast
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/nevlin_ota.gds
+JOBS ?= $(shell nproc)
 
 .PHONY: all typical test pytest signoff layout layout-plot characterize crossings retune sheet model plots cases clean
 
 all: typical
 
-# run the typical benches and print their figures
+# run the typical benches side by side and print their figures
 typical: layout
-	@for bench in $(TYPICAL_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner typical || exit 1; \
-	done
-	python3 scripts/results_table.py $(TYPICAL_BENCHES)
+	signoff sim $(CONFIG) $(TYPICAL_BENCHES) --corner typical -j $(JOBS) --out build/typical
+	python3 scripts/results_table.py build/typical
 
 test: pytest signoff
 
