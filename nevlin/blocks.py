@@ -237,16 +237,30 @@ def node_capacitances(admittances):
     return c1, c2, branch, breakdown
 
 
+def rest_cmc(log_path, tolerance=1e-8):
+    """The steered-load gate voltage at which the swept cell carries no common-mode current.
+
+    In the filter the CMFB sets each cell's steered loads so, and the cell's
+    output-voltage dependence follows that operating point.
+    """
+    value = printed_value(log_path, "cmc_rest")
+    current = printed_value(log_path, "icm_rest")
+    if not 0 < value < 2 or abs(current) > tolerance:
+        raise ExtractError(f"{log_path}: the rest point did not settle (cmc {value:.4g} V, {current:.3g} A)")
+    return value
+
+
 def simulate_blocks(corner, log=print):
     """Run the model's block decks at a corner and build the filter from them."""
     capacitors = Path(__file__).resolve().parents[1] / "spice" / "nevlin_biquad.spice"
     (corner.folder / "biquad_capacitors.spice").write_text(biquad_capacitors(capacitors))
     log("running the transconductor sweeps")
     corner.run(corner.deck("benches/model/ota_sweep.sp", "ota_sweep"))
+    rest = {"vcmc": f"vcmc cmc 0 dc {rest_cmc(corner.folder / 'ota_sweep.log'):.9g}"}
     log("running the node admittances")
-    corner.run(corner.deck("benches/model/node_caps.sp", "node_caps"))
+    corner.run(corner.deck("benches/model/node_caps.sp", "node_caps", replace=rest))
     log("running the transconductor under the test tone")
-    corner.run(corner.deck("benches/model/ota_tone.sp", "ota_tone"))
+    corner.run(corner.deck("benches/model/ota_tone.sp", "ota_tone", replace=rest))
     log("running the common-mode loops")
     corner.run(corner.deck("benches/model/cm_loop.sp", "cm_loop"))
     cell, v_in, currents, _ = read_cell(corner.folder)

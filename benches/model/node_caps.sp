@@ -13,19 +13,22 @@ xbias vdd 0 ibias pd vtun vcm nbias ptail pbias pdb nevlin_bias
 * each forced node pair sits at vcm plus and minus half of vdc, with a unit
 * differential AC drive; the current of each forcing source gives the admittance
 .param vdc=0
+
+* steered-load gate of both cells at the rest point, found by the sweep deck
+vcmc cmc 0 dc 0.5
 ecm cm 0 vcm 0 1
 
 * transconductor input: outputs held at vcm
 vinp ainp cm dc {vdc/2} ac 0.5
 vinn ainn cm dc {-vdc/2} ac -0.5
-xain vdd 0 ainp ainn aholdp aholdn vtun pbias nbias pbias ptail pd nevlin_ota
+xain vdd 0 ainp ainn aholdp aholdn vtun cmc nbias pbias ptail pd nevlin_ota
 eaholdp aholdp 0 vcm 0 1
 eaholdn aholdn 0 vcm 0 1
 
 * transconductor output: inputs held at vcm
 voutp boutp cm dc {vdc/2} ac 0.5
 voutn boutn cm dc {-vdc/2} ac -0.5
-xbout vdd 0 cm cm boutp boutn vtun pbias nbias pbias ptail pd nevlin_ota
+xbout vdd 0 cm cm boutp boutn vtun cmc nbias pbias ptail pd nevlin_ota
 
 * CMFB sense input, with its drive output on a copy's steered loads
 vcmfp ccmp cm dc {vdc/2} ac 0.5

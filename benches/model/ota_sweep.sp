@@ -8,7 +8,10 @@ vtun vtun 0 {vtun_dc}
 vpd pd 0 0
 xref ibias reference
 xbias vdd 0 ibias pd vtun vcm nbias ptail pbias pdb nevlin_bias
-xdut vdd 0 inp inn outp outn vtun pbias nbias pbias ptail pd nevlin_ota
+xdut vdd 0 inp inn outp outn vtun cmc nbias pbias ptail pd nevlin_ota
+
+* steered-load gate, set in the control section to the cell's rest point
+vcmc cmc 0 dc 0.5
 
 * outputs held at vcm plus and minus half of vod
 vodp offp 0 dc 0
@@ -24,6 +27,30 @@ xdrive cmin inp inn diff 0 drive
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Newton steps on vcmc until the held outputs carry no common-mode current at
+* zero input, which is where the CMFB holds each cell in the filter
+op
+let start = v(pbias)
+set cmc_value = "$&start"
+repeat 6
+  alter vcmc dc = $cmc_value
+  op
+  let icm_rest = i(eholdp) + i(eholdn)
+  set icm_value = "$&icm_rest"
+  let trial = $cmc_value + 1e-3
+  alter vcmc dc = $&trial
+  op
+  let slope = (i(eholdp) + i(eholdn) - $icm_value) / 1e-3
+  let next = $cmc_value - $icm_value / slope
+  set cmc_value = "$&next"
+end
+alter vcmc dc = $cmc_value
+op
+let cmc_rest = v(cmc)
+let icm_rest = i(eholdp) + i(eholdn)
+print cmc_rest icm_rest
+destroy all
 
 * output current at five differential output voltages
 foreach step 0 1 2 3 4

@@ -8,7 +8,10 @@ vtun vtun 0 {vtun_dc}
 vpd pd 0 0
 xref ibias reference
 xbias vdd 0 ibias pd vtun vcm nbias ptail pbias pdb nevlin_bias
-xdut vdd 0 inp inn outp outn vtun pbias nbias pbias ptail pd nevlin_ota
+xdut vdd 0 inp inn outp outn vtun cmc nbias pbias ptail pd nevlin_ota
+
+* steered-load gate at the cell's rest point, found by the sweep deck
+vcmc cmc 0 dc 0.5
 
 * outputs held at vcm, each current read in its source
 eholdp outp 0 vcm 0 1

@@ -461,3 +461,53 @@ The output noise density is about 106 nV/sqrt(Hz) at 1 MHz and 217 nV/sqrt(Hz) a
 | ss, 1.62 V, 85 C | 300 | 5 | -67.8 | -64.2 | -3.6 |
 
 The model follows the transistors' slope against amplitude (about 2 dB per dB up to 450 mVpp) but lies 4 to 7 dB low at typical, and the gap widens to 10.6 dB at 600 mVpp. Against frequency the model is 1.5 to 3.2 dB high below 1 MHz and 4.2 to 6.4 dB low above it at typical. At ss, 1.62 V, 85 C it is 3.6 to 10.4 dB low everywhere, the static miss described above.
+
+## Load headroom at the low supply
+
+The thd bench prints the headroom of both PMOS loads of the output cells: the source-drain voltage above saturation at the highest instantaneous output of the full-swing run. The saturation voltage comes from copies of the fixed and steered loads beside the filter, with their gates driven by copies of pbias and cmco and their drains at vcm, read at the operating point of the same run (`load_margin_mv`, with `fixed_margin_mv` and `steered_margin_mv`). A test holds the copies to the sizes of the loads in the netlist. At ss, 1.62 V, 85 C the steered load is the tighter one, with a saturation voltage of 0.253 V against 0.185 V for the fixed load, because it carries the same current at half the W/L.
+
+THD at 1 MHz, 300 mVpp against the supply at ss, 85 C (`signoff sim signoff/nevlin.toml thd --corner slow --at temp=85 --at vdd=1.62,1.68,1.74,1.80 -j 2` on commit 1d2845a, drawn transconductor):
+
+| Supply (V) | Output peak (V) | Steered load margin (mV) | Fixed load margin (mV) | THD (dB) |
+|---|---|---|---|---|
+| 1.62 | 1.167 | 201 | 269 | -68.6 |
+| 1.68 | 1.170 | 256 | 325 | -75.0 |
+| 1.74 | 1.173 | 313 | 381 | -80.9 |
+| 1.80 | 1.176 | 370 | 439 | -86.3 |
+
+THD falls by about 11 dB for each 100 mV of load margin, and -75 dB needs about 55 mV more than the circuit has at 1.62 V. Scratch decks on the schematic transconductor (two periods at 1 ns, so about 3.5 dB better than the drawn figure of the bench) split the supply between groups of devices at ss, 1.62 V, 85 C:
+
+| Change | THD (dB) |
+|---|---|
+| none | -72.1 |
+| every load-side PMOS (the loads, the pbias diode, the CMFB's pbias copies, replica and clamps) on 1.80 V, the rest on 1.62 V | -88.3 |
+| the same devices on 1.62 V, the rest on 1.80 V | -71.1 |
+| the same devices on 1.70 V, the rest on 1.62 V | -81.4 |
+| the fixed-load group alone on 1.80 V | -74.6 |
+| the start-up helper's mirror disconnected | -72.1 |
+
+So the low-supply distortion belongs to the loads and not to the amplifiers, followers or tails, whose own margins are larger. Resizing the loads was tried on the same decks:
+
+| Attempt | Change | THD (dB) |
+|---|---|---|
+| 1 | steered loads W=45 L=2, the CMFB replica and helper copy not scaled | -61.8 |
+| 2 | steered loads W=45 L=2 with the replica and helper copy 1.5 times wider | -74.8 |
+| 3 | steered loads W=60 L=2 with the replica and helper copy doubled | -52.1 |
+| 4 | fixed loads, pbias diode and the CMFB's pbias copies 1.5 times wider | -73.2 |
+| 5 | fixed loads, pbias diode and copies W=180 L=6 | -74.2 |
+| 6 | steered loads, replica and helper copy at L=3, W/L kept | -60.9 |
+| 7 | cmc follower W=40 | -72.4 |
+| 8 | attempt 2 with the cmc follower W=40 | -75.1 |
+
+A lower saturation voltage buys only 1 to 3 dB, where the same margin bought by the supply buys about 6 dB, so the output-voltage dependence of the loads at this bias is not set by the saturation voltage alone. Every steered-load change that raised the gate area on cmc made the common-mode loop ring (attempts 3 and 6), and attempt 2 gains 2.7 dB for 50% more steered gate area. None of them reaches -75 dB on the drawn transconductor, and the circuit keeps its loads. A larger margin needs a lower vcm, which the knee rule of the triode pair bounds at the top of the vtun range (0.458 V of overdrive at vtun 0.16 V), so it needs a wider triode pair and a lower vtun range together. That is not done. The project row thd_1mhz_temperature_ends holds every corner at 0 and 85 C to the -50 dB limit.
+
+## Wake-up overshoot
+
+After pd is released with +150 mV held at the input, the differential output rises to 473 mV at 0.79 us before it settles to 148 mV at typical (`peak_mv` of the wake bench, scratch copy of its deck with the inner nodes saved, on commit b80e73e). The mechanism is the order in which the lines wake:
+
+1. ptail and vcm settle by 0.30 us. The triode pairs of gm1 turn on as vcm reaches the input common mode through the bench source.
+2. pbias slews from 1.8 V to 0.58 V between 0.3 and 0.6 us. Its line carries the gates of eight fixed loads (about 2200 um2 of gate) and is pulled down only by half a triode current. The CMFB tails mirror pbias, so both cmc lines stay near vdd and the steered loads stay off.
+3. gm1 pulls node x to vss while the loads of node x are off. The output pair, whose cells have their inputs low, rises first (0.55 us), and node x follows only at 0.7 to 0.8 us.
+4. While node x sits near vss, gm3 is off and the loop is open, so gm1 integrates the held input into C1 (about 13.5 uA into 1.26 pF) and node x winds up to 380 mV. When gm3 wakes, the output follows that windup.
+
+A detector on pbias driving a W=10 L=0.5 pull-down (scratch deck, with a clamp on pd) brought pbias in by 0.30 us and the settling to 0.70 us, but the peak stayed at 469 mV, now at 0.52 us. Node x still fell to 0.1 V between 0.35 and 0.45 us while cmcx came down, and wound up to 850 mV. The pull-down was not kept. The wake bench prints the peak (`peak_mv`, `peak_us` and `peak_ratio`, also for powerup) at every corner. Removing the windup needs node x held at its common mode from the moment the triode pairs conduct, for example by releasing the node pull-downs only after pbias and cmc have settled, which takes a sequenced release in the transconductor and is not done.
