@@ -8,8 +8,9 @@ TYPICAL_BENCHES := gm_sweep ac thd wake powerup idd cmfb_loop reg_loop tune
 CORNERS := typical slow fast
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/nevlin_ota.gds
+EXTRACTED := build/signoff/nevlin_ota/netlists/nevlin_ota.spice
 
-.PHONY: all typical test pytest signoff layout layout-plot characterize crossings retune sheet model plots cases clean
+.PHONY: all typical test pytest signoff symmetry harmonics layout layout-plot characterize crossings retune sheet model plots cases clean
 
 all: typical
 
@@ -30,6 +31,13 @@ signoff: layout
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+	@$(MAKE) --no-print-directory symmetry
+
+# paired wiring capacitances in the extraction that signoff run leaves for nevlin_ota
+symmetry:
+	@test $(EXTRACTED) -nt $(LAYOUT) || { echo "symmetry: $(EXTRACTED) is missing or older" \
+		"than $(LAYOUT), so run signoff run signoff/nevlin_ota.toml first" >&2; exit 2; }
+	python3 scripts/symmetry.py $(EXTRACTED)
 
 # draw the transconductor from its netlist, every time since it takes a second
 layout:
@@ -38,6 +46,21 @@ layout:
 # picture of the drawn transconductor for the docs
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT) doc/nevlin_ota_layout.png 480
+
+# second and third harmonics at 5 MHz, 300 mVpp, outside CI, two corners at a time
+harmonics: layout
+	@rm -rf build/harmonics && mkdir -p build/harmonics
+	@status=0; jobs=""; \
+	for corner in slow fast; do \
+		signoff sim corners/harmonics.toml thd_5mhz --corner $$corner \
+			--out build/harmonics/$$corner > build/harmonics/$$corner.log 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	signoff sim corners/harmonics.toml thd_5mhz --corner typical \
+		--out build/harmonics/typical > build/harmonics/typical.log 2>&1 || status=1; \
+	for corner in typical slow fast; do \
+		echo "$$corner: $$(grep -ho '\(h2\|h3\|thd\)_db = [-0-9.e+]*' build/harmonics/$$corner.log | tr '\n' ' ')"; \
+	done; exit $$status
 
 # bare triode pair at every corner
 characterize:

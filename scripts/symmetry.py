@@ -114,8 +114,9 @@ def compare(capacitors, nets):
     mirror = lambda net: swap.get(net, net)
 
     couplings, grounds = totals(capacitors)
+    p_side = {p for p, _ in PARTNERS}
     rows, seen = [], set()
-    for key in sorted(couplings):
+    for key in sorted(couplings, key=lambda key: (-sum(net in p_side for net in key), key)):
         image = tuple(sorted(map(mirror, key)))
         if image == key or key in seen:
             continue
