@@ -59,7 +59,7 @@ harmonics: layout
 	signoff sim corners/harmonics.toml thd_5mhz --corner typical \
 		--out build/harmonics/typical > build/harmonics/typical.log 2>&1 || status=1; \
 	for corner in typical slow fast; do \
-		echo "$$corner: $$(grep -ho '\(h2\|h3\|thd\)_db = [-0-9.e+]*' build/harmonics/$$corner.log | tr '\n' ' ')"; \
+		grep -h "^thd_5mhz $$corner:" build/harmonics/$$corner.log || echo "thd_5mhz $$corner: no figures"; \
 	done; exit $$status
 
 # bare triode pair at every corner

@@ -689,7 +689,7 @@ def stack(canvas, rows, swap):
     return channels
 
 
-def segments(channels, swap):
+def segments(channels):
     pieces = []
     for index, chan in enumerate(channels):
         for track in chan["tracks"]:
@@ -712,7 +712,7 @@ def segments(channels, swap):
     return pieces
 
 
-def crossings(canvas, channels, pieces, swap):
+def crossings(canvas, channels, pieces):
     bridges = []
     find = lambda net, half, track: next(
         (p for p in pieces if p["net"] == net and p["half"] == half and p["track"] is track), None)
@@ -780,8 +780,8 @@ def find_spine(net, members, width, obstacles, spines, low, high):
 def route(canvas, rows, channels, low, swap):
     canvas.cell = canvas.top
     wide = set().union(*(row["wide"] for row in rows))
-    pieces = segments(channels, swap)
-    bridges = crossings(canvas, channels, pieces, swap)
+    pieces = segments(channels)
+    bridges = crossings(canvas, channels, pieces)
 
     # lay out each stripe from its contact to its track
     stripes = []
@@ -823,6 +823,9 @@ def route(canvas, rows, channels, low, swap):
         if image != net and len({p["channel"] for p in homes.get(image, [])}) > \
                 len({p["channel"] for p in homes[net]}):
             continue
+        reached = {p["channel"] for p in homes[net]}
+        if reached != {p["channel"] for p in pieces if p["net"] == net}:
+            raise LayoutError(f"{net}: some of its tracks lie only on the right, out of its spine's reach")
         width = SPINE_WIDE if net in wide else SPINE
         high = min([-AXIS_CLEAR] + [p["bridge"] - SPINE_SPACE for p in homes[net] if "bridge" in p])
         box, mirrored = find_spine(net, homes[net], width, obstacles, spines, low, high)
