@@ -94,21 +94,60 @@ Fix: attempt 3 is the circuit. The row is met with two samples to spare, so the 
 
 ## Layout
 
-One transconductor is drawn by `layout/nevlin_ota.py`, a klayout.db script that `make layout` runs into `build/layout/nevlin_ota.gds`. It reads every device, its nets, W and L from `spice/nevlin_ota.spice` and places it by its instance name (xmtp also takes xmtp1, xmtp2 and so on), so the netlist and the layout cannot differ. A device that has no place, a size it cannot read or a missing file stops it with an error. Devices sit in five rows of fingers, each row drawn in its own cell before the whole is flattened:
+One transconductor is drawn by `layout/nevlin_ota.py`, a klayout.db script that `make layout` runs into `build/layout/nevlin_ota.gds`. It reads every device, its nets, W and L from `spice/nevlin_ota.spice` and places it by its instance name (xmtp also takes xmtp1, xmtp2 and so on), so the netlist and the layout cannot differ. A device that has no place, a size it cannot read or a missing file stops it with an error. Devices sit in five rows of fingers, each row drawn in its own cell before the whole is flattened. Every row is drawn as two mirror images about one vertical axis, the same for all rows. The script lists the left half of each row, from its outer end to the axis, as pairs of a p device and its n partner. It draws that half, then draws the right half in reverse order from the n partners, each finger turned so that its source and drain change sides. The paired nets are taken from those device pairs (inp with inn, outp with outn, rp with rn, gp with gn, tp with tn, mp with mn, fp with fn), and a partner whose size or other nets differ stops the script with an error.
 
-| Row | Contents | Arrangement |
+| Row | Left half, outer end first | On the axis |
 |---|---|---|
-| tail | xms1 to xms4 | one diffusion, the series nodes shared |
-| loads | xmlpf/xmlnf, xmlps/xmlns, xmapt/xmant, xmup/xmun | interleaved, the subthreshold pair in common centroid with a dummy at each end |
-| triode | xmtp/xmtn around xmzp/xmzn, xmcp/xmcn, followers, sinks and power-down switches | triode and neutralization devices in one common centroid with a dummy at each end, cascodes interleaved |
-| amplifiers | xcfp, xcgp, xmap1/xmap2 and xman1/xman2 in two wells on their tail nodes, xcgn, xcfn | interleaved |
-| mirrors | xmap3/xmap4, xman3/xman4, xcvt | interleaved |
+| tail | none | xms1 to xms4 in one diffusion, the series nodes shared |
+| loads | xmlpf/xmlnf, xmlps/xmlns, xmapt/xmant, a dummy, xmup/xmun | a diffusion break |
+| triode | xmfp, xmkp, xmsgp, xmsop, xmcp/xmcn, a dummy, xmtp/xmtn, xmzp/xmzn | a diffusion break |
+| amplifiers | xcfp, xcgp, xmap1/xmap2 in the well on tp | the gap between the wells on tp and tn |
+| mirrors | xmap3/xmap4 | xcvt |
 
-Interleaved groups of even finger count are ordered ABBA, like the common-centroid ones. Each finger's source and drain are taken up by a met1 stripe to a met2 track of its net in the channel above the row, and each gate down from a contacted head to a track in the channel below. A net with tracks in more than one channel is joined by a met3 spine placed over its own tracks and kept 1.4 um from every MIM. The triode pair's contacts are 1 um wide, and its drains, sources and every bulk run on 0.8 um tracks and 1 um spines. Every well island has a tap strip above and below its diffusion, and the N taps are wired to their well's net. Ports are labelled on met1 in the top cell. The port pdb reaches no device in the netlist, so it is labelled on a met1 pad of its own, which LVS accepts.
+A p device and its n partner in one group (xmlpf/xmlnf, for example) form a common centroid across the axis, ABBA in the left half and BAAB in the right. Each half is balanced on its own, so a pair nested inside another (xmzp/xmzn inside xmtp/xmtn) keeps its centroid on the axis too. This needs a multiple of four fingers a side, so xmapt and xmant are drawn as four 9 um fingers, xmcp and xmcn as eight 5 um fingers and xmup and xmun as four 0.5 um fingers. Two p devices of one group (xmap1/xmap2, xmap3/xmap4) are interleaved ABBA in the left half, AB for a single finger each, and their n partners mirror them on the right.
+
+Each finger's source and drain are taken up by a met1 stripe to a met2 track in the channel above the row, and each gate down from a contacted head to a track in the channel below. A track carries a net left of the axis and its partner right of it at the same height, so both see the same neighbours at the same distances. Unpaired nets (vdd, vss, pbias, cmc, ptail, nbias, pd, vtun, st) run across the axis on a track of their own. A pair with contacts on both sides of the axis takes two adjacent tracks and changes sides at the axis, one net on a 1.7 um met3 bridge over its partner's met2 jog. These bridges are the only drawn difference between the halves. A net with tracks in more than one channel is joined by a met3 spine placed left of the axis over its own tracks, 2 um or more from the axis and 1.4 um from every MIM, and its partner's spine is the mirror image. Unpaired nets get a spine on each side. The triode pair's contacts are 1 um wide, and its drains, sources and every bulk run on 0.8 um tracks and 1 um spines. Every well island has a tap strip above and below its diffusion, and the N taps are wired to their well's net. Ports are labelled on met1 in the top cell, and a port that reaches no device stops the script.
 
 To check that the script follows a fingered netlist, xmtp and xmtn were split into four W=3.26 instances each in a copy of the netlist. That copy was drawn by the same script and passed Magic DRC, the kit's KLayout deck and netgen LVS (`signoff run --only drc,lvs` on a configuration pointing at the copy, 11748 um2).
 
-Results of `signoff run signoff/nevlin_ota.toml -j 2` on commit 9371d1c, extracted layout with capacitance only:
+Results of `signoff run signoff/nevlin_ota.toml -j 2` on commit c5fa060, the mirrored layout, extracted with capacitance only:
+
+| Check | Result |
+|---|---|
+| Magic DRC, full rules | no error |
+| KLayout DRC, the kit's deck | no error |
+| netgen LVS | 51 devices and 26 nets match |
+| Gm deviation, typical / slow / fast | 0.112 / 0.306 / 0.787 % (limit 1.5 %) |
+| Gm at zero input, typical / slow / fast | 89.98 / 101.72 / 70.55 uS |
+| area | 19329 um2 (159.0 x 121.6 um) |
+| wiring capacitance | 1298 fF over all nets, 81.8 fF on outp, 81.5 fF on outn, 74.5 fF on gp, 74.4 fF on gn |
+| pair symmetry (`make symmetry`) | 76 pairs compared, none missed, largest difference 0.12 fF |
+| planted fault (crossed centroid drains) | caught by LVS |
+
+`make symmetry` runs `scripts/symmetry.py` on the netlist that `signoff run signoff/nevlin_ota.toml` leaves in `build/signoff/nevlin_ota/netlists/nevlin_ota.spice`, and `make signoff` runs it after the sign-off runs. That netlist carries the schematic's name for every net, internal ones included (rp, tp, mp, st). Magic's own flat netlist names internal nets by position (a_2120_n8318#) and the ports by label (label4x), so the check refuses any such name, because it has no known partner. It sums the capacitors of the nevlin_ota subcircuit for each unordered pair of nets and for each net to ground (vss and the substrate). Each coupling C(a, b) is then compared with C(a', b') under the swap of inp/inn, outp/outn, rp/rn, gp/gn, tp/tn, mp/mn and fp/fn, and each paired net's capacitance to ground with its partner's. A pair passes within 1 fF or 2% of the larger value. The table lists every compared pair and the target fails on any miss. A stale or missing netlist fails the target too.
+
+The largest differences before and after the mirrored redraw (`python3 scripts/symmetry.py NETLIST`, on the extraction of `signoff run signoff/nevlin_ota.toml` on commit b80e73e and on commit c5fa060):
+
+| Pair | Mirror | Before (fF) | Before, result | After (fF) | After, result |
+|---|---|---|---|---|---|
+| outp-vdd | outn-vdd | 20.26 / 9.12 | miss | 20.42 / 20.31 | pass |
+| rp-ground | rn-ground | 29.92 / 21.47 | miss | 23.12 / 23.11 | pass |
+| mp-ground | mn-ground | 24.60 / 18.72 | miss | 25.18 / 25.20 | pass |
+| gp-inp | gn-inn | 5.92 / 1.71 | miss | 1.86 / 1.81 | pass |
+| inp-ground | inn-ground | 16.05 / 12.58 | miss | 13.63 / 13.55 | pass |
+| outp-rp | outn-rn | 4.67 / 8.13 | miss | 0.00 / 0.00 | pass |
+| all pairs | | 79 compared | 20 missed | 76 compared | none missed |
+
+The second harmonic of the filter at 5 MHz, 300 mVpp, with four drawn transconductors, from `signoff sim corners/harmonics.toml thd_5mhz --corner CORNER` (`make harmonics` runs it at typical, slow and fast), before the redraw on commit b80e73e with the bench added and after it on commit c5fa060:
+
+| Corner | H2 before (dB) | H3 before (dB) | H2 after (dB) | H3 after (dB) |
+|---|---|---|---|---|
+| slow | -74.0 | -69.2 | -100.2 | -69.9 |
+| fast | -67.7 | -64.2 | -96.0 | -63.9 |
+
+The bench settles for 1 us and reads 8 periods at a 0.1 ns step. Halving the step left H2 at slow at -100.24 dB. The filter moved from 63.24 Mrad/s and Q 1.352 to 62.96 Mrad/s and Q 1.363 at typical (`signoff sim signoff/nevlin.toml ac --corner typical` on the same two commits), with C1 and C2 as they are.
+
+Results of `signoff run signoff/nevlin_ota.toml -j 2` on commit 9371d1c, the first compact layout before the mirrored redraw, extracted with capacitance only:
 
 | Check | Result |
 |---|---|
@@ -138,6 +177,12 @@ The schematic reads -0.24, +0.005 and -0.53 degrees with 90.40, 103.49 and 69.17
 | xcgp and xcgn at 4.2 um | 58.04 | 1.299 | 48.54 | 1.343 |
 
 These come from a copy of `signoff/nevlin.toml` outside the project that gives nevlin_ota its layout key, with C1 and C2 as they are (`signoff sim COPY ac --corner CORNER`). The lag raises Q by about 0.035 at both corners, which a C2/C1 trim can also absorb, and the pole falls about 8% below 63.0 Mrad/s until C1 and C2 are trimmed for the drawn parasitics.
+
+**The drawn halves carried unequal wiring.** In the compact layout every net had one met2 track per channel in order of first contact and one spine placed by its own tracks, and the ABBA groups put the p fingers at the ends and the n fingers in the middle. The extraction on commit b80e73e missed 20 of 79 pairs by more than 1 fF and 2% (`python3 scripts/symmetry.py` on the sign-off netlist), with 20.3 fF from outp to vdd against 9.1 fF from outn, and 29.9 fF from rp to ground against 21.5 fF from rn. Equal totals would not have been enough, since gp coupled 5.9 fF to inp and gn only 1.7 fF to inn. The filter showed a second harmonic of -67.7 dB at fast and -74.0 dB at slow at 5 MHz, 300 mVpp (`thd_5mhz`). Fix: the mirrored placement and routing described above, which leave no pair beyond 0.12 fF and bring the second harmonic to -96.0 and -100.2 dB.
+
+**The first bridges at the axis were long.** A pair that changes sides first crossed at the innermost contact of the net, so the partner's met2 ran on from there to the axis and the bridge spanned the same distance on met3. Outp then carried about 65 um more met3 and outn 65 um more met2 than its partner, and 156 um2 of met2 had no mirror image (an XOR of the layout with its reflection, before any extraction). Fix: both nets run on met2 to within 0.47 um of the axis, and only a 1.7 um bridge and a 0.34 um jog remain unmirrored.
+
+**The planted layout fault stopped applying.** The redraw rewrote the ABBA ordering that `tests/faults/crossed_centroid_drains.patch` edits, so its two hunks were rejected and the fault check of `signoff run signoff/nevlin_ota.toml` failed. A patch that crossed the drains on the left half alone would stop the script at its mirror check, which sign-off counts as a crash, not a catch. Fix: the patch now crosses the drains of the second finger pair of every ABBA sequence on the left half and lets the mirrored finger take its drain from the finger it mirrors, and LVS catches it.
 
 ## Output resistance, tuning reach and triode fingers
 
