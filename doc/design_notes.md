@@ -145,7 +145,7 @@ The second harmonic of the filter at 5 MHz, 300 mVpp, with four drawn transcondu
 | slow | -74.0 | -69.2 | -100.2 | -69.9 |
 | fast | -67.7 | -64.2 | -96.0 | -63.9 |
 
-The bench settles for 1 us and reads 8 periods at a 0.1 ns step. Halving the step left H2 at slow at -100.24 dB. The filter moved from 63.24 Mrad/s and Q 1.352 to 62.96 Mrad/s and Q 1.363 at typical (`signoff sim signoff/nevlin.toml ac --corner typical` on the same two commits), with C1 and C2 as they are.
+At typical `make harmonics` on commit a2f29f0 read -98.6 dB of H2 and -68.3 dB of H3. The bench settles for 1 us and reads 8 periods at a 0.1 ns step. Halving the step left H2 at slow at -100.24 dB. The filter moved from 63.24 Mrad/s and Q 1.352 to 62.96 Mrad/s and Q 1.363 at typical (`signoff sim signoff/nevlin.toml ac --corner typical` on the same two commits), with C1 and C2 as they are.
 
 Results of `signoff run signoff/nevlin_ota.toml -j 2` on commit 9371d1c, the first compact layout before the mirrored redraw, extracted with capacitance only:
 
