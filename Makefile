@@ -9,8 +9,9 @@ CORNERS := typical slow fast
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/nevlin_ota.gds
 JOBS ?= $(shell nproc)
+EXTRACTED := build/signoff/nevlin_ota/netlists/nevlin_ota.spice
 
-.PHONY: all typical test pytest signoff layout layout-plot characterize crossings retune sheet model plots cases clean
+.PHONY: all typical test pytest signoff symmetry harmonics layout layout-plot characterize crossings retune sheet model plots cases clean
 
 all: typical
 
@@ -29,6 +30,13 @@ signoff: layout
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+	@$(MAKE) --no-print-directory symmetry
+
+# paired wiring capacitances in the extraction that signoff run leaves for nevlin_ota
+symmetry:
+	@test $(EXTRACTED) -nt $(LAYOUT) || { echo "symmetry: $(EXTRACTED) is missing or older" \
+		"than $(LAYOUT), so run signoff run signoff/nevlin_ota.toml first" >&2; exit 2; }
+	python3 scripts/symmetry.py $(EXTRACTED)
 
 # draw the transconductor from its netlist, every time since it takes a second
 layout:
@@ -37,6 +45,21 @@ layout:
 # picture of the drawn transconductor for the docs
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT) doc/nevlin_ota_layout.png 480
+
+# second and third harmonics at 5 MHz, 300 mVpp, outside CI, two corners at a time
+harmonics: layout
+	@rm -rf build/harmonics && mkdir -p build/harmonics
+	@status=0; jobs=""; \
+	for corner in slow fast; do \
+		signoff sim corners/harmonics.toml thd_5mhz --corner $$corner \
+			--out build/harmonics/$$corner > build/harmonics/$$corner.log 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	signoff sim corners/harmonics.toml thd_5mhz --corner typical \
+		--out build/harmonics/typical > build/harmonics/typical.log 2>&1 || status=1; \
+	for corner in typical slow fast; do \
+		grep -h "^thd_5mhz $$corner:" build/harmonics/$$corner.log || echo "thd_5mhz $$corner: no figures"; \
+	done; exit $$status
 
 # bare triode pair at every corner
 characterize:
