@@ -9,7 +9,7 @@ CORNERS := typical slow fast
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/nevlin_ota.gds
 
-.PHONY: all typical test pytest signoff layout layout-plot characterize crossings retune sheet model plots cases clean
+.PHONY: all typical test pytest signoff layout layout-plot characterize crossings retune sheet model budget plots cases clean
 
 all: typical
 
@@ -108,6 +108,27 @@ model: layout
 	set -o pipefail; python3 scripts/plot_model.py build/model | tee build/model/records.md
 
 # datasheet curves from the runs of make sheet
+# harmonic budget of the filter's THD run at four conditions, two at a time
+# Each condition is name:corner:setting and leaves budget.md in its run folder.
+BUDGET_PAIRS := typical:typical:,fast:fast: slow:slow:,slow-85c:slow:temp=85
+
+budget: layout
+	@rm -rf build/budget && mkdir -p build/budget
+	@status=0; pids=""; \
+	for pair in $(BUDGET_PAIRS); do \
+		( code=0; for condition in $${pair//,/ }; do \
+			IFS=: read -r name corner setting <<< "$$condition"; \
+			signoff sim corners/budget.toml budget --corner $$corner $${setting:+--at $$setting} \
+				--out build/budget/$$name > build/budget/$$name.log 2>&1 || code=1; \
+		done; exit $$code ) & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for name in typical slow fast slow-85c; do \
+		table=$$(ls build/budget/$$name/spec/budget/*/budget.md 2>/dev/null | head -1); \
+		if [ -n "$$table" ]; then cat "$$table"; else echo "$$name: no budget table"; tail -3 build/budget/$$name.log; status=1; fi; \
+		echo; \
+	done; exit $$status
+
 plots:
 	python3 scripts/plot_datasheet.py build/sheet
 

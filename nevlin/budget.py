@@ -204,25 +204,30 @@ def nonlinear_part(values, inputs):
 def model_residuals(cell, time, v_in, v_out, c_in, frequency, periods, harmonics=(2, 3)):
     """The model cell's nonlinear output current on recorded port voltages, out of its pins.
 
-    Returns {harmonic: (diff, cm)} phasors. The differential part is the
-    static curve's nonlinear part through the cell's lag, with the input
-    common-mode sensitivity, plus the high-passed cube; the common-mode part
-    is the common-mode current less its linear part.
+    Returns {harmonic: (diff, cm, diff from the input common mode)} phasors.
+    The differential part is the static curve's nonlinear part through the
+    cell's lag, with the input common-mode sensitivity, plus the high-passed
+    cube; the common-mode part is the common-mode current less its linear part.
+    The last entry is the share of the differential part that the input
+    common-mode sensitivity makes.
     """
     w = 2 * np.pi * frequency
     count = max(harmonics)
     static = nonlinear_part(lambda a, b, c: cell(a, b) + c * cell.common_mode.sensitivity(a), (v_in, v_out, c_in))
+    mixed = nonlinear_part(lambda a, b, c: c * cell.common_mode.sensitivity(a), (v_in, v_out, c_in))
     common = nonlinear_part(lambda a, b, c: cell.common_mode.current(a, b) + c * cell.common_mode.gm,
                             (v_in, v_out, c_in))
     static = phasors(time, static, frequency, periods, count)
+    mixed = phasors(time, mixed, frequency, periods, count)
     cube = phasors(time, np.asarray(v_in, dtype=float) ** 3, frequency, periods, count)
     common = phasors(time, common, frequency, periods, count)
     result = {}
     for harmonic in harmonics:
         s = 1j * harmonic * w
         tau = cell.dynamic.tau_s
-        diff = static[harmonic - 1] / (1 + s * cell.lag_s) + cell.dynamic.gain * cube[harmonic - 1] * s * tau / (1 + s * tau)
-        result[harmonic] = (diff, common[harmonic - 1])
+        lag = 1 + s * cell.lag_s
+        diff = static[harmonic - 1] / lag + cell.dynamic.gain * cube[harmonic - 1] * s * tau / (1 + s * tau)
+        result[harmonic] = (diff, common[harmonic - 1], mixed[harmonic - 1] / lag)
     return result
 
 

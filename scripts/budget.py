@@ -205,18 +205,33 @@ def model_rows(cell, table, path, cmc_points, cmc_slopes, measured):
         extra = budget.cmc_residuals(cmc_points, cmc_slopes, time, v_in, record["cmc"], TONE_HZ, PERIODS)
         for harmonic in (2, 3):
             for index, part in enumerate(("out diff", "out cm")):
-                transistor = next(row["residual"] for row in measured
-                                  if row["cell"] == name and row["harmonic"] == harmonic and row["part"] == part)
-                rows.append(dict(cell=name, harmonic=harmonic, part=part, transistor=transistor,
-                                 model=-model[harmonic][index], cmc=-extra[harmonic][index]))
+                row = next(row for row in measured
+                           if row["cell"] == name and row["harmonic"] == harmonic and row["part"] == part)
+                rows.append(dict(cell=name, harmonic=harmonic, part=part, transistor=row["residual"],
+                                 transfer=row["output"] / row["residual"], model=-model[harmonic][index],
+                                 mixed=-model[harmonic][2] if index == 0 else 0.0, cmc=-extra[harmonic][index]))
     return rows
+
+
+def substituted(rows, model, output, with_cmc=False):
+    """H2, H3 and THD of the budget with the model's output residuals in place of the transistors'."""
+    sums = {}
+    for harmonic in (2, 3):
+        total = sum(row["output"] for row in rows if row["harmonic"] == harmonic and not
+                    (row["cell"] in budget.OTA_CELLS and row["part"] in ("out diff", "out cm")))
+        for row in model:
+            if row["harmonic"] == harmonic:
+                total += (row["model"] + (row["cmc"] if with_cmc else 0.0)) * row["transfer"]
+        sums[harmonic] = total
+    return [budget.dbc(sums[2], output[0]), budget.dbc(sums[3], output[0]),
+            budget.thd_from([output[0], sums[2], sums[3]])]
 
 
 def polar(value, scale=1e9):
     return f"{abs(value) * scale:.4g} | {np.degrees(np.angle(value)):.1f}"
 
 
-def write_table(path, title, summary, rows, floor, model, slopes_at_zero):
+def write_table(path, title, summary, rows, floor, model, cmc_figures):
     lines = [f"# {title}", "", "| Figure | H2 (dBc) | H3 (dBc) | THD (dB) |", "|---|---|---|---|"]
     for name, values in summary:
         lines.append(f"| {name} | " + " | ".join(f"{value:.1f}" for value in values) + " |")
@@ -228,14 +243,19 @@ def write_table(path, title, summary, rows, floor, model, slopes_at_zero):
     for row, drop in zip(rows, floor):
         lines.append(f"| {row['cell']} | {row['harmonic']} | {row['part']} | {polar(row['residual'])} | "
                      f"{row['dbc']:.1f} | {row['relative_deg']:.1f} | {drop:.1f} |")
-    lines += ["", "The model's cell on the recorded port voltages, at the output pins, in nA and degrees:", "",
+    lines += ["", "The model's cell on the recorded port voltages, at the output pins, in nA and degrees, with the "
+              "share of the model's input common-mode term and what a cmc term would add:", "",
               "| Cell | Harmonic | Part | Transistors (nA) | Phase (deg) | Model (nA) | Phase (deg) | "
-              "cmc term (nA) | Phase (deg) |", "|---|---|---|---|---|---|---|---|---|"]
+              "Input cm term (nA) | Phase (deg) | cmc term (nA) | Phase (deg) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in model:
+        mixed = polar(row["mixed"]) if row["part"] == "out diff" else "- | -"
         lines.append(f"| {row['cell']} | {row['harmonic']} | {row['part']} | {polar(row['transistor'])} | "
-                     f"{polar(row['model'])} | {polar(row['cmc'])} |")
-    lines += ["", f"One transconductor with cmc stepped by +-20 mV from pbias: d i_diff/d cmc {slopes_at_zero[0] * 1e6:.3g} uS "
-              f"and d i_cm/d cmc {slopes_at_zero[1] * 1e6:.4g} uS at zero input.", ""]
+                     f"{polar(row['model'])} | {mixed} | {polar(row['cmc'])} |")
+    diff_zero, common_zero, diff_peak = cmc_figures
+    lines += ["", f"One transconductor with cmc stepped by +-20 mV from pbias: d i_diff/d cmc {diff_zero * 1e6:.3g} uS "
+              f"at zero input and at most {diff_peak * 1e6:.3g} uS over +-320 mV, d i_cm/d cmc "
+              f"{common_zero * 1e6:.4g} uS at zero input.", ""]
     Path(path).write_text("\n".join(lines))
     return "\n".join(lines)
 
@@ -277,15 +297,17 @@ def main():
     transistor = [budget.dbc(output[1], output[0]), budget.dbc(output[2], output[0]), budget.thd_from(output)]
     summed = [budget.dbc(sums[2], output[0]), budget.dbc(sums[3], output[0]),
               budget.thd_from([output[0], sums[2], sums[3]])]
-    summary = [("transistors, this run", transistor), ("sum of the budget", summed),
-               ("sum less transistors", [b - a for a, b in zip(transistor, summed)])]
-
     model = model_rows(filter_model.gm1, large, "tone_large.txt", cmc_points, cmc_slopes, rows)
-    at_zero = [float(np.interp(0.0, cmc_points, slope)) for slope in cmc_slopes]
+    summary = [("transistors, this run", transistor), ("sum of the budget", summed),
+               ("sum less transistors", [b - a for a, b in zip(transistor, summed)]),
+               ("sum with the model's cell residuals", substituted(rows, model, output)),
+               ("the same with a cmc term", substituted(rows, model, output, with_cmc=True))]
+    cmc_figures = [float(np.interp(0.0, cmc_points, slope)) for slope in cmc_slopes]
+    cmc_figures.append(float(np.max(np.abs(cmc_slopes[0]))))
     condition = f"{os.environ.get('SIGNOFF_CORNER', 'corner')}, {os.environ.get('SIGNOFF_VDD', '?')} V, " \
                 f"{os.environ.get('SIGNOFF_TEMP', '?')} C"
     text = write_table(corner.folder / "budget.md", f"Harmonic budget at {condition}, 1 MHz, 300 mVpp",
-                       summary, rows, floor, model, at_zero)
+                       summary, rows, floor, model, cmc_figures)
     log(text)
 
     worst = min(floor)
@@ -294,6 +316,7 @@ def main():
     print(f"budget_error_db = {summed[2] - transistor[2]:.6g}")
     print(f"h3_transistor_dbc = {transistor[1]:.6g}")
     print(f"h3_budget_dbc = {summed[1]:.6g}")
+    print(f"thd_model_cells_db = {summary[3][1][2]:.6g}")
     print(f"floor_fall_min_db = {worst:.6g}")
     if worst < FLOOR_DROP_DB:
         low = [f"{row['cell']} {row['part']} at {row['harmonic']}f ({drop:.1f} dB)"

@@ -119,11 +119,22 @@ def test_model_residual_of_a_cube():
     result = budget.model_residuals(cell, time, v, 0 * v, 0 * v, FREQUENCY, PERIODS)
     expected = budget.harmonic_set(time, {"i": -2e-4 * v**3}, FREQUENCY, PERIODS)["i"][2]
     assert result[3][0] == pytest.approx(expected, rel=1e-6)
-    assert abs(result[2][0]) < 1e-6 * abs(expected) and abs(result[3][1]) == 0
+    assert abs(result[2][0]) < 1e-6 * abs(expected) and abs(result[3][1]) == 0 and abs(result[3][2]) == 0
     # a lag turns the third harmonic by its angle at 3f
     cell.lag_s = 1e-9
     lagged = budget.model_residuals(cell, time, v, 0 * v, 0 * v, FREQUENCY, PERIODS)[3][0]
     assert lagged == pytest.approx(expected / (1 + 2j * np.pi * 3 * FREQUENCY * 1e-9), rel=1e-6)
+
+
+def test_model_residual_of_the_input_common_mode():
+    time, v = tone()
+    cell = Transconductor.linear(90e-6)
+    cell.common_mode.sensitivity = lambda a: 1e-3 * a
+    common = 1e-3 * np.cos(4 * np.pi * FREQUENCY * time)
+    result = budget.model_residuals(cell, time, v, 0 * v, common, FREQUENCY, PERIODS)
+    expected = budget.harmonic_set(time, {"i": 1e-3 * v * common}, FREQUENCY, PERIODS)["i"][2]
+    assert result[3][0] == pytest.approx(expected, rel=1e-6)
+    assert result[3][2] == pytest.approx(expected, rel=1e-6)
 
 
 def test_cmc_term():
