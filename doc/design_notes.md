@@ -461,3 +461,61 @@ The output noise density is about 106 nV/sqrt(Hz) at 1 MHz and 217 nV/sqrt(Hz) a
 | ss, 1.62 V, 85 C | 300 | 5 | -67.8 | -64.2 | -3.6 |
 
 The model follows the transistors' slope against amplitude (about 2 dB per dB up to 450 mVpp) but lies 4 to 7 dB low at typical, and the gap widens to 10.6 dB at 600 mVpp. Against frequency the model is 1.5 to 3.2 dB high below 1 MHz and 4.2 to 6.4 dB low above it at typical. At ss, 1.62 V, 85 C it is 3.6 to 10.4 dB low everywhere, the static miss described above.
+
+## Harmonic budget
+
+The harmonic budget finds which block and which mechanism make the distortion of the filter's own THD run, and where the model's cells differ from the transistors (review cases R21, R27 and R28). `make budget` runs the command bench `budget` of `corners/budget.toml` at typical, slow, fast and slow with `--at temp=85` (ss, 1.62 V, 85 C), two conditions at a time, and prints the table that each run leaves in `spec/budget/CONDITION/budget.md` under `build/budget/NAME`. Run `make layout` first, since the transconductors are simulated from their extraction.
+
+At each condition the bench runs the following, one simulation at a time:
+
+| Run | Deck (`benches/budget`) | What it gives |
+|---|---|---|
+| probed filter under the tone, 300 and 3 mVpp | `filter.sp` | every probe current and pin voltage, 1 us settling and 8 periods at 0.5 ns, as the thd bench |
+| small-signal excitations at f, 2f and 3f | `ac.sp` | each block's own admittance and the output per ampere drawn from each node |
+| the model's block runs | `benches/model` | the model's transconductor at the same corner |
+| one transconductor with cmc stepped by +-20 mV from pbias | `cmc_step.sp` | d i_diff/d cmc and d i_cm/d cmc over the input |
+
+The probed core is generated from the biquad netlist at every run, so it cannot drift from the product. Each signal port of each transconductor (inp, inn, outp, outn, cmc), each CMFB's sense inputs and output, and each input of the next stage gets a 0 V source in series, and nodes xp and xn get a 0 A test current. A pytest removes the probes again and compares the result with the product core line by line.
+
+**Residuals.** For each block and each harmonic h, the residual is the recorded pin current phasor less the block's own admittance at hf times its recorded pin voltage phasors. The admittance (5x5 for a transconductor, 3x3 for a CMFB, 2x2 for the next stage) is solved from one AC run per port, each with 1 V in series with that port and the rest of the filter free, at the filter's operating point. Each residual is then carried to the output through the linearised filter (an AC run with 1 A drawn from the node it sits on) and the contributions are summed as complex numbers. Residuals are split into differential and common-mode parts at each pin pair. Because only the nonlinear part of each current is injected, the feedback of gm2 and gm4 is not counted twice.
+
+**Resolution.** The probed decks run at reltol 1e-8, abstol 1e-15 and vntol 1e-12. Note that each output pin carries only about 0.23 uA of DC, since the load and the pair currents of a cell cancel at its pin, so the probes resolve far below the 0.8 nA that reltol 1e-5 would allow on 78 uA. The floor test confirms it: from 300 to 3 mVpp the differential third-harmonic residuals of the transconductors fall by 73 to 81 dB against the fundamental, close to the 80 dB of a true third-order term, and the second-harmonic residuals by 40 dB. The bench fails when any residual falls by less than 30 dB.
+
+**The budget closes at every condition.** Figures from `make budget` on commit 68c31f3, THD at 1 MHz, 300 mVpp, in dB (H2 and H3 in dBc):
+
+| Condition | Transistors H2, H3, THD | Sum of the budget H2, H3, THD | Model's cell residuals in place of the transistors' (THD) | Model filter (THD, Python model) |
+|---|---|---|---|---|
+| typical | -110.7, -90.9, -90.8 | -112.4, -90.9, -90.8 | -94.0 | -96.0 |
+| slow | -112.6, -77.9, -77.9 | -113.3, -77.9, -77.9 | -82.9 | -83.2 |
+| fast (1.98 V, 85 C) | -104.4, -91.3, -91.1 | -106.4, -91.3, -91.2 | -92.9 | -87.0 |
+| ss, 1.62 V, 85 C | -104.7, -68.6, -68.6 | -105.0, -68.6, -68.6 | -75.8 | -76.0 |
+
+The sum of the budget lands within 0.1 dB of the transistor THD at every condition, and H3 sets every THD. The third column keeps every residual of the budget but replaces the output residuals of the four transconductors by the model's cell evaluated on the same recorded port voltages. The last column is the model bench's own figure (section Python model; -76.0 dB at ss, 1.62 V, 85 C from `make model`).
+
+Largest contributions to H3 at the output, in dBc, with the phase in degrees against the transistor H3:
+
+| Condition | gm1 output | gm2 output | gm3 output | gm4 output | gm3 input (node x) |
+|---|---|---|---|---|---|
+| typical | -89.6 (153) | -88.3 (-5) | -90.1 (-28) | -101.8 (83) | -104.8 (-174) |
+| slow | -77.3 (-49) | -81.5 (82) | -85.7 (33) | -95.3 (178) | -105.2 (-118) |
+| fast | -74.2 (4) | -77.4 (173) | -94.5 (-176) | -88.2 (-100) | -104.4 (97) |
+| ss, 1.62 V, 85 C | -83.9 (-30) | -73.3 (-9) | -83.6 (19) | -83.1 (56) | -103.5 (-102) |
+
+Third-harmonic differential residual at the output pins of each transconductor, transistors against the model's cell on the same port voltages, in nA and degrees:
+
+| Condition | gm1 | gm2 | gm3 | gm4 |
+|---|---|---|---|---|
+| typical | 0.424 (-25) / 0.449 (-26) | 0.493 (-2) / 0.431 (-3) | 1.626 (67) / 1.501 (64) | 0.424 (-2) / 0.408 (-3) |
+| slow | 2.005 (77) / 1.677 (72) | 1.235 (28) / 1.268 (45) | 3.163 (72) / 2.775 (71) | 1.047 (38) / 1.213 (51) |
+| fast | 1.920 (-82) / 1.894 (-81) | 1.334 (-92) / 1.376 (-94) | 0.641 (10) / 0.698 (-1) | 1.336 (-94) / 1.375 (-94) |
+| ss, 1.62 V, 85 C | 0.563 (83) / 0.335 (-33) | 1.897 (-77) / 1.105 (-82) | 1.548 (45) / 1.018 (24) | 1.628 (-98) / 0.972 (-97) |
+
+**What the budget shows.** H3 is made by the differential output residuals of the transconductors at every condition. The common-mode residuals put nothing at the output directly (below -199 dBc at 3f), and the CMFBs and the next stage reach at most -123 dBc. The nonlinear input current of gm3 on node x is the largest input term, near -104 dBc. Which cell dominates changes with the corner: gm1 and gm2 at typical, gm1 at slow, gm1 against gm2 at fast, and gm2 at ss, 1.62 V, 85 C. At typical and fast the contributions of gm1 and gm2 are nearly opposite in phase (158 and 169 degrees apart), so the THD is the small difference of two larger terms, and an error of a few percent in one cell moves it by several dB.
+
+**Where the model differs.** On the same port voltages the model's cells reproduce the transistors' 2f common-mode currents within 2% at typical, slow and fast (188.4 against 188.7 nA for gm1 at typical) and the 3f differential residuals within 4 to 17%. Substituted into the budget, these errors alone give -94.0 dB against -90.8 dB at typical and -82.9 against -77.9 dB at slow, so about 3 of the model's 5.2 dB at typical and nearly all of its 5.3 dB at slow are in the cell equation, not in the filter around it. At ss, 1.62 V, 85 C the model's cells are 35 to 42% low on gm2, gm3 and gm4 and 40% low on gm1 with a phase 116 degrees off, and their 2f common-mode currents are 8 to 12% high. gm1 sees no common-mode ripple at its inputs, so its error belongs to the cell's own dependence on the output swing and operating point at the low supply (review R22), not to the common-mode loop. At fast the cells agree within 9%, and the model's larger error (-87.0 dB against -91.1 dB) comes from the voltages of the model's own filter, where the residuals of gm1 and gm2 cancel less.
+
+The model's input common-mode term is a large share of each residual: 0.43 of gm2's 0.49 nA and 1.55 of gm3's 1.63 nA at typical (with its own phase). The 2f common-mode ripple at node x therefore matters through that term. The probed blocks and the linearised filter give 0.411 mV of ripple at node x at typical against 0.587 mV recorded, the same figure as the model (0.412 mV), while at slow they give 0.377 against 0.386 mV. The shared bias lines (nbias, pbias, ptail, vcm) are not probed, so a common-mode path through them is the candidate for the rest at typical.
+
+**The cmc term adds nothing to the differential current.** The block run with cmc stepped gives d i_diff/d cmc below 0.03 nS over +-320 mV of input at every condition, and d i_cm/d cmc of -382, -427, -310 and -323 uS at typical, slow, fast and ss, 1.62 V, 85 C. A cmc term in the cell changes the third-column THD by less than 0.05 dB at every condition. The common-mode current that the CMFB steers through cmc is linear and belongs to the common-mode loop, which the model lumps into the CMFB conductance of each node (review R28).
+
+**The floor test fails on residuals at the simulator's floor.** At slow the cmc-pin third-harmonic residuals of gm3 and gm4 fall by 26.3 and 29.9 dB, and at fast the cmc-pin residuals of all four cells fall by 16.5 to 18.7 dB and the common-mode 3f residual of gm2 by 27.1 dB. These currents are 10 to 20 fA (gate current of the steered loads) and sit 200 dB or more below the fundamental at the output, so they are not resolved at abstol 1e-15. A tighter abstol (1e-16, with vntol 1e-11 and chgtol 1e-18) stopped the transient at 5 ps with a time step too small on ibias. `make budget` therefore exits non-zero at slow and fast while every budgeted contribution above -200 dBc passes, and typical (32.2 dB) and ss, 1.62 V, 85 C (37.0 dB) pass.
