@@ -510,12 +510,12 @@ Third-harmonic differential residual at the output pins of each transconductor, 
 | fast | 1.920 (-82) / 1.894 (-81) | 1.334 (-92) / 1.376 (-94) | 0.641 (10) / 0.698 (-1) | 1.336 (-94) / 1.375 (-94) |
 | ss, 1.62 V, 85 C | 0.563 (83) / 0.335 (-33) | 1.897 (-77) / 1.105 (-82) | 1.548 (45) / 1.018 (24) | 1.628 (-98) / 0.972 (-97) |
 
-**What the budget shows.** H3 is made by the differential output residuals of the transconductors at every condition. The common-mode residuals put nothing at the output directly (below -199 dBc at 3f), and the CMFBs and the next stage reach at most -123 dBc. The nonlinear input current of gm3 on node x is the largest input term, near -104 dBc. Which cell dominates changes with the corner: gm1 and gm2 at typical, gm1 at slow, gm1 against gm2 at fast, and gm2 at ss, 1.62 V, 85 C. At typical and fast the contributions of gm1 and gm2 are nearly opposite in phase (158 and 169 degrees apart), so the THD is the small difference of two larger terms, and an error of a few percent in one cell moves it by several dB.
+**What the budget shows.** H3 is made by the differential output residuals of the transconductors at every condition. The common-mode residuals put nothing at the output directly (below -192 dBc at 3f). The CMFBs reach at most -120 dBc and the input of the next stage -113 dBc. The nonlinear input current of gm3 on node x is the largest input term, near -104 dBc. Which cell dominates changes with the corner: gm1 and gm2 at typical, gm1 at slow, gm1 against gm2 at fast, and gm2 at ss, 1.62 V, 85 C. At typical and fast the contributions of gm1 and gm2 are nearly opposite in phase (158 and 169 degrees apart), so the THD is the small difference of two larger terms, and an error of a few percent in one cell moves it by several dB.
 
-**Where the model differs.** On the same port voltages the model's cells reproduce the transistors' 2f common-mode currents within 2% at typical, slow and fast (188.4 against 188.7 nA for gm1 at typical) and the 3f differential residuals within 4 to 17%. Substituted into the budget, these errors alone give -94.0 dB against -90.8 dB at typical and -82.9 against -77.9 dB at slow, so about 3 of the model's 5.2 dB at typical and nearly all of its 5.3 dB at slow are in the cell equation, not in the filter around it. At ss, 1.62 V, 85 C the model's cells are 35 to 42% low on gm2, gm3 and gm4 and 40% low on gm1 with a phase 116 degrees off, and their 2f common-mode currents are 8 to 12% high. gm1 sees no common-mode ripple at its inputs, so its error belongs to the cell's own dependence on the output swing and operating point at the low supply (review R22), not to the common-mode loop. At fast the cells agree within 9%, and the model's larger error (-87.0 dB against -91.1 dB) comes from the voltages of the model's own filter, where the residuals of gm1 and gm2 cancel less.
+**Where the model differs.** On the same port voltages the model's cells reproduce the transistors' 2f common-mode currents within 2% at typical, slow and fast (188.4 against 188.7 nA for gm1 at typical) and the 3f differential residuals within 1 to 17%. Substituted into the budget, these errors alone give -94.0 dB against -90.8 dB at typical and -82.9 against -77.9 dB at slow, so about 3 of the model's 5.2 dB at typical and nearly all of its 5.3 dB at slow are in the cell equation, not in the filter around it. At ss, 1.62 V, 85 C the model's cells are 34 to 42% low on gm2, gm3 and gm4 and 40% low on gm1 with a phase 116 degrees off, and their 2f common-mode currents are 5 to 9% high. gm1 sees no common-mode ripple at its inputs, so its error belongs to the cell's own dependence on the output swing and operating point at the low supply (review R22), not to the common-mode loop. At fast the cells agree within 9%, and the model's larger error (-87.0 dB against -91.1 dB) comes from the voltages of the model's own filter, where the residuals of gm1 and gm2 cancel less.
 
 The model's input common-mode term is a large share of each residual: 0.43 of gm2's 0.49 nA and 1.55 of gm3's 1.63 nA at typical (with its own phase). The 2f common-mode ripple at node x therefore matters through that term. The probed blocks and the linearised filter give 0.411 mV of ripple at node x at typical against 0.587 mV recorded, the same figure as the model (0.412 mV), while at slow they give 0.377 against 0.386 mV. The shared bias lines (nbias, pbias, ptail, vcm) are not probed, so a common-mode path through them is the candidate for the rest at typical.
 
-**The cmc term adds nothing to the differential current.** The block run with cmc stepped gives d i_diff/d cmc below 0.03 nS over +-320 mV of input at every condition, and d i_cm/d cmc of -382, -427, -310 and -323 uS at typical, slow, fast and ss, 1.62 V, 85 C. A cmc term in the cell changes the third-column THD by less than 0.05 dB at every condition. The common-mode current that the CMFB steers through cmc is linear and belongs to the common-mode loop, which the model lumps into the CMFB conductance of each node (review R28).
+**The cmc term adds nothing to the differential current.** The block run with cmc stepped gives d i_diff/d cmc below 0.03 nS over +-320 mV of input at every condition, and d i_cm/d cmc of -382, -427, -310 and -323 uS at typical, slow, fast and ss, 1.62 V, 85 C. Its nonlinear part, evaluated on the recorded cmc ripple, is below 1e-9 nA at 2f and 3f, so a cmc term in the cell leaves the third column unchanged at every condition. The common-mode current that the CMFB steers through cmc is linear and belongs to the common-mode loop, which the model lumps into the CMFB conductance of each node (review R28).
 
 **The floor test fails on residuals at the simulator's floor.** At slow the cmc-pin third-harmonic residuals of gm3 and gm4 fall by 26.3 and 29.9 dB, and at fast the cmc-pin residuals of all four cells fall by 16.5 to 18.7 dB and the common-mode 3f residual of gm2 by 27.1 dB. These currents are 10 to 20 fA (gate current of the steered loads) and sit 200 dB or more below the fundamental at the output, so they are not resolved at abstol 1e-15. A tighter abstol (1e-16, with vntol 1e-11 and chgtol 1e-18) stopped the transient at 5 ps with a time step too small on ibias. `make budget` therefore exits non-zero at slow and fast while every budgeted contribution above -200 dBc passes, and typical (32.2 dB) and ss, 1.62 V, 85 C (37.0 dB) pass.
