@@ -1,6 +1,5 @@
 """Harmonic budget of the filter's transistor run."""
 import re
-from pathlib import Path
 
 import numpy as np
 

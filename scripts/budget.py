@@ -14,7 +14,6 @@ from nevlin.blocks import simulate_blocks
 from nevlin.cli import main as run_main
 from nevlin.spice import Corner
 from nevlin.table import ExtractError, column, read_table
-from nevlin.thd import phasors
 
 TONE_HZ = 1e6
 PERIODS = 8
