@@ -85,8 +85,18 @@ def excitations():
 
 
 def write_probe_core(corner):
-    text = (ROOT / "spice" / "nevlin_biquad.spice").read_text()
-    (corner.folder / "biquad_probe.spice").write_text(budget.probe_core(text))
+    text = budget.probe_core((ROOT / "spice" / "nevlin_biquad.spice").read_text())
+
+    # check the transfer nodes against the netlist, with each cmc line joined at the top
+    joined = {"cmcx_gate": "cmcx", "cmcx_drive": "cmcx", "cmco_gate": "cmco", "cmco_drive": "cmco"}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("vpr_"):
+            _, cell, port = words[0].split("_")
+            node = joined.get(words[1], words[1])
+            if NODES[cell][BLOCKS[cell].index(port)] != node:
+                raise ExtractError(f"{words[0]} sits on {node}, not on {NODES[cell][BLOCKS[cell].index(port)]}")
+    (corner.folder / "biquad_probe.spice").write_text(text)
 
 
 def run_tone(corner, amplitude, name):
