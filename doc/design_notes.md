@@ -514,7 +514,7 @@ Third-harmonic differential residual at the output pins of each transconductor, 
 
 **Where the model differs.** On the same port voltages the model's cells reproduce the transistors' 2f common-mode currents within 2% at typical, slow and fast (188.4 against 188.7 nA for gm1 at typical) and the 3f differential residuals within 1 to 17%. Substituted into the budget, these errors alone give -94.0 dB against -90.8 dB at typical and -82.9 against -77.9 dB at slow, so about 3 of the model's 5.2 dB at typical and nearly all of its 5.3 dB at slow are in the cell equation, not in the filter around it. At ss, 1.62 V, 85 C the model's cells are 34 to 42% low on gm2, gm3 and gm4 and 40% low on gm1 with a phase 116 degrees off, and their 2f common-mode currents are 5 to 9% high. gm1 sees no common-mode ripple at its inputs, so its error belongs to the cell's own dependence on the output swing and operating point at the low supply (review R22), not to the common-mode loop. At fast the cells agree within 9%, and the model's larger error (-87.0 dB against -91.1 dB) comes from the voltages of the model's own filter, where the residuals of gm1 and gm2 cancel less.
 
-The model's input common-mode term is a large share of each residual: 0.43 of gm2's 0.49 nA and 1.55 of gm3's 1.63 nA at typical (with its own phase). The 2f common-mode ripple at node x therefore matters through that term. The probed blocks and the linearised filter give 0.411 mV of ripple at node x at typical against 0.587 mV recorded, the same figure as the model (0.412 mV), while at slow they give 0.377 against 0.386 mV. The shared bias lines (nbias, pbias, ptail, vcm) are not probed, so a common-mode path through them is the candidate for the rest at typical.
+The model's input common-mode term is a large share of each residual: 0.43 of gm2's 0.49 nA and 1.55 of gm3's 1.63 nA at typical (with its own phase). The 2f common-mode ripple at node x therefore matters through that term. The probed blocks and the linearised filter give 0.411 mV of ripple at node x at typical against 0.587 mV recorded, the same figure as the model (0.412 mV), while at slow they give 0.377 against 0.386 mV. The shared bias lines, which the probes do not cover, are not the cause: with 1 uF from nbias, pbias, ptail and vcm to vss in a scratch copy of the probed filter deck at typical (reltol 1e-6, node voltages saved, working tree of branch budget), the ripple at node x moved only from 0.5873 to 0.5860 mV and the THD from -90.81 to -91.17 dB, while the bias lines themselves carried at most 10 uV at 2f (vcm). The rest of the common-mode ripple at typical is not yet explained. Because the differential budget closes, it acts only through the cells' input common-mode terms, and the model cannot reproduce it until its source is found.
 
 **The cmc term adds nothing to the differential current.** The block run with cmc stepped gives d i_diff/d cmc below 0.03 nS over +-320 mV of input at every condition, and d i_cm/d cmc of -382, -427, -310 and -323 uS at typical, slow, fast and ss, 1.62 V, 85 C. Its nonlinear part, evaluated on the recorded cmc ripple, is below 1e-9 nA at 2f and 3f, so a cmc term in the cell leaves the third column unchanged at every condition. The common-mode current that the CMFB steers through cmc is linear and belongs to the common-mode loop, which the model lumps into the CMFB conductance of each node (review R28).
 
