@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nevlin.measures import gm_deviation, phase_margin, settling_time
+from nevlin.measures import gain_margin, gm_deviation, phase_margin, settling_time
 from nevlin.polefit import fit_lowpass
 from nevlin.table import ExtractError, read_table
 from nevlin.thd import thd_db
@@ -112,12 +112,18 @@ def expected_margin(p2_hz, p1_hz=0.1e6, crossover_hz=20e6):
     ("loop_high_margin.txt", "loop_low_margin.txt"),
 ])
 def test_cmfb_post_reports_the_lower_margin(tmp_path, x_case, out_case):
+    # add a pole at 2 GHz, so that the phase reaches -180 degrees for the gain margin
+    far_pole = 2e9
     for name, case in (("x", x_case), ("out", out_case)):
-        (tmp_path / f"loop_{name}.txt").write_text((CASES / case).read_text())
+        table = read_table(CASES / case)
+        frequency = np.asarray(table["frequency"])
+        loop = np.asarray(table["loop"]) / (1 + 1j * frequency / far_pole)
+        rows = [f"{f:.10e} {g.real:.10e} {g.imag:.10e}" for f, g in zip(frequency, loop)]
+        (tmp_path / f"loop_{name}.txt").write_text("frequency loop loop\n" + "\n".join(rows) + "\n")
     result = run_post("cmfb_post.py", tmp_path)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
-    low = expected_margin(20e6 / math.tan(math.radians(35)))
+    low = expected_margin(20e6 / math.tan(math.radians(35))) - math.degrees(math.atan(20e6 / far_pole))
     assert figures(result.stdout)["pm_deg"] == pytest.approx(low, abs=0.3)
 
 
@@ -150,6 +156,116 @@ def test_phase_margin_rejects_a_loop_below_unity():
         phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e5))
 
 
+# gain margin, at the crossings of the negative real axis
+
+def three_pole_loop(k, pole=10e6):
+    frequency = np.logspace(3, 10, 281)
+    return frequency, k / (1 + 1j * frequency / pole) ** 3
+
+
+@pytest.mark.parametrize("k, expected", [(4, 20 * math.log10(2)), (2, 20 * math.log10(4))])
+def test_gain_margin_of_three_poles(k, expected):
+    # each pole gives -60 degrees at sqrt(3) times its frequency, where |T| = k / 8
+    frequency, loop = three_pole_loop(k)
+    value = gain_margin(frequency, loop)
+    print(f"k {k}: {value:.3f} dB, expected {expected:.3f} dB")
+    assert value == pytest.approx(expected, abs=0.1)
+
+
+def test_gain_margin_of_two_poles_and_a_delay():
+    # T = k exp(-s tau) / (1 + s/p)^2 reaches -180 degrees where w tau + 2 atan(w/p) = pi
+    frequency = np.logspace(3, 10, 561)
+    pole, delay, k = 10e6, 2e-9, 5.0
+    omega = 2 * np.pi * frequency
+    loop = k * np.exp(-1j * omega * delay) / (1 + 1j * frequency / pole) ** 2
+    from scipy.optimize import brentq
+    crossing = brentq(lambda w: w * delay + 2 * math.atan(w / (2 * math.pi * pole)) - math.pi, 1e6, 1e10)
+    expected = -20 * math.log10(k / (1 + (crossing / (2 * math.pi * pole)) ** 2))
+    value = gain_margin(frequency, loop)
+    print(f"crossing {crossing / 2 / math.pi:.4g} Hz: {value:.3f} dB, expected {expected:.3f} dB")
+    assert value == pytest.approx(expected, abs=0.1)
+
+
+def test_gain_margin_with_an_unstable_inner_loop():
+    # T = -k / ((1 - s/p1) (1 + s/p)^2) starts at -180 and returns there at w = p sqrt(1 - 2 p1/p)
+    frequency = np.logspace(3, 10, 281)
+    p1, pole = 1e6, 100e6
+    crossing = pole * math.sqrt(1 - 2 * p1 / pole)
+    k = 10 ** (-8 / 20) * math.sqrt(1 + (crossing / p1) ** 2) * (1 + (crossing / pole) ** 2)
+    loop = -k / ((1 - 1j * frequency / p1) * (1 + 1j * frequency / pole) ** 2)
+    value = gain_margin(frequency, loop)
+    print(f"k {k:.1f}: {value:.3f} dB, expected 8 dB")
+    assert value == pytest.approx(8.0, abs=0.1)
+
+
+@pytest.mark.parametrize("k, expected", [(16, -20 * math.log10(2)), (32, -20 * math.log10(4))])
+def test_gain_margin_of_an_unstable_loop_is_negative(k, expected):
+    frequency, loop = three_pole_loop(k)
+    assert gain_margin(frequency, loop) == pytest.approx(expected, abs=0.1)
+
+
+def test_gain_margin_of_positive_feedback_is_negative():
+    frequency = np.logspace(3, 9, 61)
+    assert gain_margin(frequency, -4 / (1 + 1j * frequency / 1e5)) == pytest.approx(-20 * math.log10(4), abs=0.05)
+
+
+def test_gain_margin_of_a_conditionally_stable_loop():
+    # three poles at 1 MHz take the phase under -180 degrees at |T| >> 1, two
+    # zeros at 20 MHz bring it back above |T| = 1, and three poles at 300 MHz
+    # take it under again below unity; only that last crossing sets the margin
+    frequency = np.logspace(3, 10, 561)
+    k = 1e4
+    def response(f):
+        s = 1j * f
+        return k * (1 + s / 20e6) ** 2 / ((1 + s / 1e6) ** 3 * (1 + s / 300e6) ** 3)
+    def phase(f):
+        return (2 * math.atan(f / 20e6) - 3 * math.atan(f / 1e6) - 3 * math.atan(f / 300e6)) + math.pi
+    from scipy.optimize import brentq
+    first = brentq(phase, 1e6, 3e6)
+    last = brentq(phase, 100e6, 300e6)
+    assert abs(response(first)) > 1
+    expected = -20 * math.log10(abs(response(last)))
+    value = gain_margin(frequency, response(frequency))
+    print(f"first {first:.4g} Hz |T| {abs(response(first)):.3g}, last {last:.4g} Hz: {value:.3f} dB, expected {expected:.3f} dB")
+    assert value == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("x_k, out_k", [(4, 2), (2, 4)])
+def test_cmfb_posts_report_the_lower_gain_margin(tmp_path, x_k, out_k):
+    for name, k in (("x", x_k), ("out", out_k)):
+        frequency, loop = three_pole_loop(k)
+        rows = [f"{f:.10e} {g.real:.10e} {g.imag:.10e}" for f, g in zip(frequency, loop)]
+        text = "frequency loop loop\n" + "\n".join(rows) + "\n"
+        (tmp_path / f"loop_{name}.txt").write_text(text)
+        (tmp_path / f"local_{name}.txt").write_text(text)
+    for script in ("cmfb_post.py", "cmfb_local_post.py"):
+        result = run_post(script, tmp_path)
+        print(result.stdout, result.stderr)
+        assert result.returncode == 0
+        values = figures(result.stdout)
+        assert values["gm_db"] == pytest.approx(20 * math.log10(2), abs=0.1)
+        assert values["gm_x_db"] == pytest.approx(20 * math.log10(8 / x_k), abs=0.1)
+
+
+def test_gain_margin_fails_without_a_crossing():
+    # two poles never reach -180 degrees, so the margin lies beyond any sweep
+    frequency = np.logspace(3, 10, 281)
+    with pytest.raises(ExtractError):
+        gain_margin(frequency, 100 / ((1 + 1j * frequency / 1e5) * (1 + 1j * frequency / 1e7)))
+
+
+@pytest.mark.parametrize("frequency, loop", [
+    ([1e3, 1e4], [10, 1]),
+    ([1e3, 1e4, 1e5], [10, 5]),
+    ([1e3, 1e4, 1e5], [10, float("nan"), 1]),
+    ([1e3, 1e5, 1e4], [10, 5, 1]),
+    ([1e3, 1e4, 1e5], [10j, 5j, 1j]),
+])
+def test_gain_margin_rejects_garbled_loops(frequency, loop):
+    with pytest.raises(ExtractError):
+        gain_margin(frequency, loop)
+
+
 # settling
 
 def test_settling_time_of_a_known_exponential():
@@ -178,6 +294,7 @@ def test_bad_tables_fail(case):
     ("ac_post.py", "ac.txt", []),
     ("gm_post.py", "gm.txt", []),
     ("cmfb_post.py", "loop_x.txt", []),
+    ("cmfb_local_post.py", "local_x.txt", []),
     ("settle_post.py", "wake.txt", ["wake.txt", "wake_us", "0.2e-6"]),
 ])
 @pytest.mark.parametrize("content", [None, "", "time vout\n0 1\n1e-9 nan-ish\n"])
