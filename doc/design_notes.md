@@ -361,6 +361,56 @@ Every retuned vtun lies inside 0.07 to 0.16 V; the nearest ends are 0.151 V at s
 
 **Monte Carlo on the drawn transconductor.** `signoff sim signoff/nevlin.toml mc --corner slow -j 2` on commit 5fffb9f, with the extracted transconductors, reads an output offset sigma of 4.22 mV (largest offsets -7.2 and +10.6 mV) and a yield of 0.98, one sample failing on its 10.6 mV offset. The schematic of the same circuit read 5.23 mV (attempt 9); the seeds draw new samples once the device list changes, so the difference is not all layout. The 4 mV budget is still missed by 5.5%, and offset_sigma stays in `signoff/pending` with this figure.
 
+## CMFB loop margins
+
+Each CMFB holds two loops. The outer loop runs from the node pair through the sense pairs into nr, through the follower to cmc and through the steered loads back to the node pair. The local loop runs from cmc through the replica load (xmr) into nr and through the follower (xmsf) back to cmc. Two benches read them on the drawn transconductor, each with a copy of the filter on the driving side of its break, so the gates behind the break are loaded as in the filter.
+
+| Bench | Break | Return ratio |
+|---|---|---|
+| `cmfb_loop` | between the CMFB output and the steered-load gates (cmc) | outer loop, local loop closed |
+| `cmfb_local` | between nr and the follower gate | local and outer paths together |
+
+Both breaks feed the gates through a 1e-9 Hz low-pass plus the injected signal, so the operating point is that of the filter. The CMFBs sit in nevlin_biquad, outside nevlin_biquad_core, and nevlin_cmfb wraps nevlin_cmfb_core, whose summing node and follower gate are separate ports. The benches use nevlin_cmfb_core only for the CMFB that they break. Sign-off supplies the file of a listed cell only to a deck that instantiates that cell by name, so a core that held nevlin_cmfb_core directly stopped every filter bench with "unknown subckt".
+
+The gain margin is read where the phase, unwrapped as for the phase margin, crosses -180 degrees below unity gain. A loop that starts on the negative real axis (one unstable pole of its own, the positive common-mode loop of the node x pair) is read against -180 degrees as well, not against its starting phase. Crossings above unity gain are counted as encirclements of -1, and a loop that misses its count reads a negative margin. A stable loop with no crossing below unity gain in the sweep fails, since its margin would lie above the sweep.
+
+The rows ask for at least 60 degrees and 10 dB on both benches at every corner and at 0 and 85 C. The committed circuit meets only the outer phase margin:
+
+| Condition | Outer x, PM / GM | Outer out, PM / GM | Local x, PM / GM | Local out, PM / GM |
+|---|---|---|---|---|
+| typical | 65.4 / 4.1 | 93.7 / 6.0 | 7.7 / 3.0 | 10.6 / 4.2 |
+| typical, 0 C | 63.4 / 4.0 | 93.1 / 5.8 | 7.7 / 3.0 | 10.3 / 4.1 |
+| typical, 85 C | 68.0 / 4.5 | 93.9 / 6.6 | 9.5 / 3.4 | 12.7 / 4.6 |
+| slow | 64.1 / 5.2 | 93.1 / 7.0 | 11.4 / 4.7 | 14.1 / 5.6 |
+| slow, 85 C | 69.1 / 5.3 | 93.9 / 7.4 | 12.1 / 4.9 | 15.2 / 5.7 |
+| fast | 67.1 / 3.8 | 94.0 / 5.9 | 7.5 / 2.6 | 10.6 / 3.7 |
+| fast, 0 C | 62.2 / 3.3 | 92.7 / 4.8 | 5.9 / 2.1 | 8.0 / 3.1 |
+
+Margins are in degrees and dB. The slow corner already runs at 0 C and the fast corner at 85 C, so the runs at those ends repeat them and are left out. The table comes from `signoff sim signoff/nevlin.toml cmfb_loop cmfb_local --corner typical,slow,fast -j 2` on commit ce93450, which also runs the rows at 0 and 85 C. Moving the CMFBs out of the core changed no figure: on the same commit `signoff sim signoff/nevlin.toml ac idd --corner typical -j 2` reads Q 1.3517, 63.24 Mrad/s and 1.407 mA, `wake` at typical, slow and fast settles in 0.87, 0.81 and 0.90 us with every final output and common mode within 4.5 mV, and `tune` holds the common mode within 5.5 mV of vcm at both vtun ends at the three corners and at 0 and 85 C.
+
+**The follower-gate break cannot keep the outer loop closed.** The outer loop passes through the follower as well, so the return ratio at its gate is the sum of the replica path and the outer path. Up to about 50 MHz the outer path dominates, with the node x capacitance as a second integrator, and the phase stays near -180 degrees up to the crossover near 125 MHz. At typical the follower (A = v(cmc)/v(follow)) lags 31 degrees there and the path from cmc to nr 143 degrees, against about 104 for an integrator and the outer path. The local row therefore judges the follower's gain and phase against the whole CMFB, and at 7.5 degrees any added lag of the follower makes the filter unstable, as the W=10 follower did.
+
+**No cheap knob met the rows.** Each attempt below was a scratch copy of the two decks at typical, with the node x half only, the CMFB core edited in the cell netlist, and an ideal resistor where one is named. The scratch decks are those that `signoff sim signoff/nevlin.toml cmfb_loop cmfb_local --corner typical` wrote on commit ce93450. The sink current is from the operating point (137 uA a follower at typical); the supply current of the rejected attempts was not simulated.
+
+| Attempt | Change | Local x, PM / GM | Outer x, PM / GM | Added sink current |
+|---|---|---|---|---|
+| 0 | committed circuit | 7.7 / 3.0 | 65.4 / 4.1 | none |
+| 1 | follower sink W=96 and follower W=40 (twice the current) | 25.1 / 8.1 | 60.6 / 8.7 | about 270 uA for both CMFBs |
+| 2 | follower W=60 | 21.5 / 9.8 | 55.1 / 6.5 | none |
+| 3 | no nr capacitor | -0.9 (unstable) | -49.2 | none |
+| 4 | nr capacitor 4x4 um | 22.2 / 8.7 | 57.9 / 7.1 | none |
+| 5 | attempt 2 with 6x6 um MIM and 5 kOhm in series on nr | 38.0 / 19.0 | 37.8 / 10.1 | none |
+| 6 | attempt 2 with 6x6 um and 10 kOhm | 41.0 / 17.7 | 38.7 / 11.0 | none |
+| 7 | attempt 2 with 10x10 um and 5 kOhm | 34.0 / 21.6 | 21.5 / 15.0 | none |
+| 8 | attempt 2 with 4x4 um and 20 kOhm | 34.6 / 14.5 | 46.7 / 9.1 | none |
+| 9 | 10 kOhm in series with the follower gate | 2.4 / 0.8 | 65.4 / 1.8 | none |
+| 10 | 25 kOhm in series with the follower gate | -5.4 (unstable) | -93.4 | none |
+| 11 | attempt 1 with 6x6 um and 10 kOhm on nr | 48.4 / 15.4 | 43.3 / 13.9 | about 270 uA |
+| 12 | attempt 1 with 4x4 um and 10 kOhm on nr | 39.9 / 13.8 | 51.6 / 11.2 | about 270 uA |
+| 13 | attempt 1 with 6x6 um and 20 kOhm on nr | 55.7 / 12.9 | 44.8 / 16.0 | about 270 uA |
+
+A series RC on nr puts a zero in the local loop and lifts both gain margins above 10 dB, but below its zero the added capacitance slows nr, so the closed local loop lags at the outer crossover near 30 MHz and the outer phase margin falls under 60 degrees. A gate resistor adds a pole with the follower's gate charge, which the capacitive nr node cannot damp. More follower current moves the cmc pole (the follower's transconductance into the gates of four steered loads, near 200 MHz at typical from the follower's phase) and helps every margin, but twice the current gives only 8 to 9 dB and costs about 270 uA of the 390 uA left under the supply current row. The local loop needs its cmc pole about three times above its crossover, and the outer loop needs that crossover about three times above its own, so by that rough count a passing circuit needs a cmc pole near 400 MHz, about twice the present one, with the present 60 um2 steered loads. That is a change of the steered-load share or of the follower stage, not a cheap knob, and the six rows stay in `signoff/pending`.
+
 ## Planted circuit faults
 
 Two circuit faults are planted in the bias block, which stays schematic in every filter bench, and `signoff run signoff/nevlin.toml --only faults` checks that each one fails its row. The check first runs every spec row on a clean copy, so it took 58 minutes with `-j 2`, and it passed on both faults. The swapped replica inputs (`tests/faults/swapped_replica_inputs.patch`) fail regulation_peaking. The halved ptail mirror (`tests/faults/halved_ptail_mirror.patch`) fails q_factor, and it is the fault that moves a figure of the behavioural model.
