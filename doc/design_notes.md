@@ -409,6 +409,8 @@ Margins are in degrees and dB. The slow corner already runs at 0 C and the fast 
 | 12 | attempt 1 with 4x4 um and 10 kOhm on nr | 39.9 / 13.8 | 51.6 / 11.2 | about 270 uA |
 | 13 | attempt 1 with 6x6 um and 20 kOhm on nr | 55.7 / 12.9 | 44.8 / 16.0 | about 270 uA |
 
+Attempt 1 was also run in the CMFB itself at the three corners with `signoff sim signoff/nevlin.toml cmfb_loop cmfb_local idd --corner typical,slow,fast -j 2` on a copy of commit cf7523b. The outer phase margin fell to 58.5 degrees at typical, 0 C, 59.2 at slow and 57.2 at fast, 0 C, under the locked 60, the outer gain margin read 8.0 to 9.3 dB, the local margins 22.5 to 28.8 degrees and 6.9 to 9.6 dB, and the supply current rose to 1.682 mA at typical. It was rejected.
+
 A series RC on nr puts a zero in the local loop and lifts both gain margins above 10 dB, but below its zero the added capacitance slows nr, so the closed local loop lags at the outer crossover near 30 MHz and the outer phase margin falls under 60 degrees. A gate resistor adds a pole with the follower's gate charge, which the capacitive nr node cannot damp. More follower current moves the cmc pole (the follower's transconductance into the gates of four steered loads, near 200 MHz at typical from the follower's phase) and helps every margin, but twice the current gives only 8 to 9 dB and costs about 270 uA of the 390 uA left under the supply current row. The local loop needs its cmc pole about three times above its crossover, and the outer loop needs that crossover about three times above its own, so by that rough count a passing circuit needs a cmc pole near 400 MHz, about twice the present one, with the present 60 um2 steered loads. That is a change of the steered-load share or of the follower stage, not a cheap knob, and the six rows stay in `signoff/pending`.
 
 ## Planted circuit faults
