@@ -1,21 +1,24 @@
 * Nevlin biquad
 
-* The CMFBs sit outside the core, on its node pairs, steered-load gates and
-* bias lines, so the loop benches can break each common-mode loop and each
-* CMFB's replica and follower loop.
+* The CMFB outputs (drive) and the steered-load gates (gate) are separate
+* ports here, so the loop bench can break each common-mode loop.
 .subckt nevlin_biquad_core vdd vss inp inn outp outn vtun ibias pd vcm
-+ xp xn cmcx cmco nbias pbias pdb
++ cmcx_drive cmcx_gate cmco_drive cmco_gate
 
 * bias lines
 xbias vdd vss ibias pd vtun vcm nbias ptail pbias pdb nevlin_bias
 
 * integrator into node x, with feedback from the output
-xgm1 vdd vss inp inn xp xn vtun cmcx nbias pbias ptail pd nevlin_ota
-xgm2 vdd vss outp outn xn xp vtun cmcx nbias pbias ptail pd nevlin_ota
+xgm1 vdd vss inp inn xp xn vtun cmcx_gate nbias pbias ptail pd nevlin_ota
+xgm2 vdd vss outp outn xn xp vtun cmcx_gate nbias pbias ptail pd nevlin_ota
 
 * second integrator and damping
-xgm3 vdd vss xp xn outp outn vtun cmco nbias pbias ptail pd nevlin_ota
-xgm4 vdd vss outp outn outn outp vtun cmco nbias pbias ptail pd nevlin_ota
+xgm3 vdd vss xp xn outp outn vtun cmco_gate nbias pbias ptail pd nevlin_ota
+xgm4 vdd vss outp outn outn outp vtun cmco_gate nbias pbias ptail pd nevlin_ota
+
+* common-mode feedback, one per node pair
+xcmx vdd vss xp xn vcm cmcx_drive nbias pbias pd pdb nevlin_cmfb
+xcmo vdd vss outp outn vcm cmco_drive nbias pbias pd pdb nevlin_cmfb
 
 * C1 as antiparallel halves, sized with the node's parasitics
 xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0 mult=1 $ 0.21 pF, trimmed with C2 on the drawn transconductors for 63.0 Mrad/s at typical (ac bench); the grounded MIMs and device parasitics make up the rest of C1
@@ -39,9 +42,5 @@ cwon outn vss 20f
 .ends nevlin_biquad_core
 
 .subckt nevlin_biquad vdd vss inp inn outp outn vtun ibias pd vcm
-xcore vdd vss inp inn outp outn vtun ibias pd vcm xp xn cmcx cmco nbias pbias pdb nevlin_biquad_core
-
-* common-mode feedback, one per node pair
-xcmx vdd vss xp xn vcm cmcx nbias pbias pd pdb nevlin_cmfb
-xcmo vdd vss outp outn vcm cmco nbias pbias pd pdb nevlin_cmfb
+xcore vdd vss inp inn outp outn vtun ibias pd vcm cmcx cmcx cmco cmco nevlin_biquad_core
 .ends nevlin_biquad

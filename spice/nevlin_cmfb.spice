@@ -1,8 +1,5 @@
 * Nevlin common-mode feedback
-
-* The summing node (nr) and the follower gate (follow) are separate ports
-* here, so a loop bench can break the replica and follower loop.
-.subckt nevlin_cmfb_core vdd vss inp inn vcm cmc nbias pbias pd pdb nr follow
+.subckt nevlin_cmfb vdd vss inp inn vcm cmc nbias pbias pd pdb
 
 * tail bias from pbias, so the balance current follows the triode current
 xmpb nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8.6 L=3 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ about 1/10 of a fixed load at its length; width trimmed on the drawn transconductor so the output common mode sits at vcm (wake and tune benches)
@@ -31,15 +28,11 @@ xmxm nr ex vss vss sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.
 
 * replica of the steered loads and the cmc follower
 xmr nr cmc vdd vdd sky130_fd_pr__pfet_01v8 W=5.64 L=2 ad=1.6356 as=1.6356 pd=11.86 ps=11.86 $ copy of the steered loads at about 5.5/30 of their width, trimmed so the output common mode sits near vcm (wake and tune)
-xmsf vdd follow cmc vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion for a low-impedance cmc. At W=10 the 120 uA sink left the replica and follower loop unstable.
+xmsf vdd nr cmc vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion for a low-impedance cmc. At W=10 the 120 uA sink left the replica and follower loop unstable.
 xmss cmc nbias vss vss sky130_fd_pr__nfet_01v8 W=48 L=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 120 uA follower sink, 24x the nbias promise, for the 60 um2 steered gates on cmc
 xcr nr vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 $ damps the replica and follower loop
 
 * power-down clamps
 xmpc cmc pdb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the steered loads off
 xmpr nr pdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ defines nr, so release starts from a known state
-.ends nevlin_cmfb_core
-
-.subckt nevlin_cmfb vdd vss inp inn vcm cmc nbias pbias pd pdb
-xcore vdd vss inp inn vcm cmc nbias pbias pd pdb nr nr nevlin_cmfb_core
 .ends nevlin_cmfb

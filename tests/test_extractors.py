@@ -237,14 +237,12 @@ def test_cmfb_posts_report_the_lower_gain_margin(tmp_path, x_k, out_k):
         rows = [f"{f:.10e} {g.real:.10e} {g.imag:.10e}" for f, g in zip(frequency, loop)]
         text = "frequency loop loop\n" + "\n".join(rows) + "\n"
         (tmp_path / f"loop_{name}.txt").write_text(text)
-        (tmp_path / f"local_{name}.txt").write_text(text)
-    for script in ("cmfb_post.py", "cmfb_local_post.py"):
-        result = run_post(script, tmp_path)
-        print(result.stdout, result.stderr)
-        assert result.returncode == 0
-        values = figures(result.stdout)
-        assert values["gm_db"] == pytest.approx(20 * math.log10(2), abs=0.1)
-        assert values["gm_x_db"] == pytest.approx(20 * math.log10(8 / x_k), abs=0.1)
+    result = run_post("cmfb_post.py", tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    values = figures(result.stdout)
+    assert values["gm_db"] == pytest.approx(20 * math.log10(2), abs=0.1)
+    assert values["gm_x_db"] == pytest.approx(20 * math.log10(8 / x_k), abs=0.1)
 
 
 def test_gain_margin_fails_without_a_crossing():
@@ -294,7 +292,6 @@ def test_bad_tables_fail(case):
     ("ac_post.py", "ac.txt", []),
     ("gm_post.py", "gm.txt", []),
     ("cmfb_post.py", "loop_x.txt", []),
-    ("cmfb_local_post.py", "local_x.txt", []),
     ("settle_post.py", "wake.txt", ["wake.txt", "wake_us", "0.2e-6"]),
 ])
 @pytest.mark.parametrize("content", [None, "", "time vout\n0 1\n1e-9 nan-ish\n"])

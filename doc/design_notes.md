@@ -415,7 +415,7 @@ Each CMFB holds two loops. The outer loop runs from the node pair through the se
 | `cmfb_loop` | between the CMFB output and the steered-load gates (cmc) | outer loop, local loop closed |
 | `cmfb_local` | between nr and the follower gate | local and outer paths together |
 
-Both breaks feed the gates through a 1e-9 Hz low-pass plus the injected signal, so the operating point is that of the filter. The CMFBs sit in nevlin_biquad, outside nevlin_biquad_core, and nevlin_cmfb wraps nevlin_cmfb_core, whose summing node and follower gate are separate ports. The benches use nevlin_cmfb_core only for the CMFB that they break. Sign-off supplies the file of a listed cell only to a deck that instantiates that cell by name, so a core that held nevlin_cmfb_core directly stopped every filter bench with "unknown subckt".
+Both breaks feed the gates through a 1e-9 Hz low-pass plus the injected signal, so the operating point is that of the filter. The `cmfb_local` bench needed each CMFB outside nevlin_biquad_core, with nevlin_cmfb wrapping a core whose summing node and follower gate are separate ports, because sign-off supplies the file of a listed cell only to a deck that instantiates that cell by name, and a core that held the CMFB's own core directly stopped every filter bench with "unknown subckt". That restructured biquad (commit ce93450) also moved the nodes that the harmonic budget probes and that the thd bench's headroom copies read, so it was taken out again with the bench, and the product netlists keep the CMFBs inside the core. Only `cmfb_loop` and its gain-margin rows are in `signoff/nevlin.toml`, and the local loop bench stands in `signoff/pending` as not built. The figures of the local loop below come from commit ce93450.
 
 The gain margin is read where the phase, unwrapped as for the phase margin, crosses -180 degrees below unity gain. A loop that starts on the negative real axis (one unstable pole of its own, the positive common-mode loop of the node x pair) is read against -180 degrees as well, not against its starting phase. Crossings above unity gain are counted as encirclements of -1, and a loop that misses its count reads a negative margin. A stable loop with no crossing below unity gain in the sweep fails, since its margin would lie above the sweep.
 
@@ -456,7 +456,7 @@ Margins are in degrees and dB. The slow corner already runs at 0 C and the fast 
 
 Attempt 1 was also run in the CMFB itself at the three corners with `signoff sim signoff/nevlin.toml cmfb_loop cmfb_local idd --corner typical,slow,fast -j 2` on a copy of commit cf7523b. The outer phase margin fell to 58.5 degrees at typical, 0 C, 59.2 at slow and 57.2 at fast, 0 C, under the locked 60, the outer gain margin read 8.0 to 9.3 dB, the local margins 22.5 to 28.8 degrees and 6.9 to 9.6 dB, and the supply current rose to 1.682 mA at typical. It was rejected.
 
-A series RC on nr puts a zero in the local loop and lifts both gain margins above 10 dB, but below its zero the added capacitance slows nr, so the closed local loop lags at the outer crossover near 30 MHz and the outer phase margin falls under 60 degrees. A gate resistor adds a pole with the follower's gate charge, which the capacitive nr node cannot damp. More follower current moves the cmc pole (the follower's transconductance into the gates of four steered loads, near 200 MHz at typical from the follower's phase) and helps every margin, but twice the current gives only 8 to 9 dB and costs about 270 uA of the 390 uA left under the supply current row. The local loop needs its cmc pole about three times above its crossover, and the outer loop needs that crossover about three times above its own, so by that rough count a passing circuit needs a cmc pole near 400 MHz, about twice the present one, with the present 60 um2 steered loads. That is a change of the steered-load share or of the follower stage, not a cheap knob, and the six rows stay in `signoff/pending`.
+A series RC on nr puts a zero in the local loop and lifts both gain margins above 10 dB, but below its zero the added capacitance slows nr, so the closed local loop lags at the outer crossover near 30 MHz and the outer phase margin falls under 60 degrees. A gate resistor adds a pole with the follower's gate charge, which the capacitive nr node cannot damp. More follower current moves the cmc pole (the follower's transconductance into the gates of four steered loads, near 200 MHz at typical from the follower's phase) and helps every margin, but twice the current gives only 8 to 9 dB and costs about 270 uA of the 390 uA left under the supply current row. The local loop needs its cmc pole about three times above its crossover, and the outer loop needs that crossover about three times above its own, so by that rough count a passing circuit needs a cmc pole near 400 MHz, about twice the present one, with the present 60 um2 steered loads. That is a change of the steered-load share or of the follower stage, not a cheap knob. The two outer gain-margin rows stay in `signoff/pending` with these figures.
 
 ## Planted circuit faults
 
