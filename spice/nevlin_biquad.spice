@@ -25,8 +25,8 @@ xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0 mult=1 $ 0.21 pF, trimmed wi
 xc1b xn xp sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0 mult=1 $ as xc1a, reversed so both nodes see the same bottom plate
 
 * C2 as antiparallel halves
-xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 mult=1 $ 0.28 pF; C2 over C1 trimmed for Q 1.35 at typical, which centres the Q spread over the corners at 0 and 85 C
-xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 mult=1 $ as xc2a, reversed
+xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1 mult=1 $ 0.26 pF; C2 over C1 trimmed on the mirrored transconductor for Q 1.345 at typical, which centres the Q spread over the corners at 0 and 85 C (ac)
+xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1 mult=1 $ as xc2a, reversed
 
 * grounded common-mode capacitance for the CMFB loops
 xcgxp xp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mult=1 $ 0.66 pF, node x loop margin above 60 degrees at every corner
