@@ -184,9 +184,11 @@ drawn transconductor.
      - The circuit fault raises the regulation peaking to about 60 dB
        against a row limit of 1 dB with 0.9 dB to spare. The second
        circuit fault, ptail diodes of twice the width, raises Q by 2.3
-       times its margin at typical and 7.5 times at fast, and moves the
-       model's Q with it. The layout fault crosses drains, which LVS
-       reports.
+       times its margin at typical and 12.9 times at fast, but only 1.1
+       times at slow, where no row but the barely met tuning_down moves by
+       twice its margin; that shortfall is listed in ``signoff/pending``
+       (design notes, Planted circuit faults). The layout fault crosses
+       drains, which LVS reports.
      - ``regulation_peaking``; ``q_factor``; LVS of
        ``signoff/nevlin_ota.toml``
    * - R19
@@ -208,3 +210,137 @@ drawn transconductor.
        the same four fingers, held equal by a test.
      - ``tests/test_triode_fingers.py``; wake, powerup and tune
        common-mode rows on the drawn transconductor
+
+Review of the model against the circuit
+---------------------------------------
+
+The built filter, its drawn transconductor and its model were run against
+each other. Cases R21 to R26 came from those runs, and R27 to R30 from a
+reading of the plan that answered them, which corrected how the budget and
+the loop margins must be measured. Where a case is still open, its row
+stands in ``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The model's THD at 1 MHz, 300 mVpp misses the transistors by 4 to
+       5 dB, and against frequency it dips where the transistors rise, so
+       one mechanism has the wrong size or phase; at ss, 1.62 V, 85 C it is
+       9 dB low even at 0.1 MHz.
+     - Blocks the model row
+     - A harmonic budget of the filter's own THD run (design notes,
+       Harmonic budget) adds up to the transistor THD within 0.1 dB at
+       typical, slow, fast and ss, 1.62 V, 85 C, and names the
+       transconductors' differential output residuals as the source of H3.
+       The model's cell, evaluated on the recorded port voltages, is within
+       a few dB of the transistors; the rest of the miss is the near
+       cancellation of gm1 and gm2 at typical and fast, which the model's
+       own node voltages do not reproduce. Three attempts on the mended
+       circuit did not meet 3 dB at every corner, so the row stays open
+       (design notes, Python model).
+     - ``model`` at every corner (``model_thd_agreement``, in
+       ``signoff/pending``); ``make budget``
+   * - R22
+     - At ss, 1.62 V, 85 C the PMOS loads keep only about 0.19 V above
+       saturation at the top of the swing, and THD there is -68.5 dB.
+     - Distortion at the low supply
+     - The thd bench prints the loads' margin from copies of the fixed and
+       steered loads at the same operating point, and THD against it was
+       recorded over a supply sweep at ss, 85 C (about 11 dB for each
+       100 mV). Eight load resizes were tried and none reaches -75 dB;
+       the circuit keeps its loads (design notes, Load headroom at the low
+       supply).
+     - ``thd`` (``load_margin_mv``); ``thd_1mhz_temperature_ends`` at every
+       corner
+   * - R23
+     - Paired nets of the drawn transconductor carry unequal wiring
+       capacitance (outp 70.5 against outn 62.5 fF), which gives a second
+       harmonic of -67.7 dB at 5 MHz at fast.
+     - Even-order distortion
+     - The p and n halves are drawn as mirror images about one axis. All 76
+       paired capacitances agree within 1 fF or 2%, the largest difference
+       being 0.12 fF, and the second harmonic at 5 MHz falls to -96.0 dB at
+       fast and -100.2 dB at slow (design notes, Layout).
+     - ``make symmetry`` after ``signoff run`` in CI; ``make harmonics``
+   * - R24
+     - The lower CMFB loop keeps only 5.6 to 7.1 dB of gain margin at the
+       resonance of the replica loads and the cmc follower, and no row
+       judges it.
+     - Common-mode ringing
+     - Rows of at least 10 dB at every corner and temperature end, read on
+       the drawn transconductor. They read 3.8 to 5.2 dB and 3.3 dB at
+       fast, 0 C; every knob tried cost outer phase margin below 60 degrees
+       or stayed under 10 dB, so both rows stay open (design notes, CMFB
+       loop margins).
+     - ``cmfb_gain_margin`` and ``cmfb_gain_margin_temperature_ends`` (in
+       ``signoff/pending``)
+   * - R25
+     - After power-down is released with +150 mV held at the input, the
+       output swings to about 460 mV before settling at 150 mV.
+     - Start-up step to the next stage
+     - The wake bench prints the peak. The mechanism is found: pbias slews
+       slowly, the CMFB tails mirror it, and gm1 winds node x up while
+       gm3 is still off. A pull-down on pbias moved the peak in time but
+       not in size, and the sequenced release that would mend it is not
+       built (design notes, Wake-up overshoot).
+     - ``wake`` and ``powerup`` (``peak_mv``, ``peak_ratio``)
+   * - R26
+     - nevlin_ota has a port pdb that reaches no device.
+     - Untidy interface
+     - The port is removed from the cell and from every instance, and the
+       layout script stops on a port that reaches no device.
+     - LVS of ``signoff/nevlin_ota.toml``
+   * - R27
+     - Recorded third-harmonic currents carried through the closed-loop
+       transfer impedance count the feedback of gm2 and gm4 twice, and a
+       0 V probe on 78 uA resolves only about 0.8 nA at reltol 1e-5.
+     - Budget that cannot close
+     - The budget injects only each block's nonlinear residual, its
+       recorded current less its own small-signal admittance at the same
+       operating point times its recorded pin voltages, through the
+       linearised filter, and sums the parts as complex numbers. The probed
+       decks run at reltol 1e-8. The floor test at 3 mVpp passes at typical
+       and ss, 1.62 V, 85 C; at slow and fast it fails on cmc-pin residuals
+       of 10 to 20 fA that sit 200 dB below the fundamental, so
+       ``make budget`` exits non-zero there (design notes, Harmonic
+       budget).
+     - ``make budget``
+   * - R28
+     - A probe at the CMFB output records gate current that never reaches
+       the nodes, and the model's cell has no cmc input, so common-mode
+       current would be charged to the transconductors.
+     - Budget that names the wrong block
+     - The probes sit at each cell's cmc pin, at the CMFB sense inputs and
+       at the next stage's inputs, and a block run with cmc stepped gives
+       the cell's cmc term. Its nonlinear part is below 1e-9 nA, so the
+       term adds nothing to the differential current.
+     - ``make budget`` (``cmc_step.sp``)
+   * - R29
+     - Equal totals hide unequal couplings, a pytest that reads the
+       extraction runs before it exists, and a mirrored layout stops the
+       layout fault's patch from applying.
+     - Symmetry check that cannot fail
+     - ``make symmetry`` compares each coupling and each capacitance to
+       ground with its p/n partner in the extraction that ``signoff run``
+       leaves, after it. The layout fault was derived again on the
+       mirrored script and is caught by LVS.
+     - ``make symmetry`` in CI; ``[[fault]]`` of
+       ``signoff/nevlin_ota.toml``
+   * - R30
+     - The outer CMFB gain margin is read through the replica and follower
+       loop, which stays closed inside the break and is not shown stable.
+     - Margin with no meaning
+     - The outer gain margin is read at the -180 degree crossing of the
+       loop phase. A bench that broke the local loop at the follower gate
+       read 5.9 to 12.1 degrees and 2.1 to 4.9 dB, but it needed the
+       CMFBs outside the biquad core, and that restructure was taken out,
+       so the local loop has no bench and its rows are not built.
+     - ``cmfb_gain_margin`` rows; ``cmfb_local_loop_rows`` in
+       ``signoff/pending``

@@ -486,7 +486,6 @@ Q leaves the row at all three corners. The same copy also misses pole_frequency 
 | excess phase | the same deck, AC at 10.03 MHz | one lag, 276 ps at typical |
 | output admittance that fades with frequency | `node_caps.sp`, AC of the output from 1 to 40 MHz | g0 + sC0 + sCx/(1 + s tau), fitted up to 30 MHz: Cx -42 fF, tau 8.3 ns at typical |
 | C1 and C2 | `node_caps.sp`: the MIM and wire capacitors read from the biquad netlist, and the input, output, CMFB and next-stage admittance of each block, at -150, 0 and +150 mV | C(v) = c0 + c2 v^2; c0 1260 and 1722 fF at typical |
-| third-order current that the DC sweep does not show | `ota_tone.sp`: the transconductor under the 300 mVpp, 1 MHz tone, outputs held | gain and time constant of gain HP(v_in^3), fitted to its third harmonic |
 | common mode | `ota_sweep.sp` (common-mode current at each level, and sweeps at input common mode +-25 mV) and `cm_loop.sp` (AC of each node pair's common mode with its CMFB loop closed) | i_cm(v_in, v_out), dGm per volt of input common mode, common-mode transconductance, CMFB conductance and capacitance of each node |
 | mismatch | `mismatch.sp` at seeds 1 to 16 with the kit's mismatch switch on | Gm and input offset spread of one transconductor, drawn into 400 model filters |
 | noise | `noise.sp`: .noise of the filter with its load, 1 kHz to 1 GHz | integrated output noise, an estimate from .noise |
