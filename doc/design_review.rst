@@ -184,7 +184,7 @@ drawn transconductor.
      - The circuit fault raises the regulation peaking to about 60 dB
        against a row limit of 1 dB with 0.9 dB to spare. The second
        circuit fault, ptail diodes of twice the width, raises Q by 2.3
-       times its margin at typical and 12.9 times at fast, but only 1.1
+       times its margin at typical and 13.0 times at fast, but only 1.1
        times at slow, where no row but the barely met tuning_down moves by
        twice its margin; that shortfall is listed in ``signoff/pending``
        (design notes, Planted circuit faults). The layout fault crosses

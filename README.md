@@ -57,8 +57,9 @@ Both plots are drawn by `scripts/plot_datasheet.py` (`make plots`) from the `ac`
 
 | Command | What it does |
 |---|---|
-| `make` | draws the transconductor, runs every filter bench at typical with `signoff sim` and prints its rows |
-| `make test` | runs the extractor, model and netlist tests (pytest), then `signoff run` on each configuration in `signoff/` |
+| `make` | draws the transconductor, runs every filter bench at typical in one parallel `signoff sim` call (`-j $(nproc)`, into `build/typical`) and prints its rows, saying which cells were simulated from their extraction |
+| `make test` | runs the extractor, model and netlist tests (pytest), then `signoff run` on each configuration in `signoff/`, then `make symmetry` |
+| `make symmetry` | compares every wiring capacitance of the extracted transconductor, to ground and between nets, with its p/n partner (within 1 fF or 2%); it reads the extraction that `signoff run signoff/nevlin_ota.toml` leaves |
 | `make layout` | draws `nevlin_ota` from its netlist into `build/layout/nevlin_ota.gds` |
 | `make layout-plot` | draws the picture of the layout in `doc/nevlin_ota_layout.png` |
 | `make characterize` | sweeps the bare triode pair at the three corners |
@@ -67,6 +68,8 @@ Both plots are drawn by `scripts/plot_datasheet.py` (`make plots`) from the `ac`
 | `make sheet` | runs every filter bench at each corner its rows are judged at, one run each, and prints the table below (`build/sheet/table.md`) |
 | `make plots` | draws the curves below from the runs of `make sheet` |
 | `make model` | runs the transistor filter and the model at 30 to 600 mVpp and 0.1 to 5 MHz, at typical and at ss, 1.62 V, 85 C, and draws `doc/thd_amplitude.png` and `doc/thd_frequency.png` (`build/model/records.md`) |
+| `make harmonics` | THD, H2 and H3 at 5 MHz, 300 mVpp, on the extracted transconductors at the three corners (`build/harmonics`) |
+| `make budget` | the harmonic budget of the filter's THD run at typical, slow, fast and ss, 1.62 V, 85 C: each block's nonlinear residual carried to the output, beside the model's cell on the same voltages (`build/budget/NAME/spec/budget/*/budget.md`); it exits non-zero when the 3 mVpp floor test fails |
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items that stand in `signoff/pending`, which lists every unmet row and every part of the specification not built yet, with its reason. CI (`.ci/run`) installs the Python packages in `requirements.txt`, runs `make test` and prints that list.
 
@@ -123,7 +126,7 @@ With the fitted theta of the first circuit (0.210 /V at vtun 0.11 V and a single
 
 ![nevlin_ota layout](doc/nevlin_ota_layout.png)
 
-`layout/nevlin_ota.py` draws one transconductor with the klayout module. It reads each device's nets, W and L from `spice/nevlin_ota.spice` and places it by its instance name, so a size changed in the netlist is drawn at the next `make layout`; a device with no place, a size it cannot read or a missing file stops it with an error. The triode fingers and their neutralizing devices sit in one common centroid with a dummy at each end, the subthreshold pair in another, and the loads, amplifiers and mirrors are interleaved ABBA. The cell is 156.8 x 122.2 um (19167 um2).
+`layout/nevlin_ota.py` draws one transconductor with the klayout module. It reads each device's nets, W and L from `spice/nevlin_ota.spice` and places it by its instance name, so a size changed in the netlist is drawn at the next `make layout`; a device with no place, a size it cannot read, a port that reaches no device or a missing file stops it with an error. The p and n halves are mirror images about one vertical axis: each p device and its n partner form a common centroid across the axis (ABBA on the left, BAAB on the right), and each p net runs on the same track heights as its partner, with the same neighbours. Only a 1.7 um met3 bridge and a 0.34 um jog at the axis are not mirrored. The cell is 159.0 x 121.6 um (19329 um2). `make symmetry`, which CI runs after the sign-off runs, finds all 76 paired capacitances of the extraction within 1 fF or 2%, the largest difference being 0.12 fF (design notes, Layout).
 
 `signoff run signoff/nevlin_ota.toml --only drc,lvs` on commit 5fffb9f passes Magic DRC with the full rules and the kit's KLayout deck, and netgen LVS matches 52 devices; density and antenna rules are not run. On the extracted netlist (capacitance only) the Gm deviation is 0.10, 0.31 and 0.77% with Gm 90.0, 101.8 and 70.7 uS at typical, slow and fast, and the Gm phase at 10.03 MHz is -1.00, -0.78 and -1.46 degrees (`signoff sim signoff/nevlin_ota.toml gm_sweep --corner CORNER`). Every filter bench simulates the four transconductors from this extraction; the bias block, the CMFBs and the biquad level stay schematic. The planted layout fault (`tests/faults/crossed_centroid_drains.patch`) exchanges the drains of the second finger in every ABBA-ordered pair of the layout script and is caught by LVS; the circuit fault (`tests/faults/swapped_replica_inputs.patch`) swaps the inputs of the bias block's replica amplifier and fails the regulation peaking row. The second circuit fault (`tests/faults/halved_ptail_mirror.patch`) draws the bias block's ptail diodes at twice their width, which leaves every ptail copy about half its current and raises Q to 1.529 at typical and 1.623 at fast, so it fails the q_factor row (design notes, section Planted circuit faults).
 

@@ -1,6 +1,27 @@
 # Design notes
 
-Each entry is a design failure met while building Nevlin, with its cause and fix. Figures are schematic ngspice runs; each names the deck or bench that gave it.
+Each entry is a design failure met while building Nevlin, with its cause and fix. Figures are ngspice runs; each names the deck or bench that gave it. The index below gives one line for each section.
+
+| Section | What it records |
+|---|---|
+| Kit and simulator | model loading, parameter names and the PMOS threshold |
+| Transconductor | the triode pair's sign, the regulation loops, the subthreshold tail, offset and output resistance |
+| Filter | the CMFB balance current, the loop bench's operating point and the grounded capacitors |
+| Bias generator | the wake-up chain, the replicas, vcm tracking and the replica loop |
+| Common-mode feedback | the CMFB's headroom, its start-up pair, the follower loop and the node x loop |
+| Supply crossings | rows missed at the crossings of supply, temperature and passives on the first circuit |
+| Layout | DRC fixes, the cascode-gate lag of the wiring, the mirror redraw and its pair symmetry |
+| Output resistance, tuning reach and triode fingers | Q at slow and 85 C, the tuning reach, the fingered triode devices and the offset |
+| Start-up, distortion and CMFB margin | the start-up helper's distortion, what sets the THD and the CMFB margin with free drains |
+| Offset with the sensing start-up | the offset sigma and its attempts |
+| Filter on the drawn transconductor | the cascode-gate lag, the output common mode and the pole with the extraction |
+| Crossings and retuning on the drawn transconductor | the crossings, the retuned vtun and the Monte Carlo run |
+| CMFB loop margins | the outer gain margin and the local loop, with the attempts |
+| Planted circuit faults | the bias-block faults and the margin by which each is caught |
+| Python model | the model, its block runs and its attempts at the THD agreement |
+| Load headroom at the low supply | the loads' margin, THD against it and the resize attempts |
+| Wake-up overshoot | the mechanism of the output peak after power-down release |
+| Harmonic budget | where the filter's distortion is made, before and after each change |
 
 ## Kit and simulator
 
@@ -474,6 +495,24 @@ The table gives Q from `signoff sim signoff/nevlin.toml ac -j 2` on commit dcded
 
 The model moves with the transistors: the model bench on a copy of commit 97a77cc with the patch applied (`signoff sim signoff/nevlin.toml model --corner typical`) reads Q 1.495 and a pole of 64.11 Mrad/s, against 1.348 and 62.76 Mrad/s on the clean commit, because the sweep deck's transconductor sits on the faulted bias block and its Gm phase at 10.03 MHz sets the model's lag (583 ps against 276 ps).
 
+On the mirror-symmetric transconductor with C2 trimmed (commit f447fcd), the same comparison reads as follows, from `signoff sim signoff/nevlin.toml ac gm_sweep reg_loop tune --corner typical,slow,fast` on the commit and on a copy of it with the patch applied. The ratio is again the change over the clean distance to the limit that the fault moves towards.
+
+| Corner | Row | Clean | Faulted | Ratio |
+|---|---|---|---|---|
+| typical | q_factor (at most 1.42765) | 1.3449 | 1.5373 | 2.3 |
+| slow | q_factor | 1.2799 | 1.4473 | 1.1 |
+| fast | q_factor | 1.4073 | 1.6712 | 13.0 |
+| typical | gm_deviation (at most 1.5%) | 0.112 | 2.893 | 2.0 |
+| slow | gm_deviation | 0.306 | 2.381 | 1.7 |
+| fast | gm_deviation | 0.787 | 3.468 | 3.8 |
+| typical | pole_frequency (at most 64.89 Mrad/s) | 63.80 | 66.43 | 2.4 |
+| slow | regulation_peaking (at most 1 dB) | 0.005 | 0.582 | 0.6 |
+| fast | regulation_peaking | 0.010 | 1.110 | 1.1 |
+| slow | tuning_down (at most 0.75) | 0.7496 | 0.7712 | 58 |
+| fast | tuned_common_mode_high (within 10 mV) | 3.4 | -694.3 | 52 |
+
+The fault still fails q_factor at every corner, and the fault check of `signoff run` catches it, but at slow the change in Q is only 1.1 times the clean margin, because the slow corner's Q sits low in its window (1.280) while the fault raises it. At slow no row moves by twice its margin except tuning_down, whose clean figure is only 0.0004 inside its limit. Twice the margin at slow is therefore not met; it stands in `signoff/pending` as halved_ptail_mirror_margin. The fault is kept as it is, since a larger slip chosen now would only hide this result.
+
 Q leaves the row at all three corners. The same copy also misses pole_frequency (65.88 Mrad/s at typical), gm_deviation (2.4 to 3.5%) and regulation_peaking at fast (1.01 dB), and it still simulates at every corner and at 0 and 85 C.
 
 ## Python model
@@ -557,6 +596,18 @@ The output noise density is about 106 nV/sqrt(Hz) at 1 MHz and 217 nV/sqrt(Hz) a
 | ss, 1.62 V, 85 C | 300 | 5 | -67.8 | -64.2 | -3.6 |
 
 The model follows the transistors' slope against amplitude (about 2 dB per dB up to 450 mVpp) but lies 4 to 7 dB low at typical, and the gap widens to 10.6 dB at 600 mVpp. Against frequency the model is 1.5 to 3.2 dB high below 1 MHz and 4.2 to 6.4 dB low above it at typical. At ss, 1.62 V, 85 C it is 3.6 to 10.4 dB low everywhere, the static miss described above.
+
+**The model row on the mended circuit.** After the mirror redraw and the C2 trim (commit f447fcd), three attempts were recorded. The transistor THD at 1 MHz, 300 mVpp is -92.99, -78.02 and -91.49 dB at typical, slow and fast (the model bench's own thd run).
+
+| Attempt | Model | typical | slow | fast | Worst error |
+|---|---|---|---|---|---|
+| 1 | the model of commit 97a77cc, with the sweep deck finding by Newton steps the steered-load gate voltage at which the cell carries no common-mode current, and the node and tone decks biased there | -105.57 (12.6) | -78.73 (0.7) | -85.89 (5.6) | 12.6 dB |
+| 2 | attempt 1 without the high-passed cube (the model as committed) | -93.90 (0.9) | -79.02 (1.0) | -85.84 (5.7) | 5.7 dB |
+| 3 | attempt 1 without the differential current's input common-mode sensitivity | -88.19 (4.8) | -77.15 (0.9) | -81.51 (10.0) | 10.0 dB |
+
+Attempt 1 is the model bench on commit f447fcd and attempt 2 the model bench on commit 05b361d (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3` each). Attempt 3 is a scratch script that rebuilt the model from attempt 1's block runs with the sensitivity set to zero; the block decks are deterministic, and the same script without any change gave attempt 1's figures again.
+
+The high-passed cube was fitted so that one transconductor, with its outputs held at vcm under the tone, has the transistors' third harmonic. In the filter the outputs swing with the input, and the cube, fitted with them held, took the model 12.6 dB below the transistors at typical; which part of the fitted term the swinging outputs undo was not run down. Without it the model is within 1 dB of the transistors at typical and slow. At fast the model stays 5.7 dB too high whatever is taken out. There the budget shows the differential output residuals of gm1 and gm2 nearly opposite in phase, so the THD is the small difference of two larger terms, and the model's cells, evaluated on the transistors' own voltages, were within 9% of the transistors' residuals on commit 68c31f3 (section Harmonic budget). The error is therefore in how closely the model's own node voltages make gm1 and gm2 cancel, which no block run of a single transconductor constrains. model_thd_agreement stays in `signoff/pending` with the best figure, 5.7 dB at fast from attempt 2.
 
 ## Load headroom at the low supply
 
