@@ -607,7 +607,7 @@ The model follows the transistors' slope against amplitude (about 2 dB per dB up
 
 Attempt 1 is the model bench on commit f447fcd and attempt 2 the model bench on commit 05b361d (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3` each). Attempt 3 is a scratch script that rebuilt the model from attempt 1's block runs with the sensitivity set to zero; the block decks are deterministic, and the same script without any change gave attempt 1's figures again.
 
-The high-passed cube was fitted so that one transconductor, with its outputs held at vcm under the tone, has the transistors' third harmonic. In the filter the outputs swing with the input, and the cube, fitted with them held, took the model 12.6 dB below the transistors at typical; which part of the fitted term the swinging outputs undo was not run down. Without it the model is within 1 dB of the transistors at typical and slow. At fast the model stays 5.7 dB too high whatever is taken out. There the budget shows the differential output residuals of gm1 and gm2 nearly opposite in phase, so the THD is the small difference of two larger terms, and the model's cells, evaluated on the transistors' own voltages, were within 9% of the transistors' residuals on commit 68c31f3 (section Harmonic budget). The error is therefore in how closely the model's own node voltages make gm1 and gm2 cancel, which no block run of a single transconductor constrains. model_thd_agreement stays in `signoff/pending` with the best figure, 5.7 dB at fast from attempt 2.
+The high-passed cube was fitted so that one transconductor, with its outputs held at vcm under the tone, has the transistors' third harmonic. In the filter the outputs swing with the input, and the cube, fitted with them held, took the model 12.6 dB below the transistors at typical; which part of the fitted term the swinging outputs undo was not run down. Without it the model misses the transistors by only 0.9 and 1.0 dB at typical and slow. At fast the model stays 5.7 dB too high whatever is taken out. There the budget shows the differential output residuals of gm1 and gm2 nearly opposite in phase, so the THD is the small difference of two larger terms, and the model's cells, evaluated on the transistors' own voltages, were within 9% of the transistors' residuals on commit 68c31f3 (section Harmonic budget). The error is therefore in how closely the model's own node voltages make gm1 and gm2 cancel, which no block run of a single transconductor constrains. model_thd_agreement stays in `signoff/pending` with the best figure, 5.7 dB at fast from attempt 2.
 
 ## Load headroom at the low supply
 
