@@ -275,8 +275,9 @@ stands in ``signoff/pending`` with its figure.
        judges it.
      - Common-mode ringing
      - Rows of at least 10 dB at every corner and temperature end, read on
-       the drawn transconductor. They read 3.8 to 5.2 dB and 3.3 dB at
-       fast, 0 C; every knob tried cost outer phase margin below 60 degrees
+       the drawn transconductor. They read 3.5 to 4.9 dB at the three
+       corners and 2.9 dB at fast, 0 C (``cmfb_loop`` on commit f447fcd);
+       every knob tried cost outer phase margin below 60 degrees
        or stayed under 10 dB, so both rows stay open (design notes, CMFB
        loop margins).
      - ``cmfb_gain_margin`` and ``cmfb_gain_margin_temperature_ends`` (in

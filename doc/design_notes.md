@@ -429,7 +429,7 @@ Every retuned vtun lies inside 0.07 to 0.16 V; the nearest ends are 0.151 V at s
 
 ## CMFB loop margins
 
-Each CMFB holds two loops. The outer loop runs from the node pair through the sense pairs into nr, through the follower to cmc and through the steered loads back to the node pair. The local loop runs from cmc through the replica load (xmr) into nr and through the follower (xmsf) back to cmc. Two benches read them on the drawn transconductor, each with a copy of the filter on the driving side of its break, so the gates behind the break are loaded as in the filter.
+Each CMFB holds two loops. The outer loop runs from the node pair through the sense pairs into nr, through the follower to cmc and through the steered loads back to the node pair. The local loop runs from cmc through the replica load (xmr) into nr and through the follower (xmsf) back to cmc. Two benches were built to read them on the drawn transconductor (commit ce93450), each with a copy of the filter on the driving side of its break, so the gates behind the break are loaded as in the filter.
 
 | Bench | Break | Return ratio |
 |---|---|---|
@@ -478,6 +478,8 @@ Margins are in degrees and dB. The slow corner already runs at 0 C and the fast 
 Attempt 1 was also run in the CMFB itself at the three corners with `signoff sim signoff/nevlin.toml cmfb_loop cmfb_local idd --corner typical,slow,fast -j 2` on a copy of commit cf7523b. The outer phase margin fell to 58.5 degrees at typical, 0 C, 59.2 at slow and 57.2 at fast, 0 C, under the locked 60, the outer gain margin read 8.0 to 9.3 dB, the local margins 22.5 to 28.8 degrees and 6.9 to 9.6 dB, and the supply current rose to 1.682 mA at typical. It was rejected.
 
 A series RC on nr puts a zero in the local loop and lifts both gain margins above 10 dB, but below its zero the added capacitance slows nr, so the closed local loop lags at the outer crossover near 30 MHz and the outer phase margin falls under 60 degrees. A gate resistor adds a pole with the follower's gate charge, which the capacitive nr node cannot damp. More follower current moves the cmc pole (the follower's transconductance into the gates of four steered loads, near 200 MHz at typical from the follower's phase) and helps every margin, but twice the current gives only 8 to 9 dB and costs about 270 uA of the 390 uA left under the supply current row. The local loop needs its cmc pole about three times above its crossover, and the outer loop needs that crossover about three times above its own, so by that rough count a passing circuit needs a cmc pole near 400 MHz, about twice the present one, with the present 60 um2 steered loads. That is a change of the steered-load share or of the follower stage, not a cheap knob. The two outer gain-margin rows stay in `signoff/pending` with these figures.
+
+**Figures on the final circuit.** After the mirror redraw and the C2 trim, `cmfb_loop` in `make sheet` on commit f447fcd (`signoff sim signoff/nevlin.toml cmfb_loop --corner CORNER -j 2`, with the rows' temperature ends) reads the outer node x loop at 65.8 degrees and 3.7 dB at typical, 64.6 degrees and 4.9 dB at slow, and 67.7 degrees and 3.5 dB at fast, with the least gain margin 2.9 dB at fast, 0 C and the least phase margin 62.5 degrees there. The output loop keeps 93.0 to 94.4 degrees and 4.2 to 7.1 dB. Both gain-margin rows stay in `signoff/pending` with these figures.
 
 ## Planted circuit faults
 
