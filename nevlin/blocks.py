@@ -7,10 +7,11 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares
 
 from .cli import printed_value
-from .model import (Biquad, CommonModeNode, CommonModeTerms, NodeBranch, NodeCapacitance,
+from .model import (Biquad, CommonModeNode, CommonModeTerms, DynamicCubic, NodeBranch, NodeCapacitance,
                     Transconductor, lag_from_phase, level_terms)
 from .polefit import FIT_LIMIT_HZ
 from .table import ExtractError, column, read_table
+from .thd import phasors
 
 # differential output voltages of the transconductor sweeps, in sweep order
 OUTPUT_LEVELS = (-0.15, -0.075, 0.0, 0.075, 0.15)
@@ -24,6 +25,10 @@ INPUT_COMMON_MODE_STEP = 0.025
 
 # the frequency at which the sweep deck reads the Gm phase
 PHASE_FREQUENCY = 10.03e6
+
+# the test tone of the transconductor's own transient run
+TONE_FREQUENCY = 1e6
+TONE_PERIODS = 8
 
 
 def biquad_capacitors(netlist, subckt="nevlin_biquad_core"):
@@ -72,7 +77,46 @@ def read_cell(folder):
     phase = printed_value(folder / "ota_sweep.log", "gm_phase_deg")
     cell = Transconductor.from_sweeps(v_in, OUTPUT_LEVELS, currents, lag_from_phase(phase, PHASE_FREQUENCY))
     cell.common_mode = common_mode_terms(folder, v_in)
+    cell.dynamic = dynamic_cubic(folder / "ota_tone.txt", cell)
     return cell, v_in, np.array(currents), phase
+
+
+def dynamic_cubic(path, cell, frequency=TONE_FREQUENCY, periods=TONE_PERIODS):
+    """The high-passed cube that makes the cell's third harmonic that of the transistors.
+
+    The transconductor's own run under the test tone gives the ratio of its
+    third to its first harmonic. The cell's static current and lag, driven by
+    the same recorded input, give another; the gain and time constant of
+    gain * HP(v**3) make up the difference.
+    """
+    table = read_table(path)
+    time, current, v_in = column(table, "time", path), column(table, "iout", path), column(table, "vin", path)
+    measured = phasors(time, current, frequency, periods, 3)
+    target = measured[2] / measured[0]
+    w = 2 * np.pi * frequency
+    lag = [1 / (1 + 1j * harmonic * w * cell.lag_s) for harmonic in (1, 3)]
+    static = phasors(time, cell(v_in, 0.0), frequency, periods, 3)
+    cube = phasors(time, v_in**3, frequency, periods, 3)
+
+    def ratio(parameters):
+        gain, tau = parameters[0] * 1e-3, 10 ** parameters[1] * 1e-9
+        high = [1j * harmonic * w * tau / (1 + 1j * harmonic * w * tau) for harmonic in (1, 3)]
+        first = static[0] * lag[0] + gain * high[0] * cube[0]
+        third = static[2] * lag[1] + gain * high[1] * cube[2]
+        return third / first
+
+    def residual(parameters):
+        error = (ratio(parameters) - target) / abs(target)
+        return [error.real, error.imag]
+
+    best = None
+    for start in (0.0, 1.0, 2.0):
+        result = least_squares(residual, [0.0, start])
+        if best is None or result.cost < best.cost:
+            best = result
+    if best.cost > 1e-6:
+        raise ExtractError(f"{path}: no high-passed cube gives the tone's third harmonic")
+    return DynamicCubic(best.x[0] * 1e-3, 10 ** best.x[1] * 1e-9)
 
 
 def common_mode_terms(folder, v_in):
@@ -215,6 +259,8 @@ def simulate_blocks(corner, log=print):
     rest = {"vcmc": f"vcmc cmc 0 dc {rest_cmc(corner.folder / 'ota_sweep.log'):.9g}"}
     log("running the node admittances")
     corner.run(corner.deck("benches/model/node_caps.sp", "node_caps", replace=rest))
+    log("running the transconductor under the test tone")
+    corner.run(corner.deck("benches/model/ota_tone.sp", "ota_tone", replace=rest))
     log("running the common-mode loops")
     corner.run(corner.deck("benches/model/cm_loop.sp", "cm_loop"))
     cell, v_in, currents, _ = read_cell(corner.folder)

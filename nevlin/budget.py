@@ -205,7 +205,8 @@ def model_residuals(cell, time, v_in, v_out, c_in, frequency, periods, harmonics
 
     Returns {harmonic: (diff, cm, diff from the input common mode)} phasors.
     The differential part is the static curve's nonlinear part through the
-    cell's lag, with the input common-mode sensitivity; the common-mode part is the common-mode current less its linear part.
+    cell's lag, with the input common-mode sensitivity, plus the high-passed
+    cube; the common-mode part is the common-mode current less its linear part.
     The last entry is the share of the differential part that the input
     common-mode sensitivity makes.
     """
@@ -217,12 +218,14 @@ def model_residuals(cell, time, v_in, v_out, c_in, frequency, periods, harmonics
                             (v_in, v_out, c_in))
     static = phasors(time, static, frequency, periods, count)
     mixed = phasors(time, mixed, frequency, periods, count)
+    cube = phasors(time, np.asarray(v_in, dtype=float) ** 3, frequency, periods, count)
     common = phasors(time, common, frequency, periods, count)
     result = {}
     for harmonic in harmonics:
         s = 1j * harmonic * w
+        tau = cell.dynamic.tau_s
         lag = 1 + s * cell.lag_s
-        diff = static[harmonic - 1] / lag
+        diff = static[harmonic - 1] / lag + cell.dynamic.gain * cube[harmonic - 1] * s * tau / (1 + s * tau)
         result[harmonic] = (diff, common[harmonic - 1], mixed[harmonic - 1] / lag)
     return result
 

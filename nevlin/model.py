@@ -10,8 +10,9 @@ its output currents for a differential input v_in and a differential voltage
 v_out across its own outputs. gm2 and gm4 are wired with their outputs
 crossed, so i2(v_out, v_x) = -i(v_out, -v_x) and i4 = i(v_out, -v_out) taken
 with its sign. Each current can lag its static value by the transconductor's
-excess phase, tau di/dt = i(v) - i. Each node pair also carries the part of
-its admittance that fades with frequency (NodeBranch).
+excess phase, tau di/dt = i(v) - i, and carries a high-passed cube of its
+input (DynamicCubic). Each node pair also carries the part of its admittance
+that fades with frequency (NodeBranch).
 
 The common mode of each node pair, c_x and c_out, is held by its CMFB loop,
 a conductance G_cm against a capacitance C_cm. Each transconductor puts a
@@ -72,13 +73,14 @@ class Transconductor:
     i = terms[0](v_in) + terms[1](v_in) v_out + terms[2](v_in) v_out**2 + ...
     """
 
-    def __init__(self, terms, lag_s=0.0, common_mode=None):
+    def __init__(self, terms, lag_s=0.0, dynamic=None, common_mode=None):
         if not terms:
             raise ExtractError("a transconductor needs at least one term")
         if lag_s < 0:
             raise ExtractError("the excess-phase lag must not be negative")
         self.terms = list(terms)
         self.lag_s = float(lag_s)
+        self.dynamic = dynamic or DynamicCubic()
         self.common_mode = common_mode or CommonModeTerms()
 
     def differential(self, v_in, v_out, c_in):
@@ -114,7 +116,7 @@ class Transconductor:
     def varied(self, scale=1.0, offset=0.0):
         """A mismatched copy: the current scaled and the input shifted by offset."""
         terms = [lambda v, term=term: scale * term(v + offset) for term in self.terms]
-        return Transconductor(terms, self.lag_s, self.common_mode)
+        return Transconductor(terms, self.lag_s, self.dynamic, self.common_mode)
 
     def gm(self, v_in=0.0, step=1e-4):
         """Incremental transconductance at v_in with the outputs at zero."""
@@ -123,6 +125,20 @@ class Transconductor:
     def go(self, step=1e-4):
         """Output conductance at zero input, positive for a resistive output."""
         return float(-(self(0.0, step) - self(0.0, -step)) / (2 * step))
+
+
+class DynamicCubic:
+    """Third-order current that the DC sweep does not show, gain * HP(v_in**3).
+
+    HP is a first-order high-pass with time constant tau_s, so the term is
+    absent at DC, where the sweep holds, and grows over the tone band.
+    """
+
+    def __init__(self, gain=0.0, tau_s=1e-9):
+        if not tau_s > 0:
+            raise ExtractError("the dynamic third-order term needs a positive time constant")
+        self.gain = float(gain)
+        self.tau_s = float(tau_s)
 
 
 class CommonModeTerms:
@@ -207,7 +223,7 @@ class Biquad:
     common_x: CommonModeNode = None
     common_out: CommonModeNode = None
 
-    STATES = 10
+    STATES = 14
 
     def __post_init__(self):
         self.branch_x = self.branch_x or NodeBranch()
@@ -250,13 +266,16 @@ class Biquad:
         """Time derivative of the state.
 
         The state is v_x, v_out, the four lagged currents, u_x and u_out of the
-        node branches, and c_x and c_out.
+        node branches, c_x and c_out, and the four high-passed cubes.
         """
         v_x, v_out, c_x, c_out = state[0], state[1], state[8], state[9]
         static = self.static_currents(v_in, v_x, v_out, c_x, c_out)
+        inputs = (v_in, v_out, v_x, v_out)
+        signs = (1, -1, 1, -1)
         currents = []
         change = []
-        for index, (cell, value) in enumerate(zip(self.cells(), static)):
+        dynamic_change = []
+        for index, (cell, value, v_cell, sign) in enumerate(zip(self.cells(), static, inputs, signs)):
             if cell.lag_s > 0:
                 lagged = state[2 + index]
                 change.append((value - lagged) / cell.lag_s)
@@ -264,7 +283,9 @@ class Biquad:
             else:
                 # an unused state, held at rest so the state matrix stays regular
                 change.append(-state[2 + index] / 1.0)
-            currents.append(value)
+            cube, filtered = v_cell**3, state[10 + index]
+            dynamic_change.append((cube - filtered) / cell.dynamic.tau_s)
+            currents.append(value + sign * cell.dynamic.gain * (cube - filtered))
         u_x, u_out = state[6], state[7]
         branch_x = self.branch_x.conductance * (v_x - u_x)
         branch_out = self.branch_out.conductance * (v_out - u_out)
@@ -273,7 +294,7 @@ class Biquad:
         du_x = (v_x - u_x) / self.branch_x.tau_s
         du_out = (v_out - u_out) / self.branch_out.tau_s
         dc_x, dc_out = self.common_mode_change(v_in, v_x, v_out, c_x, c_out)
-        return np.array([dx, dout, *change, du_x, du_out, dc_x, dc_out])
+        return np.array([dx, dout, *change, du_x, du_out, dc_x, dc_out, *dynamic_change])
 
     def jacobian(self, step=1e-6, state=None):
         """Small-signal state matrix and input vector about a state, by default zero."""

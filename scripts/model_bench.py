@@ -122,6 +122,8 @@ def main():
         gm_dev_fit_pct=fit_deviation,
         go_us=cell.go() * 1e6,
         lag_ps=cell.lag_s * 1e12,
+        cube_gain_ua_v3=cell.dynamic.gain * 1e6,
+        cube_tau_ns=cell.dynamic.tau_s * 1e9,
         c1_ff=c1.c0 * 1e15,
         c2_ff=c2.c0 * 1e15,
         branch_us=branch.conductance * 1e6,

@@ -124,8 +124,12 @@ def test_capacitor_off_the_node_pairs_fails(tmp_path):
         biquad_capacitors(netlist)
 
 
-def write_sweeps(folder):
-    """Sweeps and phase of a known cell."""
+def high_pass(harmonic, tau):
+    return 1j * harmonic * 2 * np.pi * 1e6 * tau / (1 + 1j * harmonic * 2 * np.pi * 1e6 * tau)
+
+
+def write_sweeps(folder, gain=2e-6, tau=25e-9):
+    """Sweeps, phase and tone run of a cell with a known high-passed cube."""
     v_in = np.linspace(-0.32, 0.32, 161)
     for step, level in enumerate(OUTPUT_LEVELS):
         current = GM * v_in - 0.5e-6 * level
@@ -139,6 +143,18 @@ def write_sweeps(folder):
         (folder / f"sweep_icm_{name}.txt").write_text(f" v-sweep iout icm\n{rows}\n")
     (folder / "ota_sweep.log").write_text("gm_phase_deg = -1.0\n")
 
+    # tone run: the cube's two harmonics through the high-pass, in steady state
+    amplitude, w = 0.15, 2 * np.pi * 1e6
+    time = np.linspace(0, 12e-6, 24001)
+    v = amplitude * np.sin(w * time)
+    lag = GM / (1 + 1j * w * np.tan(np.radians(1.0)) / (2 * np.pi * 10.03e6))
+    linear = np.imag(amplitude * lag * np.exp(1j * w * time))
+    first = 0.75 * amplitude**3 * high_pass(1, tau) * np.exp(1j * w * time)
+    third = -0.25 * amplitude**3 * high_pass(3, tau) * np.exp(3j * w * time)
+    current = linear + gain * np.imag(first + third)
+    rows = "\n".join(f"{t:.10e} {i:.10e} {x:.10e} 0" for t, i, x in zip(time, current, v))
+    (folder / "ota_tone.txt").write_text(f" time iout vin icm\n{rows}\n")
+
 
 def test_cell_reads_a_good_sweep(tmp_path):
     print("cell from written sweeps")
@@ -147,6 +163,8 @@ def test_cell_reads_a_good_sweep(tmp_path):
     assert cell.gm() == pytest.approx(GM, rel=1e-6)
     assert cell.go() == pytest.approx(0.5e-6, rel=1e-4)
     assert cell.lag_s == pytest.approx(np.tan(np.radians(1.0)) / (2 * np.pi * 10.03e6), rel=1e-9)
+    assert cell.dynamic.gain == pytest.approx(2e-6, rel=0.02)
+    assert cell.dynamic.tau_s == pytest.approx(25e-9, rel=0.02)
     common = cell.common_mode
     assert common.current(0.1, 0.0) == pytest.approx(2e-7, rel=1e-3)
     assert common.current(0.0, 0.1) == pytest.approx(1e-10, rel=1e-3)
@@ -154,7 +172,7 @@ def test_cell_reads_a_good_sweep(tmp_path):
     assert common.gm == pytest.approx(-3e-4, rel=1e-6)
 
 
-@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "no_phase"])
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "no_phase", "no_tone"])
 def test_bad_sweep_fails_clearly(tmp_path, damage):
     print(f"cell from a {damage} sweep")
     write_sweeps(tmp_path)
@@ -165,6 +183,8 @@ def test_bad_sweep_fails_clearly(tmp_path, damage):
         target.write_text("")
     elif damage == "garbled":
         shutil.copy(ROOT / "tests" / "cases" / "garbled.txt", target)
+    elif damage == "no_tone":
+        (tmp_path / "ota_tone.txt").unlink()
     else:
         (tmp_path / "ota_sweep.log").write_text("gm_phase_deg = none\n")
     with pytest.raises(ExtractError):

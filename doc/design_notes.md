@@ -527,6 +527,7 @@ Q leaves the row at all three corners. The same copy also misses pole_frequency 
 | excess phase | the same deck, AC at 10.03 MHz | one lag, 276 ps at typical |
 | output admittance that fades with frequency | `node_caps.sp`, AC of the output from 1 to 40 MHz | g0 + sC0 + sCx/(1 + s tau), fitted up to 30 MHz: Cx -42 fF, tau 8.3 ns at typical |
 | C1 and C2 | `node_caps.sp`: the MIM and wire capacitors read from the biquad netlist, and the input, output, CMFB and next-stage admittance of each block, at -150, 0 and +150 mV | C(v) = c0 + c2 v^2; c0 1260 and 1722 fF at typical |
+| third-order current that the DC sweep does not show | `ota_tone.sp`: the transconductor under the 300 mVpp, 1 MHz tone, outputs held | gain and time constant of gain HP(v_in^3), fitted to its third harmonic |
 | common mode | `ota_sweep.sp` (common-mode current at each level, and sweeps at input common mode +-25 mV) and `cm_loop.sp` (AC of each node pair's common mode with its CMFB loop closed) | i_cm(v_in, v_out), dGm per volt of input common mode, common-mode transconductance, CMFB conductance and capacitance of each node |
 | mismatch | `mismatch.sp` at seeds 1 to 16 with the kit's mismatch switch on | Gm and input offset spread of one transconductor, drawn into 400 model filters |
 | noise | `noise.sp`: .noise of the filter with its load, 1 kHz to 1 GHz | integrated output noise, an estimate from .noise |
@@ -603,13 +604,15 @@ The model follows the transistors' slope against amplitude (about 2 dB per dB up
 
 | Attempt | Model | typical | slow | fast | Worst error |
 |---|---|---|---|---|---|
-| 1 | the model of commit 97a77cc, with the sweep deck finding by Newton steps the steered-load gate voltage at which the cell carries no common-mode current, and the node and tone decks biased there | -105.57 (12.6) | -78.73 (0.7) | -85.89 (5.6) | 12.6 dB |
-| 2 | attempt 1 without the high-passed cube (the model as committed) | -93.90 (0.9) | -79.02 (1.0) | -85.84 (5.7) | 5.7 dB |
+| 1 | the model of commit 97a77cc, with the sweep deck finding by Newton steps the steered-load gate voltage at which the cell carries no common-mode current, and the node and tone decks biased there (the model as committed) | -105.57 (12.6) | -78.73 (0.7) | -85.89 (5.6) | 12.6 dB |
+| 2 | attempt 1 without the high-passed cube | -93.90 (0.9) | -79.02 (1.0) | -85.84 (5.7) | 5.7 dB |
 | 3 | attempt 1 without the differential current's input common-mode sensitivity | -88.19 (4.8) | -77.15 (0.9) | -81.51 (10.0) | 10.0 dB |
 
 Attempt 1 is the model bench on commit f447fcd and attempt 2 the model bench on commit 05b361d (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3` each). Attempt 3 is a scratch script that rebuilt the model from attempt 1's block runs with the sensitivity set to zero; the block decks are deterministic, and the same script without any change gave attempt 1's figures again.
 
-The high-passed cube was fitted so that one transconductor, with its outputs held at vcm under the tone, has the transistors' third harmonic. In the filter the outputs swing with the input, and the cube, fitted with them held, took the model 12.6 dB below the transistors at typical; which part of the fitted term the swinging outputs undo was not run down. Without it the model misses the transistors by only 0.9 and 1.0 dB at typical and slow. At fast the model stays 5.7 dB too high whatever is taken out. There the budget shows the differential output residuals of gm1 and gm2 nearly opposite in phase, so the THD is the small difference of two larger terms, and the model's cells, evaluated on the transistors' own voltages, were within 9% of the transistors' residuals on commit 68c31f3 (section Harmonic budget). The error is therefore in how closely the model's own node voltages make gm1 and gm2 cancel, which no block run of a single transconductor constrains. model_thd_agreement stays in `signoff/pending` with the best figure, 5.7 dB at fast from attempt 2.
+**Attempt 2 was right for the wrong reason, and was taken out again.** The harmonic budget on commit 05b361d (`make budget`, section Harmonic budget) evaluates the model's cells on the transistors' own port voltages. Without the cube the cells' third-harmonic output residuals at typical are 0.034, 0.194, 1.534 and 0.197 nA for gm1 to gm4, against 0.733, 0.651, 1.435 and 0.592 nA from the transistors, so the cells of gm1, gm2 and gm4 are 3 to 20 times too small. The sum of the budget with them still lands at -92.3 dB against -93.0 dB, because the residuals of gm1 and gm2 nearly cancel at the output and gm3 sets the figure. With the cube, the cells of the model bench on commit f447fcd give, on the same recorded voltages, 0.717, 0.624, 1.348 and 0.593 nA, each within 6% and 7 degrees of the transistors, and the sum -95.2 dB (at slow -78.3 dB against -78.0 dB); this comes from a scratch script that read the budget's recorded runs and attempt 1's block runs with the code of commit f447fcd. So the budget shows that the cube is needed, and attempt 2 met typical only through the cancellation. The committed model keeps it.
+
+What the model does not carry is therefore in its own filter, not in its cells. With cells that match the transistors on the transistors' voltages, the model's own node voltages give 12.6 dB less distortion at typical and 5.6 dB more at fast. At both corners the output contributions of gm1 and gm2 are nearly opposite in phase (about 170 degrees apart at typical, from -84.9 and -85.9 dBc), so the THD is the small difference of two larger terms and a few degrees in the model's phases move it by several dB. The largest known difference is the common-mode ripple at node x, which the model's input common-mode term carries into gm3 (1.57 of gm3's 1.53 nA at typical): the model gives about 0.41 mV where the transistors carry 0.59 mV, and its source is not found (section Harmonic budget). model_thd_agreement stays in `signoff/pending` with the committed model's 12.6, 0.7 and 5.6 dB and the best worst-corner figure, 5.7 dB from attempt 2.
 
 ## Load headroom at the low supply
 
