@@ -610,7 +610,7 @@ The model follows the transistors' slope against amplitude (about 2 dB per dB up
 
 Attempt 1 is the model bench on commit f447fcd and attempt 2 the model bench on commit 05b361d (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3` each). Attempt 3 is a scratch script that rebuilt the model from attempt 1's block runs with the sensitivity set to zero; the block decks are deterministic, and the same script without any change gave attempt 1's figures again.
 
-**Attempt 2 was right for the wrong reason, and was taken out again.** The harmonic budget on commit 05b361d (`make budget`, section Harmonic budget) evaluates the model's cells on the transistors' own port voltages. Without the cube the cells' third-harmonic output residuals at typical are 0.034, 0.194, 1.534 and 0.197 nA for gm1 to gm4, against 0.733, 0.651, 1.435 and 0.592 nA from the transistors, so the cells of gm1, gm2 and gm4 are 3 to 20 times too small. The sum of the budget with them still lands at -92.3 dB against -93.0 dB, because the residuals of gm1 and gm2 nearly cancel at the output and gm3 sets the figure. With the cube, the cells of the model bench on commit f447fcd give, on the same recorded voltages, 0.717, 0.624, 1.348 and 0.593 nA, each within 6% and 7 degrees of the transistors, and the sum -95.2 dB (at slow -78.3 dB against -78.0 dB); this comes from a scratch script that read the budget's recorded runs and attempt 1's block runs with the code of commit f447fcd. So the budget shows that the cube is needed, and attempt 2 met typical only through the cancellation. The committed model keeps it.
+**Attempt 2 was right for the wrong reason, and was taken out again.** The harmonic budget on commit 05b361d (`make budget`, section Harmonic budget) evaluates the model's cells on the transistors' own port voltages. Without the cube the cells' third-harmonic output residuals at typical are 0.034, 0.194, 1.534 and 0.197 nA for gm1 to gm4, against 0.733, 0.651, 1.435 and 0.592 nA from the transistors, so the cells of gm1, gm2 and gm4 are 3 to 20 times too small. The sum of the budget with them still lands at -92.3 dB against -93.0 dB, because the residuals of gm1 and gm2 nearly cancel at the output and gm3 sets the figure. With the cube, the cells of the model bench on commit f447fcd give, on the same recorded voltages, 0.717, 0.624, 1.348 and 0.593 nA, each within 7% and 7 degrees of the transistors, and the sum -95.2 dB (at slow -78.3 dB against -78.0 dB); this comes from a scratch script that read the budget's recorded runs and attempt 1's block runs with the code of commit f447fcd. So the budget shows that the cube is needed, and attempt 2 met typical only through the cancellation. The committed model keeps it.
 
 What the model does not carry is therefore in its own filter, not in its cells. With cells that match the transistors on the transistors' voltages, the model's own node voltages give 12.6 dB less distortion at typical and 5.6 dB more at fast. At both corners the output contributions of gm1 and gm2 are nearly opposite in phase (about 170 degrees apart at typical, from -84.9 and -85.9 dBc), so the THD is the small difference of two larger terms and a few degrees in the model's phases move it by several dB. The largest known difference is the common-mode ripple at node x, which the model's input common-mode term carries into gm3 (1.57 of gm3's 1.53 nA at typical): the model gives about 0.41 mV where the transistors carry 0.59 mV, and its source is not found (section Harmonic budget). model_thd_agreement stays in `signoff/pending` with the committed model's 12.6, 0.7 and 5.6 dB and the best worst-corner figure, 5.7 dB from attempt 2.
 
