@@ -125,17 +125,17 @@ Both curves are drawn by `make plots` from the `ac` and `gm_sweep` runs of `make
 
 ## Untrimmed offset
 
-The block has no offset trim. Its output offset was taken from 50 Monte Carlo samples with the kit's mismatch models at slow (`signoff sim signoff/nevlin.toml mc --corner slow -j 2` within `make sheet` on commit dcdedd2, extracted transconductors). Each sample lets the filter settle for 4 us with its input at vcm and takes the differential output over the last 100 ns.
+The block has no offset trim. Its output offset was taken from 50 Monte Carlo samples with the kit's mismatch models at slow (`signoff sim signoff/nevlin.toml mc --corner slow -j 2` within `make sheet` on commit f447fcd, extracted transconductors). Each sample lets the filter settle for 4 us with its input at vcm and takes the differential output over the last 100 ns.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Output offset, mean (mV) | +0.38 | |
-| Output offset, sigma (mV) | 4.22 | at most 4, missed |
-| Largest offsets (mV) | -7.24 and +10.63 | |
-| Samples with Gm deviation within 2% and offset below 10 mV | 49 of 50 (yield 0.98) | yield at least 0.94 |
-| Gm deviation of the transconductor over the samples (%) | 0.31 to 0.35 | |
+| Output offset, mean (mV) | +0.35 | |
+| Output offset, sigma (mV) | 5.02 | at most 4, missed |
+| Largest offsets (mV) | -9.14 and +13.22 | |
+| Samples with Gm deviation within 2% and offset below 10 mV | 47 of 50 (yield 0.94) | yield at least 0.94 |
+| Gm deviation of the transconductor over the samples (%) | 0.30 to 0.34 | |
 
-The failing sample misses on its offset of +10.63 mV alone. The same command on commit 5fffb9f read the same sigma, largest offsets and yield, as recorded in the Design notes (section Crossings and retuning on the drawn transconductor).
+The three failing samples miss on their offsets alone (+10.21, +10.98 and +13.22 mV), and the yield meets its limit with no sample to spare. The same command on commit 5fffb9f, before the mirror redraw of the transconductor, the C2 trim and the removal of its unused port, read a sigma of 4.22 mV and a yield of 0.98 (Design notes, section Crossings and retuning on the drawn transconductor). Plan for an offset of up to about 15 mV at the output, or trim it in the next stage.
 
 ## Power-down and wake-up
 
@@ -147,28 +147,28 @@ The curves show the differential output and its common mode against vcm when pd 
 
 ## Supply current
 
-The block draws 1.407 mA from vdd at typical and 1.307 mA at fast with +150 mV held at the input and vtun at 0.10 V (`idd` in `make sheet` on commit dcdedd2). The benches feed the next section from its own supply, so these figures are the block's own current. The current at slow was not run.
+The block draws 1.404 mA from vdd at typical and 1.302 mA at fast with +150 mV held at the input and vtun at 0.10 V (`idd` in `make sheet` on commit f447fcd). The benches feed the next section from its own supply, so these figures are the block's own current. The current at slow was not run.
 
 ## Area
 
-One transconductor (nevlin_ota) is drawn, and its cell measures 156.8 x 122.2 um (19167 um2) from `make layout` on commit dcdedd2. On commit 5fffb9f, `signoff run signoff/nevlin_ota.toml --only drc,lvs` passes Magic DRC with the full rules and the kit's KLayout deck, and netgen LVS matches 52 devices. Density and antenna rules were not run. The CMFBs, the bias block, C1, C2 and the biquad level are not drawn yet, so the area of the whole block is not known.
+One transconductor (nevlin_ota) is drawn, and its cell measures 159.0 x 121.6 um (19329 um2) from `make layout` on commit f447fcd. Its p and n halves are mirror images about one vertical axis, and every paired wiring capacitance of its extraction agrees with its partner within 1 fF or 2% (`make symmetry`, Design notes, section Layout). The CMFBs, the bias block, C1, C2 and the biquad level are not drawn yet, so the area of the whole block is not known.
 
 ## Model figures
 
-A Python model of the biquad (`nevlin/model.py`) integrates its two node equations in time, with every part taken from a block simulation at the same corner (Design notes, section Python model). Its pole frequency and Q agree with the transistor filter within 0.8% and 0.4%, but its THD does not yet meet the 3 dB agreement that the specification asks for, so use the transistor figures above for distortion. The figures below come from the model bench on commit 97a77cc (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3`), extracted transconductors.
+A Python model of the biquad (`nevlin/model.py`) integrates its two node equations in time, with every part taken from a block simulation at the same corner (Design notes, section Python model). Its pole frequency and Q agree with the transistor filter within 1.1%, but its THD does not meet the 3 dB agreement that the specification asks for, so use the transistor figures above for distortion. The figures below come from the model bench on commit f447fcd (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3`), extracted transconductors.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| Pole frequency, model (Mrad/s) | 62.76 | 65.85 | 53.04 |
-| Q, model | 1.348 | 1.294 | 1.397 |
-| THD at 1 MHz, 300 mVpp, model and transistors (dB) | -96.0, -90.8 | -83.2, -77.9 | -87.0, -91.1 |
-| Pole frequency spread, one sigma (%) | 0.28 | 0.28 | 0.29 |
-| Q spread, one sigma | 0.0074 | 0.0070 | 0.0079 |
-| Output offset, one sigma (mV) | 5.15 | 5.12 | 5.35 |
-| Output noise, 1 kHz to 1 GHz (uV rms) | 835 | 771 | 918 |
-| Dynamic range at 300 mVpp (dB) | 42.1 | 42.8 | 41.3 |
+| Pole frequency, model (Mrad/s) | 63.24 | 66.65 | 53.02 |
+| Q, model | 1.332 | 1.267 | 1.400 |
+| THD at 1 MHz, 300 mVpp, model and transistors (dB) | -105.6, -93.0 | -78.7, -78.0 | -85.9, -91.5 |
+| Pole frequency spread, one sigma (%) | 0.22 | 0.22 | 0.20 |
+| Q spread, one sigma | 0.0057 | 0.0052 | 0.0055 |
+| Output offset, one sigma (mV) | 4.90 | 4.86 | 5.11 |
+| Output noise, 1 kHz to 1 GHz (uV rms) | 851 | 786 | 936 |
+| Dynamic range at 300 mVpp (dB) | 41.9 | 42.6 | 41.1 |
 
-The spreads come from 16 fixed-seed mismatch samples of one transconductor, drawn into 400 model filters. The noise is an estimate from .noise of the whole filter with its load and the bench's 500 Ohm source resistors, integrated from 1 kHz to 1 GHz. The output noise density is about 106 nV/sqrt(Hz) at 1 MHz and peaks at 217 nV/sqrt(Hz) near the pole at typical. The dynamic range compares the 106 mV rms of a 300 mVpp sine with that noise.
+The spreads come from 16 fixed-seed mismatch samples of one transconductor, drawn into 400 model filters. The noise is an estimate from .noise of the whole filter with its load and the bench's 500 Ohm source resistors, integrated from 1 kHz to 1 GHz. The dynamic range compares the 106 mV rms of a 300 mVpp sine with that noise.
 
 ![THD against amplitude](thd_amplitude.png)
 

@@ -721,3 +721,36 @@ The model's input common-mode term is a large share of each residual: 0.43 of gm
 **The cmc term adds nothing to the differential current.** The block run with cmc stepped gives d i_diff/d cmc below 0.03 nS over +-320 mV of input at every condition, and d i_cm/d cmc of -382, -427, -310 and -323 uS at typical, slow, fast and ss, 1.62 V, 85 C. Its nonlinear part, evaluated on the recorded cmc ripple, is below 1e-9 nA at 2f and 3f, so a cmc term in the cell leaves the third column unchanged at every condition. The common-mode current that the CMFB steers through cmc is linear and belongs to the common-mode loop, which the model lumps into the CMFB conductance of each node (review R28).
 
 **The floor test fails on residuals at the simulator's floor.** At slow the cmc-pin third-harmonic residuals of gm3 and gm4 fall by 26.3 and 29.9 dB, and at fast the cmc-pin residuals of all four cells fall by 16.5 to 18.7 dB and the common-mode 3f residual of gm2 by 27.1 dB. These currents are 10 to 20 fA (gate current of the steered loads) and sit 200 dB or more below the fundamental at the output, so they are not resolved at abstol 1e-15. A tighter abstol (1e-16, with vntol 1e-11 and chgtol 1e-18) stopped the transient at 5 ps with a time step too small on ibias. `make budget` therefore exits non-zero at slow and fast while every budgeted contribution above -200 dBc passes, and typical (32.2 dB) and ss, 1.62 V, 85 C (37.0 dB) pass.
+
+**After the mirror redraw and the C2 trim.** `make budget` on commit 05b361d, whose circuit is that of commit f447fcd; its model's cell had the high-passed cube taken out, so the fourth column of the first table gives the cells without the cube, and the fifth the cells of the model bench on commit f447fcd, with the cube, evaluated on the same recorded voltages by a scratch script with the code of that commit (not run at ss, 1.62 V, 85 C, where that model bench has no block runs). THD at 1 MHz, 300 mVpp, in dB:
+
+| Condition | Transistors H2, H3, THD | Sum of the budget H2, H3, THD | Model's cells without the cube (THD) | Model's cells with the cube (THD) | Model filter (THD, model bench on f447fcd) |
+|---|---|---|---|---|---|
+| typical | -134.0, -93.0, -93.0 | -134.3, -93.0, -93.0 | -92.3 | -95.2 | -105.6 |
+| slow | -134.9, -78.0, -78.0 | -134.8, -78.0, -78.0 | -78.8 | -78.3 | -78.7 |
+| fast (1.98 V, 85 C) | -131.4, -91.6, -91.5 | -132.1, -91.6, -91.6 | -90.7 | -92.8 | -85.9 |
+| ss, 1.62 V, 85 C | -130.0, -68.8, -68.8 | -130.1, -68.8, -68.8 | -69.3 | not run | not run |
+
+The budget still closes within 0.1 dB on THD at every condition. Against the tables of commit 68c31f3 above, H2 at 1 MHz fell from -104 to -113 dBc to -130 to -135 dBc, which the mirror redraw explains, and H3 at typical moved from -90.9 to -93.0 dBc.
+
+Largest contributions to H3 at the output, in dBc, with the phase in degrees against the transistor H3:
+
+| Condition | gm1 output | gm2 output | gm3 output | gm4 output | gm3 input (node x) |
+|---|---|---|---|---|---|
+| typical | -84.9 (141) | -85.9 (-29) | -91.1 (-31) | -98.8 (56) | -104.8 (-167) |
+| slow | -78.4 (-53) | -82.0 (70) | -86.3 (31) | -96.2 (164) | -105.2 (-115) |
+| fast | -72.8 (-14) | -75.5 (154) | -93.3 (142) | -86.1 (-119) | -104.5 (78) |
+| ss, 1.62 V, 85 C | -91.6 (-30) | -72.3 (-13) | -85.0 (13) | -81.6 (55) | -103.7 (-100) |
+
+Third-harmonic differential residual at the output pins, transistors against the model's cell with the cube and without it, on the same port voltages, in nA and degrees:
+
+| Condition | gm1 | gm2 | gm3 | gm4 |
+|---|---|---|---|---|
+| typical | 0.733 (-44) / 0.717 (-43) / 0.034 (-170) | 0.651 (-34) / 0.624 (-41) / 0.194 (73) | 1.435 (56) / 1.348 (52) / 1.534 (82) | 0.592 (-38) / 0.593 (-43) / 0.197 (83) |
+| slow | 1.757 (70) / 1.775 (69) / 2.226 (92) | 1.169 (13) / 0.999 (15) / 1.046 (65) | 2.941 (68) / 2.890 (67) / 3.221 (83) | 0.940 (21) / 0.809 (24) / 1.048 (78) |
+| fast | 2.263 (-81) / 2.217 (-81) / 1.763 (-92) | 1.665 (-93) / 1.719 (-95) / 1.257 (-109) | 0.725 (-14) / 0.832 (-22) / 0.322 (19) | 1.668 (-95) / 1.718 (-95) / 1.258 (-110) |
+| ss, 1.62 V, 85 C | 0.234 (80) / not run / 0.632 (101) | 2.141 (-83) / not run / 1.615 (-93) | 1.311 (37) / not run / 1.332 (54) | 1.924 (-101) / not run / 1.492 (-116) |
+
+With the cube the cells follow the transistors within 15% and 8 degrees at typical, slow and fast, and the budget with them lands 2.2, 0.3 and 1.3 dB from the transistor THD. The model's own filter misses by 12.6, 0.7 and 5.6 dB, so what the model does not carry sits in its node voltages and the near cancellation of gm1 against gm2 (section Python model), not in its cells. At ss, 1.62 V, 85 C gm2 sets the THD, and the cells without the cube are 22 to 25% low on gm2 and gm4 and 2.7 times high on gm1, whose contribution is small there.
+
+The floor test fails at all four conditions now, on 11 to 18 residuals each, every one of them at -197 dBc or below at the output (common-mode residuals of a few fA at 3f, cmc-pin residuals, and the 2f differential input residual of the node x CMFB, 1.3 fA). Every residual above -197 dBc falls by at least 35.1, 37.0, 26.9 and 20.5 dB at typical, slow, fast and ss, 1.62 V, 85 C; the two under 30 dB are that same CMFB residual at -197.9 and -197.2 dBc. `make budget` exits non-zero at all four conditions for this reason, as the bench is written to.
