@@ -307,11 +307,12 @@ stands in ``signoff/pending`` with its figure.
        recorded current less its own small-signal admittance at the same
        operating point times its recorded pin voltages, through the
        linearised filter, and sums the parts as complex numbers. The probed
-       decks run at reltol 1e-8. The floor test at 3 mVpp passes at typical
-       and ss, 1.62 V, 85 C; at slow and fast it fails on cmc-pin residuals
-       of 10 to 20 fA that sit 200 dB below the fundamental, so
-       ``make budget`` exits non-zero there (design notes, Harmonic
-       budget).
+       decks run at reltol 1e-8, and the budget closes within 0.1 dB at all
+       four conditions. The floor test at 3 mVpp fails at all four on the
+       final circuit, on residuals of a few fA that sit at -197 dBc or
+       below at the output, so ``make budget`` exits non-zero; every
+       residual above -197 dBc falls by at least 33 dB (design notes,
+       Harmonic budget).
      - ``make budget``
    * - R28
      - A probe at the CMFB output records gate current that never reaches

@@ -753,4 +753,4 @@ Third-harmonic differential residual at the output pins, transistors against the
 
 With the cube the cells follow the transistors within 15% and 8 degrees at typical, slow and fast, and the budget with them lands 2.2, 0.3 and 1.3 dB from the transistor THD. The model's own filter misses by 12.6, 0.7 and 5.6 dB, so what the model does not carry sits in its node voltages and the near cancellation of gm1 against gm2 (section Python model), not in its cells. At ss, 1.62 V, 85 C gm2 sets the THD, and the cells without the cube are 22 to 25% low on gm2 and gm4 and 2.7 times high on gm1, whose contribution is small there.
 
-The floor test fails at all four conditions now, on 11 to 18 residuals each, every one of them at -197 dBc or below at the output (common-mode residuals of a few fA at 3f, cmc-pin residuals, and the 2f differential input residual of the node x CMFB, 1.3 fA). Every residual above -197 dBc falls by at least 35.1, 37.0, 26.9 and 20.5 dB at typical, slow, fast and ss, 1.62 V, 85 C; the two under 30 dB are that same CMFB residual at -197.9 and -197.2 dBc. `make budget` exits non-zero at all four conditions for this reason, as the bench is written to.
+The floor test fails at all four conditions now, on 11 to 18 residuals each, every one of them at -197 dBc or below at the output (common-mode residuals of a few fA at 3f, cmc-pin residuals, and the 2f differential input residual of the node x CMFB, 1.3 fA). Every residual above -197 dBc falls by at least 35.1, 37.0, 39.0 and 33.4 dB at typical, slow, fast and ss, 1.62 V, 85 C; the CMFB residual at -197.9 and -197.2 dBc falls by only 26.9 and 20.5 dB at fast and ss, 1.62 V, 85 C. `make budget` exits non-zero at all four conditions for this reason, as the bench is written to.
