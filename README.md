@@ -17,35 +17,41 @@ Nevlin is a hard macro for the analog front end of a disk and optical-storage re
 
 ## Results
 
-Every filter figure below simulates the four transconductors from their extracted layout (capacitance only), with the bias block, the two CMFBs and the biquad level as hand-written schematic netlists; the Netlist column says so for each row. The figures come from the runs that `make sheet` makes, on commit 5fffb9f: one `signoff sim signoff/nevlin.toml BENCH --corner CORNER -j 2` run for each bench at each corner its rows are judged at, here started as the same commands in three parallel lists, with the Monte Carlo run `signoff sim signoff/nevlin.toml mc --corner slow -j 2` made once beforehand, and the table printed by `scripts/sheet_table.py` from their folders. The sign-off run of CI read the same offset sigma and yield. They are not a sign-off run; the sign-off is `signoff run`, which CI runs. Typical is tt, 1.8 V, 27 C; the worst column covers typical, slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low), and for the rows marked "0 and 85 C" each corner at both temperature ends.
+Every filter figure below simulates the four transconductors from their extracted layout (capacitance only), with the bias block, the two CMFBs and the biquad level as hand-written schematic netlists; the Netlist column says so for each row. The figures come from the runs of `make sheet` on commit f447fcd: one `signoff sim signoff/nevlin.toml BENCH --corner CORNER -j 2` run for each bench at each corner its rows are judged at, the first seven by the target's own loop and the rest started as the same commands in three parallel lists, and the table printed by `scripts/sheet_table.py` from their folders. They are not a sign-off run; the sign-off is `signoff run`, which CI runs. Typical is tt, 1.8 V, 27 C; the worst column covers typical, slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low), and for the rows marked "0 and 85 C" each corner at both temperature ends.
 
 | Row | Limit | Typical | Worst (where) | Netlist |
 |---|---|---|---|---|
-| Gm deviation over +-300 mV | at most 1.5% | 0.10% (Gm 90.0 uS) | 0.77% (fast) | extracted transconductor |
-| THD, 1 MHz, 300 mVpp differential | at most -50 dB (stretch -58 dB at typical) | -90.8 dB | -77.9 dB (slow) | extracted transconductors |
-| THD of a 3 mVpp input below the full-swing figure | at least 30 dB | 60.1 dB | 53.6 dB (fast) | extracted transconductors |
-| Q | 1.216 to 1.428 | 1.352 | 1.398 (fast) | extracted transconductors |
-| Q at 0 and 85 C | 1.216 to 1.428 | 1.337 to 1.357 | 1.252 (slow, 85 C), 1.398 (fast, 0 C) | extracted transconductors |
+| Gm deviation over +-300 mV | at most 1.5% | 0.11% (Gm 90.0 uS) | 0.79% (fast) | extracted transconductor |
+| THD, 1 MHz, 300 mVpp differential | at most -50 dB (stretch -58 dB at typical) | -93.0 dB | -78.0 dB (slow) | extracted transconductors |
+| THD, 1 MHz, 300 mVpp, at 0 and 85 C | at most -50 dB | -89.6 dB (0 C), -98.8 dB (85 C) | -68.8 dB (slow, 85 C) | extracted transconductors |
+| THD of a 3 mVpp input below the full-swing figure | at least 30 dB | 71.5 dB | 70.8 dB (fast) | extracted transconductors |
+| Q | 1.216 to 1.428 | 1.345 | 1.407 (fast) | extracted transconductors |
+| Q at 0 and 85 C | 1.216 to 1.428 | 1.340 to 1.343 | 1.250 (slow, 85 C), 1.407 (fast, 85 C) | extracted transconductors |
 | DC gain | -0.5 to 0.5 dB | -0.10 dB | -0.17 dB (slow) | extracted transconductors |
-| DC gain at 0 and 85 C | -0.5 to 0.5 dB | | -0.29 dB (slow, 85 C) | extracted transconductors |
-| Pole frequency at vtun 0.10 V | 61.11 to 64.89 Mrad/s, typical only | 63.24 Mrad/s | | extracted transconductors |
-| Pole at vtun 0.16 V, reachable | at least 63.0 Mrad/s | 101.1 Mrad/s | 84.1 (fast); 66.8 (slow, 85 C) | extracted transconductors |
-| Pole at vtun 0.07 V, reachable | at most 63.0 Mrad/s | 44.7 Mrad/s | 46.7 (slow); 58.5 (fast, 0 C) | extracted transconductors |
+| DC gain at 0 and 85 C | -0.5 to 0.5 dB | | -0.28 dB (slow, 85 C) | extracted transconductors |
+| Pole frequency at vtun 0.10 V | 61.11 to 64.89 Mrad/s, typical only | 63.80 Mrad/s | | extracted transconductors |
+| Pole at vtun 0.16 V, reachable | at least 63.0 Mrad/s | 102.1 Mrad/s | 84.5 (fast); 67.6 (slow, 85 C) | extracted transconductors |
+| Pole at vtun 0.07 V, reachable | at most 63.0 Mrad/s | 45.1 Mrad/s | 47.2 (slow); 58.9 (fast, 0 C) | extracted transconductors |
 | Wake-up | at most 2 us | 0.87 us | 0.90 us (fast) | extracted transconductors |
-| Final output and common mode after wake-up and power-up | within 10 mV of +150 mV and of vcm | -1.7, +3.0 mV | -2.9 mV (slow), +4.4 mV (fast) | extracted transconductors |
-| Settling after a 1 us supply ramp | at most 5 us | 0.48 us | 0.52 us (slow) | extracted transconductors |
-| CMFB phase margin, lower loop | at least 60 deg | 65.4 deg | 64.2 deg (slow); 62.2 deg (fast, 0 C) | extracted transconductors |
-| Peaking, vtun to regulated drain | at most 1 dB | 0.12 dB | 0.12 dB (typical) | extracted transconductors |
-| Output common mode at vtun 0.07 and 0.16 V | within 10 mV of vcm | +3.8, +0.7 mV | +3.8 mV (typical) | extracted transconductors |
-| Monte Carlo yield, 50 seeds | at least 0.94, slow only | | 0.98 (slow) | extracted transconductors |
-| Output offset sigma, 50 seeds | at most 4 mV, slow only | | 4.22 mV (slow), missed | extracted transconductors |
-| Active supply current | at most 1.8 mA, typical only | 1.407 mA | | extracted transconductors |
-| Power-down current, vdd pin | at most 2 uA, fast only | | 4.6 nA (fast) | extracted transconductors |
-| Tuning up, stretch | at least 1.25 | 1.61 | 1.34 (fast) | extracted transconductors |
-| Tuning down, stretch | at most 0.75 | 0.71 | 0.74 (slow) | extracted transconductors |
-| Model THD against transistors, 1 MHz, 300 mVpp | at most 3 dB | 5.2 dB (model -96.0, transistors -90.8 dB) | 5.3 dB (slow), missed | extracted transconductors |
+| Final output and common mode after wake-up and power-up | within 10 mV of +150 mV and of vcm | -1.7, +3.0 mV | -2.9 mV (slow), +4.7 mV (fast) | extracted transconductors |
+| Settling after a 1 us supply ramp | at most 5 us | 0.45 us | 0.52 us (slow) | extracted transconductors |
+| CMFB phase margin, lower loop | at least 60 deg | 65.8 deg | 64.6 deg (slow); 62.5 deg (fast, 0 C) | extracted transconductors |
+| CMFB gain margin, lower loop | at least 10 dB | 3.7 dB | 3.5 dB (fast); 2.9 dB (fast, 0 C), missed | extracted transconductors |
+| Peaking, vtun to regulated drain | at most 1 dB | 0.11 dB | 0.11 dB (typical) | extracted transconductors |
+| Output common mode at vtun 0.07 and 0.16 V | within 10 mV of vcm | +3.9, +0.7 mV | +3.9 mV (typical) | extracted transconductors |
+| Monte Carlo yield, 50 seeds | at least 0.94, slow only | | 0.94 (slow) | extracted transconductors |
+| Output offset sigma, 50 seeds | at most 4 mV, slow only | | 5.02 mV (slow), missed | extracted transconductors |
+| Active supply current | at most 1.8 mA, typical only | 1.404 mA | | extracted transconductors |
+| Power-down current, vdd pin | at most 2 uA, fast only | | 3.7 nA (fast) | extracted transconductors |
+| Tuning up, stretch | at least 1.25 | 1.62 | 1.34 (fast) | extracted transconductors |
+| Tuning down, stretch | at most 0.75 | 0.72 | 0.7496 (slow) | extracted transconductors |
+| Model THD against transistors, 1 MHz, 300 mVpp | at most 3 dB | 12.6 dB (model -105.6, transistors -93.0 dB) | 12.6 dB (typical), missed | extracted transconductors |
 
-The Gm phase at 10.03 MHz is -1.00 degrees at typical, -0.78 at slow and -1.46 at fast (`gm_sweep`); the Q spread above absorbs it through C2/C1. The offset sigma misses the plan's budget by 5.5% after the attempts recorded in `doc/design_notes.md` (section Offset with the sensing start-up), and stands in `signoff/pending`. So does the model's THD agreement: the Python model built from block simulations (`nevlin/model.py`, bench `model`) gives the pole and Q within 0.8% and 0.4% but its THD at 1 MHz 4.1 to 5.3 dB from the transistors, after the four attempts recorded in the design notes (section Python model), from `signoff sim signoff/nevlin.toml model --corner typical,slow,fast` on commit 97a77cc. The datasheet (`doc/datasheet.md`) gives every figure with its run. The lower CMFB loop kept only 2.3 to 4.5 dB of gain margin at the resonance of the replica loads and the cmc follower over the corners on the schematic (`cmfb_loop`, design notes, section Offset with the sensing start-up); no row judges it, and it was not read on the drawn transconductor. `make crossings` and `make retune` carry the same rows to the crossings of supply, temperature and passives that the three corners do not reach; their tables are in the design notes (section Crossings and retuning on the drawn transconductor).
+The Gm phase at 10.03 MHz is -1.12 degrees at typical, -0.84 at slow and -1.74 at fast (`gm_sweep`); the Q spread above absorbs it through C2/C1. The model row comes from the model bench on commit f447fcd (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3`), which reads 12.6, 0.7 and 5.6 dB at typical, slow and fast. Tuning down at slow meets its stretch limit by 0.0004.
+
+Beside the rows, the thd bench prints the headroom of the output cells' PMOS loads: the source-drain voltage above saturation at the highest instantaneous output of the full-swing run, 475 mV at typical and 201 mV at ss, 1.62 V, 85 C, where THD is -68.8 dB. A supply sweep at ss, 85 C gives about 11 dB of THD for each 100 mV of that margin (design notes, Load headroom at the low supply). The wake bench prints the largest differential output after power-down is released with +150 mV held at the input: 476, 467 and 478 mV at typical, slow and fast, about 3.2 times the final value, because node x winds up while the second integrator is still off (design notes, Wake-up overshoot). At 5 MHz and 300 mVpp the second harmonic of the filter is -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trim, design notes, Layout).
+
+These items stand in `signoff/pending`, each with its reason, and CI prints the list: the output offset sigma; the model's THD agreement, after three attempts on the final circuit and a harmonic budget of the filter's own run that adds up to the transistor THD within 0.1 dB at typical, slow, fast and ss, 1.62 V, 85 C (design notes, sections Python model and Harmonic budget); the two CMFB gain-margin rows; the bench of the CMFB's local loop, which is not built; and the planted halved ptail mirror, which is caught by less than twice the row's margin at slow. The datasheet (`doc/datasheet.md`) gives every figure with its run. `make crossings` carries the same rows to the crossings of supply, temperature and passives that the three corners do not reach (on commit 05b361d, whose circuit is that of f447fcd); only pole_frequency, which the tuning loop restores, and the CMFB gain margin miss there (datasheet, Performance).
 
 ![Filter response](doc/ac_response.png)
 
@@ -128,7 +134,7 @@ With the fitted theta of the first circuit (0.210 /V at vtun 0.11 V and a single
 
 `layout/nevlin_ota.py` draws one transconductor with the klayout module. It reads each device's nets, W and L from `spice/nevlin_ota.spice` and places it by its instance name, so a size changed in the netlist is drawn at the next `make layout`; a device with no place, a size it cannot read, a port that reaches no device or a missing file stops it with an error. The p and n halves are mirror images about one vertical axis: each p device and its n partner form a common centroid across the axis (ABBA on the left, BAAB on the right), and each p net runs on the same track heights as its partner, with the same neighbours. Only a 1.7 um met3 bridge and a 0.34 um jog at the axis are not mirrored. The cell is 159.0 x 121.6 um (19329 um2). `make symmetry`, which CI runs after the sign-off runs, finds all 76 paired capacitances of the extraction within 1 fF or 2%, the largest difference being 0.12 fF (design notes, Layout).
 
-`signoff run signoff/nevlin_ota.toml --only drc,lvs` on commit 5fffb9f passes Magic DRC with the full rules and the kit's KLayout deck, and netgen LVS matches 52 devices; density and antenna rules are not run. On the extracted netlist (capacitance only) the Gm deviation is 0.10, 0.31 and 0.77% with Gm 90.0, 101.8 and 70.7 uS at typical, slow and fast, and the Gm phase at 10.03 MHz is -1.00, -0.78 and -1.46 degrees (`signoff sim signoff/nevlin_ota.toml gm_sweep --corner CORNER`). Every filter bench simulates the four transconductors from this extraction; the bias block, the CMFBs and the biquad level stay schematic. The planted layout fault (`tests/faults/crossed_centroid_drains.patch`) exchanges the drains of the second finger in every ABBA-ordered pair of the layout script and is caught by LVS; the circuit fault (`tests/faults/swapped_replica_inputs.patch`) swaps the inputs of the bias block's replica amplifier and fails the regulation peaking row. The second circuit fault (`tests/faults/halved_ptail_mirror.patch`) draws the bias block's ptail diodes at twice their width, which leaves every ptail copy about half its current and raises Q to 1.529 at typical and 1.623 at fast, so it fails the q_factor row (design notes, section Planted circuit faults).
+The sign-off run of `signoff/nevlin_ota.toml` in CI runs Magic DRC with the full rules and the kit's KLayout deck and netgen LVS on the drawn cell; density and antenna rules are not run. On the extracted netlist (capacitance only) the Gm deviation is 0.11, 0.31 and 0.79% with Gm 90.0, 101.7 and 70.6 uS at typical, slow and fast, and the Gm phase at 10.03 MHz is -1.12, -0.84 and -1.74 degrees (`gm_sweep` in `make sheet` on commit f447fcd). Every filter bench simulates the four transconductors from this extraction; the bias block, the CMFBs and the biquad level stay schematic. The planted layout fault (`tests/faults/crossed_centroid_drains.patch`) crosses the drains of the second finger pair of every ABBA sequence on the left half of the layout script and is caught by LVS; the circuit fault (`tests/faults/swapped_replica_inputs.patch`) swaps the inputs of the bias block's replica amplifier and fails the regulation peaking row. The second circuit fault (`tests/faults/halved_ptail_mirror.patch`) draws the bias block's ptail diodes at twice their width, which leaves every ptail copy about half its current and raises Q to 1.537 at typical, 1.447 at slow and 1.671 at fast, so it fails the q_factor row; at slow that is only 1.1 times the row's margin, which stands in `signoff/pending` (design notes, section Planted circuit faults).
 
 ## Documents
 

@@ -50,23 +50,23 @@ The first three rows are the sign-off corners. The others are the crossings that
 
 ## Runs
 
-Every figure below names the run that made it. Most come from these three runs.
+Every figure below names the run that made it. Most come from these runs.
 
 | Run | What it ran |
 |---|---|
-| `make sheet` on commit dcdedd2 | `signoff sim signoff/nevlin.toml BENCH --corner CORNER -j 2` for every filter bench at typical, slow and fast (with the temperature ends of the rows that ask for them), `idd` at typical and fast, and `mc` at slow, one run after another as the target's loop makes them |
-| `make crossings` on commit 5fffb9f | `gm_sweep`, `ac`, `wake`, `cmfb_loop` and `reg_loop` at the seven crossings, as recorded in the Design notes (section Crossings and retuning on the drawn transconductor) |
-| `make retune` on commit 5fffb9f | the vtun that restores 63.0 Mrad/s at the nine conditions of the retune table below, with `gm_sweep` and `thd` there, as recorded in the same section |
+| `make sheet` on commit f447fcd | `signoff sim signoff/nevlin.toml BENCH --corner CORNER -j 2` for every filter bench at typical, slow and fast (with the temperature ends of the rows that ask for them), `idd` at typical and fast, and `mc` at slow; the first seven runs by the target's own loop, the rest as the same commands in three parallel lists |
+| `make crossings` on commit 05b361d | `gm_sweep`, `ac`, `wake`, `cmfb_loop` and `reg_loop` at the seven crossings, with the temperature ends of the rows that ask for them |
+| `make retune` on commit 5fffb9f | the vtun that restores 63.0 Mrad/s at the nine conditions of the retune table below, with `gm_sweep` and `thd` there, as recorded in the Design notes (section Crossings and retuning on the drawn transconductor) |
 
-The circuit netlists, benches, post scripts and layout script are identical on the two commits, so the runs describe the same circuit. In every filter run the four transconductors are simulated from their extracted layout (capacitance only), while the bias block, the two CMFBs and the biquad level are schematic netlists. The table calls this source "extracted transconductors". The `gm_sweep` bench simulates one extracted transconductor with the schematic bias block.
+The circuit netlists, benches, post scripts and layout script are identical on commits f447fcd and 05b361d, which differ only in the Python model. `make retune` was not run again after the mirror redraw of the transconductor, the removal of its unused port and the C2 trim, so its table describes the circuit before them. In every filter run the four transconductors are simulated from their extracted layout (capacitance only), while the bias block, the two CMFBs and the biquad level are schematic netlists. The table calls this source "extracted transconductors". The `gm_sweep` bench simulates one extracted transconductor with the schematic bias block.
 
 ## Tuning
 
-You set the pole frequency with vtun, because Gm is proportional to the regulated drain voltage. At vtun 0.10 V the pole is 63.24 Mrad/s at typical, but it moves from 42.5 to 82.8 Mrad/s over the corners and crossings, so your system's tuning loop must set vtun. The range of 0.07 to 0.16 V reaches 63.0 Mrad/s at every condition where `tune` or `make retune` ran.
+You set the pole frequency with vtun, because Gm is proportional to the regulated drain voltage. At vtun 0.10 V the pole is 63.80 Mrad/s at typical, but it moves from 42.8 to 83.5 Mrad/s over the corners and crossings, so your system's tuning loop must set vtun. The range of 0.07 to 0.16 V reaches 63.0 Mrad/s at every condition where `tune` or `make retune` ran.
 
 ![Pole frequency against vtun](pole_vtun.png)
 
-The curves join the pole at 0.07 V and 0.16 V (`tune`) and at 0.10 V (`ac`), the three points that each run prints, from `make sheet` on commit dcdedd2. The vtun that restores 63.0 Mrad/s within 0.2% is given below (`make retune` on commit 5fffb9f, extracted transconductors), with the Gm deviation and the THD at 1 MHz and 300 mVpp at that vtun.
+The curves join the pole at 0.07 V and 0.16 V (`tune`) and at 0.10 V (`ac`), the three points that each run prints, from `make sheet` on commit f447fcd. The vtun that restores 63.0 Mrad/s within 0.2% is given below (`make retune` on commit 5fffb9f, extracted transconductors, before the mirror redraw and the C2 trim), with the Gm deviation and the THD at 1 MHz and 300 mVpp at that vtun.
 
 | Condition | vtun (V) | Pole (Mrad/s) | Gm deviation (%) | THD (dB) |
 |---|---|---|---|---|
@@ -88,40 +88,45 @@ Min and Max are taken over every condition in which the figure was run, and the 
 
 | Figure | Min | Typical | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Gm at zero input (uS) | 64.9 (slow at 85 C) | 90.0 | 109.1 (fast at 0 C) | | extracted transconductor | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
-| Gm deviation over +-300 mV differential DC (%) | 0.10 (typical) | 0.10 | 0.77 (fast) | at most 1.5 | extracted transconductor | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
-| Gm phase at 10.03 MHz (deg) | -1.51 (fast at 1.62 V) | -1.00 | -0.73 (slow at 1.98 V) | | extracted transconductor | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
-| Pole frequency at vtun 0.10 V (Mrad/s) | 42.5 (slow at 85 C) | 63.24 | 82.8 (fast at 0 C) | 61.11 to 64.89 at typical only | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
-| Q | 1.252 (slow at 85 C) | 1.352 | 1.398 (fast at 0 C) | 1.216 to 1.428 | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
-| DC gain (dB) | -0.29 (slow at 85 C) | -0.10 | -0.06 (fast at 0 C) | -0.5 to 0.5 | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
-| THD at 1 MHz, 300 mVpp, vtun 0.10 V (dB) | -91.1 (fast) | -90.8 | -77.9 (slow) | at most -50, stretch -58 at typical | extracted transconductors | `make sheet` on dcdedd2 |
+| Gm at zero input (uS) | 64.8 (slow at 85 C) | 90.0 | 109.1 (fast at 0 C) | | extracted transconductor | `make sheet` on f447fcd, `make crossings` on 05b361d |
+| Gm deviation over +-300 mV differential DC (%) | 0.11 (typical) | 0.11 | 0.79 (fast) | at most 1.5 | extracted transconductor | `make sheet` on f447fcd, `make crossings` on 05b361d |
+| Gm phase at 10.03 MHz (deg) | -1.80 (fast at 1.62 V) | -1.12 | -0.79 (slow at 1.98 V) | | extracted transconductor | `make sheet` on f447fcd, `make crossings` on 05b361d |
+| Pole frequency at vtun 0.10 V (Mrad/s) | 42.8 (slow at 1.98 V and 85 C) | 63.80 | 83.5 (fast at 1.62 V and 0 C) | 61.11 to 64.89 at typical only | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
+| Q | 1.250 (slow at 85 C) | 1.345 | 1.407 (fast) | 1.216 to 1.428 | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
+| DC gain (dB) | -0.28 (slow at 85 C) | -0.10 | -0.05 (fast at 0 C) | -0.5 to 0.5 | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
+| THD at 1 MHz, 300 mVpp, vtun 0.10 V (dB) | -98.8 (typical at 85 C) | -93.0 | -68.8 (slow at 85 C) | at most -50, stretch -58 at typical | extracted transconductors | `make sheet` on f447fcd |
 | THD at 1 MHz, 300 mVpp, retuned vtun (dB) | -99.6 (fast, passives high) | -90.7 | -65.7 (slow at 85 C) | at most -50 | extracted transconductors | `make retune` on 5fffb9f |
-| THD of a 3 mVpp input below the 300 mVpp figure (dB) | 53.6 (fast) | 60.1 | 74.1 (slow) | at least 30 | extracted transconductors | `make sheet` on dcdedd2 |
-| Pole frequency at vtun 0.16 V (Mrad/s) | 66.8 (slow at 85 C) | 101.1 | 132.7 (fast at 0 C) | at least 63.0 | extracted transconductors | `make sheet` on dcdedd2 |
-| Pole frequency at vtun 0.07 V (Mrad/s) | 31.3 (slow at 85 C) | 44.7 | 58.5 (fast at 0 C) | at most 63.0 | extracted transconductors | `make sheet` on dcdedd2 |
-| Tuning up, pole at 0.16 V over 63.0 Mrad/s | 1.06 (slow at 85 C) | 1.61 | 2.11 (fast at 0 C) | stretch, at least 1.25 at the three corners (least 1.33, fast) | extracted transconductors | `make sheet` on dcdedd2 |
-| Tuning down, pole at 0.07 V over 63.0 Mrad/s | 0.50 (slow at 85 C) | 0.71 | 0.93 (fast at 0 C) | stretch, at most 0.75 at the three corners (greatest 0.74, slow) | extracted transconductors | `make sheet` on dcdedd2 |
-| Output common mode at vtun 0.07 V, against vcm (mV) | -5.5 (slow at 85 C) | +3.8 | +3.9 (fast at 0 C) | -10 to 10 | extracted transconductors | `make sheet` on dcdedd2 |
-| Output common mode at vtun 0.16 V, against vcm (mV) | -1.1 (slow) | +0.7 | +3.3 (fast) | -10 to 10 | extracted transconductors | `make sheet` on dcdedd2 |
-| Wake-up time (us) | 0.80 (slow at 1.98 V) | 0.87 | 0.97 (fast, passives high, 1.62 V) | at most 2 | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
-| Final output after wake-up, against +150 mV (mV) | -4.9 (slow at 85 C) | -1.7 | -1.1 (fast at 0 C) | -10 to 10 | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
-| Final common mode after wake-up, against vcm (mV) | +0.7 (slow) | +3.0 | +4.4 (fast) | -10 to 10 | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
-| Settling after a 1 us supply ramp (us) | 0.41 (fast) | 0.48 | 0.52 (slow) | at most 5 | extracted transconductors | `make sheet` on dcdedd2 |
-| Final output after the supply ramp, against +150 mV (mV) | -2.9 (slow) | -1.7 | -1.4 (fast) | -10 to 10 | extracted transconductors | `make sheet` on dcdedd2 |
-| Final common mode after the supply ramp, against vcm (mV) | +0.7 (slow) | +3.0 | +4.4 (fast) | -10 to 10 | extracted transconductors | `make sheet` on dcdedd2 |
-| CMFB phase margin, node x loop (deg) | 60.9 (fast at 1.62 V and 0 C) | 65.4 | 69.1 (slow at 85 C) | at least 60 | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
-| CMFB phase margin, output loop (deg) | 92.7 (fast at 0 C) | 93.7 | 94.0 (fast) | | extracted transconductors | `make sheet` on dcdedd2 |
-| Peaking from vtun to the regulated drain (dB) | 0.00 (four crossings) | 0.12 | 0.27 (slow, passives low) | at most 1 | extracted transconductors | `make sheet` on dcdedd2, `make crossings` on 5fffb9f |
-| Active supply current (mA) | 1.307 (fast) | 1.407 | 1.407 (typical) | at most 1.8 at typical | extracted transconductors | `make sheet` on dcdedd2 |
-| Power-down current, vdd pin (nA) | 3.6 (typical) | 3.6 | 4.6 (fast) | at most 2000 (2 uA) at fast | extracted transconductors | `make sheet` on dcdedd2 |
+| THD of a 3 mVpp input below the 300 mVpp figure (dB) | 61.8 (typical at 85 C) | 71.5 | 80.1 (slow at 85 C) | at least 30 | extracted transconductors | `make sheet` on f447fcd |
+| Headroom of the output cells' loads at the top of the 300 mVpp swing (mV) | 201 (slow at 85 C) | 475 | 722 (fast at 0 C) | | extracted transconductors | `make sheet` on f447fcd |
+| Pole frequency at vtun 0.16 V (Mrad/s) | 67.6 (slow at 85 C) | 102.1 | 133.8 (fast at 0 C) | at least 63.0 | extracted transconductors | `make sheet` on f447fcd |
+| Pole frequency at vtun 0.07 V (Mrad/s) | 31.5 (slow at 85 C) | 45.1 | 58.9 (fast at 0 C) | at most 63.0 | extracted transconductors | `make sheet` on f447fcd |
+| Tuning up, pole at 0.16 V over 63.0 Mrad/s | 1.07 (slow at 85 C) | 1.62 | 2.12 (fast at 0 C) | stretch, at least 1.25 at the three corners (least 1.34, fast) | extracted transconductors | `make sheet` on f447fcd |
+| Tuning down, pole at 0.07 V over 63.0 Mrad/s | 0.50 (slow at 85 C) | 0.72 | 0.94 (fast at 0 C) | stretch, at most 0.75 at the three corners (greatest 0.7496, slow) | extracted transconductors | `make sheet` on f447fcd |
+| Output common mode at vtun 0.07 V, against vcm (mV) | -4.8 (slow at 85 C) | +3.9 | +4.0 (fast at 0 C) | -10 to 10 | extracted transconductors | `make sheet` on f447fcd |
+| Output common mode at vtun 0.16 V, against vcm (mV) | -1.1 (slow) | +0.7 | +3.4 (fast) | -10 to 10 | extracted transconductors | `make sheet` on f447fcd |
+| Wake-up time (us) | 0.79 (slow at 1.98 V) | 0.87 | 0.96 (fast, passives high, 1.62 V) | at most 2 | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
+| Largest differential output after wake-up (mV) | 410 (fast at 0 C) | 476 | 493 (slow at 1.98 V) | | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
+| Final output after wake-up, against +150 mV (mV) | -4.9 (slow at 85 C) | -1.7 | -1.1 (fast at 0 C) | -10 to 10 | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
+| Final common mode after wake-up, against vcm (mV) | +0.7 (slow) | +3.0 | +4.7 (fast) | -10 to 10 | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
+| Settling after a 1 us supply ramp (us) | 0.41 (fast) | 0.45 | 0.52 (slow) | at most 5 | extracted transconductors | `make sheet` on f447fcd |
+| Largest differential output after the supply ramp (mV) | 464 (slow) | 475 | 478 (fast) | | extracted transconductors | `make sheet` on f447fcd |
+| Final output after the supply ramp, against +150 mV (mV) | -2.9 (slow) | -1.7 | -1.4 (fast) | -10 to 10 | extracted transconductors | `make sheet` on f447fcd |
+| Final common mode after the supply ramp, against vcm (mV) | +0.7 (slow) | +3.0 | +4.7 (fast) | -10 to 10 | extracted transconductors | `make sheet` on f447fcd |
+| CMFB phase margin, node x loop (deg) | 61.2 (fast at 1.62 V and 0 C) | 65.8 | 69.6 (slow at 85 C) | at least 60 | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
+| CMFB gain margin, node x loop (dB) | 2.9 (fast at 0 C) | 3.7 | 5.4 (fast, passives high, 1.62 V and 0 C) | at least 10, missed | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
+| CMFB phase margin, output loop (deg) | 92.3 (fast at 1.62 V and 0 C) | 94.0 | 94.7 (fast, passives high, 1.62 V) | | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
+| CMFB gain margin, output loop (dB) | 4.2 (fast at 0 C) | 5.6 | 7.2 (fast, passives high, 1.62 V) | | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
+| Peaking from vtun to the regulated drain (dB) | 0.00 (slow at 85 C) | 0.11 | 0.28 (slow, passives low) | at most 1 | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
+| Active supply current (mA) | 1.302 (fast) | 1.404 | 1.404 (typical) | at most 1.8 at typical | extracted transconductors | `make sheet` on f447fcd |
+| Power-down current, vdd pin (nA) | 3.4 (typical) | 3.4 | 3.7 (fast) | at most 2000 (2 uA) at fast | extracted transconductors | `make sheet` on f447fcd |
 
-The THD at the crossings was run only at the retuned vtun, and the supply current was not run at slow. The THD rows come from a transient of 8 periods after 1 us of settling, and the 3 mVpp row shows that the 300 mVpp figure stands well above the simulator's floor. The worst THD, -65.7 dB at slow and 85 C, comes from the PMOS loads running out of headroom at 1.62 V (Design notes, section Start-up, distortion and CMFB margin). The node x loop of the CMFB has only a few dB of gain margin at the resonance of its replica loads and cmc follower. On the schematic of the circuit of commit 522a59a, before the last trims, `signoff sim signoff/nevlin.toml cmfb_loop` read 2.3 to 4.5 dB over the corners and their temperature ends (Design notes, section Offset with the sensing start-up). The gain margin has not been read on the extracted transconductors.
+The THD at the crossings was run only at the retuned vtun and before the last changes, and the supply current was not run at slow. The THD rows come from a transient of 8 periods after 1 us of settling, and the 3 mVpp row shows that the 300 mVpp figure stands well above the simulator's floor. The worst THD, -68.8 dB at slow and 85 C, comes from the PMOS loads running short of headroom at 1.62 V: their margin above saturation at the top of the swing is 201 mV there, against 475 mV at typical, and THD falls by about 11 dB for each 100 mV of it (Design notes, section Load headroom at the low supply). Keep the swing at or below 300 mVpp where the supply can fall to 1.62 V at high temperature. The node x loop of the CMFB keeps its phase margin but only 2.9 to 5.4 dB of gain margin at the resonance of its replica loads and cmc follower, against the 10 dB that the project asks (Design notes, section CMFB loop margins). At 5 MHz and 300 mVpp the second harmonic is -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trim, Design notes, section Layout).
 
 ![Filter response](ac_response.png)
 
 ![Gm deviation](gm_deviation.png)
 
-Both curves are drawn by `make plots` from the `ac` and `gm_sweep` runs of `make sheet` on commit dcdedd2. The dotted lines of the Gm plot mark the 1.5% limit.
+Both curves are drawn by `make plots` from the `ac` and `gm_sweep` runs of `make sheet` on commit f447fcd. The dotted lines of the Gm plot mark the 1.5% limit.
 
 ## Untrimmed offset
 
@@ -139,11 +144,11 @@ The three failing samples miss on their offsets alone (+10.21, +10.98 and +13.22
 
 ## Power-down and wake-up
 
-When you assert pd, the bias block clamps nbias to vss and ptail to vdd, pulls vcm to vss and holds the steered loads off. Switches in each transconductor pull node x and both outputs to vss. The vdd pin then draws 3.6 nA at typical and 4.6 nA at fast (`idd` in `make sheet` on commit dcdedd2). The 10 uA into ibias keeps flowing into the reference diode, which lets ptail start the moment pd falls.
+When you assert pd, the bias block clamps nbias to vss and ptail to vdd, pulls vcm to vss and holds the steered loads off. Switches in each transconductor pull node x and both outputs to vss. The vdd pin then draws 3.4 nA at typical and 3.7 nA at fast (`idd` in `make sheet` on commit f447fcd). The 10 uA into ibias keeps flowing into the reference diode, which lets ptail start the moment pd falls.
 
 ![Wake-up](wake_up.png)
 
-The curves show the differential output and its common mode against vcm when pd falls at 0.2 us with +150 mV held at the input (`wake` in `make sheet` on commit dcdedd2). The dotted lines mark the end of the wake-up time, when the output stays within 1% of its final value and the common mode within 10 mV. The block wakes in 0.80 to 0.97 us over the corners and the crossings (`make crossings` on commit 5fffb9f). On the way the differential output swings to about +470 mV and down to -170 mV at typical, so your next stage must tolerate that excursion within the first microsecond after release. After a 1 us supply ramp with pd low, the block settles in 0.41 to 0.52 us (`powerup` in `make sheet` on commit dcdedd2).
+The curves show the differential output and its common mode against vcm when pd falls at 0.2 us with +150 mV held at the input (`wake` in `make sheet` on commit f447fcd). The dotted lines mark the end of the wake-up time, when the output stays within 1% of its final value and the common mode within 10 mV. The block wakes in 0.79 to 0.96 us over the corners and the crossings (`make crossings` on commit 05b361d). On the way the differential output swings to 476 mV at typical and to between 410 and 493 mV over the corners and crossings, about three times its final value, because node x winds up while the second integrator is still off (Design notes, section Wake-up overshoot). Your next stage must tolerate that excursion within the first microsecond after release. After a 1 us supply ramp with pd low, the block settles in 0.41 to 0.52 us and peaks at 464 to 478 mV (`powerup` in `make sheet` on commit f447fcd).
 
 ## Supply current
 
@@ -178,9 +183,12 @@ Both plots come from `make model` on commit 97a77cc, which runs the transistor f
 
 ## What is not met
 
-The pending list of the sign-off configuration holds these open items, each with its reason. A run that fails only on them ends in SIGNOFF OPEN.
+The pending list of the sign-off configuration (`signoff/pending`) holds these open items, each with its reason. A run that fails only on them ends in SIGNOFF OPEN.
 
 | Item | Reason |
 |---|---|
-| offset_sigma | The output offset sigma at slow is 4.22 mV on the extracted transconductors (5.23 mV on the schematic in attempt 9) against the 4 mV budget. Six attempts (4 to 9) did not close the gap. Larger regulation-amplifier inputs raise Q at fast and 0 C or cost regulation or CMFB margin, and a smaller steered share of the load cost CMFB margin (Design notes, section Offset with the sensing start-up). |
-| model_thd_agreement | The model's THD at 1 MHz and 300 mVpp misses the transistors by 5.2, 5.3 and 4.1 dB at typical, slow and fast against 3 dB after four recorded attempts, the best worst-corner figure being 4.7 dB. Every part of the model matches its own block run, but the filter's common-mode current into node x is about a quarter above what the block runs give, and at ss, 1.62 V, 85 C a static effect of the low supply is missing from the model (Design notes, section Python model). |
+| offset_sigma | The output offset sigma at slow is 5.02 mV over the 50 samples on the extracted transconductors (`mc` in `make sheet` on commit f447fcd) against the 4 mV budget. Six attempts (4 to 9) did not close the gap. Larger regulation-amplifier inputs raise Q at fast and 0 C or cost regulation or CMFB margin, and a smaller steered share of the load cost CMFB margin (Design notes, section Offset with the sensing start-up). |
+| model_thd_agreement | The model's THD at 1 MHz and 300 mVpp misses the transistors by 12.6, 0.7 and 5.6 dB at typical, slow and fast against 3 dB after three attempts on the final circuit; the best worst-corner figure was 5.7 dB. The harmonic budget of the filter's own run shows the model's cells within 15% of each transconductor's third-harmonic current on the transistors' voltages, so the miss lies in the model's own node voltages, where the distortion of gm1 and gm2 nearly cancels (Design notes, sections Python model and Harmonic budget). |
+| cmfb_gain_margin, cmfb_gain_margin_temperature_ends | The node x CMFB loop keeps 3.5 to 4.9 dB of gain margin at the three corners and 2.9 dB at fast, 0 C against 10 dB, at the resonance of the replica loads and the cmc follower (Design notes, section CMFB loop margins). Its phase margin meets 60 degrees everywhere. |
+| cmfb_local_loop_rows | The replica and follower loop inside each CMFB has no bench in the project; a bench on an earlier structure read 5.9 to 12.1 degrees and 2.1 to 4.9 dB. |
+| halved_ptail_mirror_margin | The planted bias-block fault that halves the ptail mirror is caught, but at slow it moves Q by only 1.1 times the row's margin against the two times asked (Design notes, section Planted circuit faults). |
