@@ -196,10 +196,12 @@ drawn transconductor.
        a new draw of 50 samples fails the yield row.
      - Risks yield
      - Steered loads of twice the area at L=2 with a stronger cmc
-       follower (attempts 7 to 9 in the design notes). The sigma reads
-       4.22 mV with the drawn transconductor and 5.23 mV on the
-       schematic, so the 4 mV budget is still missed and the row stays in
-       ``signoff/pending``.
+       follower (attempts 7 to 9 in the design notes). The sigma read
+       4.22 mV with the first drawn transconductor and 5.23 mV on the
+       schematic, and reads 5.02 mV with a yield of 0.94, at its limit,
+       on the final circuit (``mc`` in ``make sheet`` on commit f447fcd),
+       so the 4 mV budget is still missed, the row stays in
+       ``signoff/pending`` and the risk to the yield row stands.
      - ``offset_sigma`` (sigma over the 50 samples of ``mc`` at slow)
    * - R20
      - Common centroid splits each triode device into narrow fingers, which
