@@ -140,7 +140,7 @@ The block has no offset trim. Its output offset was taken from 50 Monte Carlo sa
 | Samples with Gm deviation within 2% and offset below 10 mV | 47 of 50 (yield 0.94) | yield at least 0.94 |
 | Gm deviation of the transconductor over the samples (%) | 0.30 to 0.34 | |
 
-The three failing samples miss on their offsets alone (+10.21, +10.98 and +13.22 mV), and the yield meets its limit with no sample to spare. The same command on commit 5fffb9f, before the mirror redraw of the transconductor, the C2 trim and the removal of its unused port, read a sigma of 4.22 mV and a yield of 0.98 (Design notes, section Crossings and retuning on the drawn transconductor). Plan for an offset of up to about 15 mV at the output, or trim it in the next stage.
+The three failing samples miss on their offsets alone (+10.21, +10.98 and +13.22 mV), and the yield meets its limit with no sample to spare. The same command on commit 5fffb9f, before the mirror redraw of the transconductor, the C2 trim and the removal of its unused port, read a sigma of 4.22 mV and a yield of 0.98 (Design notes, section Crossings and retuning on the drawn transconductor). Another draw of the same circuit (`--seed 2`) read 4.42 mV with every sample passing, so the sigma lies near 4.7 mV (Design notes, section Offset with the sensing start-up). Plan for an offset of up to about 15 mV at the output, or trim it in the next stage.
 
 ## Power-down and wake-up
 

@@ -380,6 +380,8 @@ The Gm failures of attempt 7 were not isolated. The longer inputs need more gate
 
 At typical the pole is 63.42 Mrad/s. The pole at vtun 0.16 V is at least 66.2 Mrad/s (slow, 85 C) and at 0.07 V at most 59.4 Mrad/s (fast, 0 C). Wake-up takes 0.84, 0.78 and 0.89 us and power-up 0.46, 0.50 and 0.42 us at typical, slow and fast, with every final output and common mode within 7 mV. These figures ran on attempt 8, which differs only in xmr: Gm deviation 0.107, 0.309 and 0.781% (`gm_sweep`), THD at 1 MHz -87.0, -75.3 and -87.5 dB (`thd`) at typical, slow and fast, regulation peaking 0.01 dB at typical (`reg_loop`). The committed circuit draws 1.401 mA at typical (`idd`). The fast, 0 C margin stays under the 62 degrees aimed for, and the gain margin at the resonance is about half of what the landed CMFB had. `make layout` draws the larger steered loads in a cell of 156.8 x 122.2 um (150.4 x 122.2 um before), and `signoff run signoff/nevlin_ota.toml --only drc,lvs` passes DRC and LVS. The crossings and the Monte Carlo on the extracted transconductor had not been run at that point; they are in the last section.
 
+**The offset on the final circuit.** `mc` in `make sheet` on commit f447fcd, after the mirror redraw, the removal of the unused port and the C2 trim, reads an output offset sigma of 5.02 mV at slow, with three of the 50 samples over 10 mV (+10.21, +10.98 and +13.22 mV) and a yield of 0.94, at the row's limit. The circuit's DC path did not change, and another draw of the same circuit (`signoff sim signoff/nevlin.toml mc --corner slow -j 2 --seed 2`, in a clone of commit 05b361d, whose circuit is the same) reads 4.42 mV with every sample passing. The two draws together give 4.73 mV over 100 samples. So the move from the 4.22 mV of commit 5fffb9f is within the spread of a 50-sample estimate, and the sigma lies near 4.7 mV against the 4 mV budget. The row stays in `signoff/pending`, and the yield row passes on the locked draw with no sample to spare.
+
 ## Filter on the drawn transconductor
 
 Every filter bench now simulates the four transconductors from the extracted layout (capacitance only), while the bias block, the CMFBs and the biquad level stay schematic. The figures below come from `signoff sim signoff/nevlin.toml BENCH --corner CORNER` with nevlin_ota's layout key in place.
