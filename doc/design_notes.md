@@ -616,6 +616,35 @@ Attempt 1 is the model bench on commit f447fcd and attempt 2 the model bench on 
 
 What the model does not carry is therefore in its own filter, not in its cells. With cells that match the transistors on the transistors' voltages, the model's own node voltages give 12.6 dB less distortion at typical and 5.6 dB more at fast. At both corners the output contributions of gm1 and gm2 are nearly opposite in phase (about 170 degrees apart at typical, from -84.9 and -85.9 dBc), so the THD is the small difference of two larger terms and a few degrees in the model's phases move it by several dB. The largest known difference is the common-mode ripple at node x, which the model's input common-mode term carries into gm3 (1.57 of gm3's 1.53 nA at typical): the model gives about 0.41 mV where the transistors carry 0.59 mV, and its source is not found (section Harmonic budget). model_thd_agreement stays in `signoff/pending` with the committed model's 12.6, 0.7 and 5.6 dB and the best worst-corner figure, 5.7 dB from attempt 2.
 
+**THD against amplitude and frequency on the final circuit.** `make model` on commit b19d7fd (the committed model, with the cube; circuit as on commit f447fcd, run with `MODEL_RECORD_JOBS=2` in a clone) redrew `doc/thd_amplitude.png` and `doc/thd_frequency.png`. Every run simulated.
+
+| Condition | Amplitude (mVpp) | Frequency (MHz) | Model (dB) | Transistors (dB) | Model less transistors (dB) |
+|---|---|---|---|---|---|
+| typical | 30 | 1 | -138.1 | -133.1 | -5.0 |
+| typical | 60 | 1 | -126.3 | -121.1 | -5.3 |
+| typical | 150 | 1 | -112.2 | -105.3 | -7.0 |
+| typical | 300 | 1 | -105.6 | -93.0 | -12.6 |
+| typical | 450 | 1 | -101.6 | -84.2 | -17.4 |
+| typical | 600 | 1 | -97.7 | -75.0 | -22.7 |
+| typical | 300 | 0.1 | -93.4 | -94.5 | +1.0 |
+| typical | 300 | 0.2 | -93.7 | -94.5 | +0.8 |
+| typical | 300 | 0.5 | -95.4 | -94.6 | -0.9 |
+| typical | 300 | 2 | -85.2 | -82.7 | -2.4 |
+| typical | 300 | 5 | -70.3 | -68.3 | -2.0 |
+| ss, 1.62 V, 85 C | 30 | 1 | -109.2 | -109.4 | +0.3 |
+| ss, 1.62 V, 85 C | 60 | 1 | -97.1 | -97.4 | +0.2 |
+| ss, 1.62 V, 85 C | 150 | 1 | -81.2 | -81.3 | +0.1 |
+| ss, 1.62 V, 85 C | 300 | 1 | -69.3 | -68.8 | -0.5 |
+| ss, 1.62 V, 85 C | 450 | 1 | -62.3 | -60.7 | -1.6 |
+| ss, 1.62 V, 85 C | 600 | 1 | -57.5 | -54.1 | -3.4 |
+| ss, 1.62 V, 85 C | 300 | 0.1 | -73.0 | -72.7 | -0.3 |
+| ss, 1.62 V, 85 C | 300 | 0.2 | -72.9 | -72.6 | -0.3 |
+| ss, 1.62 V, 85 C | 300 | 0.5 | -71.9 | -71.5 | -0.4 |
+| ss, 1.62 V, 85 C | 300 | 2 | -63.5 | -63.1 | -0.5 |
+| ss, 1.62 V, 85 C | 300 | 5 | -65.5 | -66.1 | +0.6 |
+
+At ss, 1.62 V, 85 C the model now follows the transistors within 0.6 dB at 300 mVpp from 0.1 to 5 MHz and within 3.4 dB up to 600 mVpp: the static miss of 9 dB recorded above is gone, since the cell decks are biased at the steered-load gate voltage of their own rest point (attempt 1). At typical the model agrees within 1 dB at 0.1 to 0.5 MHz but dips to -105.6 dB at 1 MHz between -95.4 dB at 0.5 MHz and -85.2 dB at 2 MHz, where the transistors rise steadily, and it falls 5 to 23 dB below them as the amplitude grows. The dip is where the model's third-harmonic currents of gm1 and gm2 cancel at the output, which the transistors' do not as closely (section Harmonic budget).
+
 ## Load headroom at the low supply
 
 The thd bench prints the headroom of both PMOS loads of the output cells: the source-drain voltage above saturation at the highest instantaneous output of the full-swing run. The saturation voltage comes from copies of the fixed and steered loads beside the filter, with their gates driven by copies of pbias and cmco and their drains at vcm, read at the operating point of the same run (`load_margin_mv`, with `fixed_margin_mv` and `steered_margin_mv`). A test holds the copies to the sizes of the loads in the netlist. At ss, 1.62 V, 85 C the steered load is the tighter one, with a saturation voltage of 0.253 V against 0.185 V for the fixed load, because it carries the same current at half the W/L.
