@@ -179,7 +179,7 @@ The spreads come from 16 fixed-seed mismatch samples of one transconductor, draw
 
 ![THD against frequency](thd_frequency.png)
 
-Both plots come from `make model` on commit b19d7fd, whose circuit is that of commit f447fcd; it runs the transistor filter and the model at each point at typical and at ss, 1.62 V, 85 C. The transistor curves are the reliable ones. At typical the THD at 300 mVpp rises from -94.5 dB at 0.1 MHz to -93.0 dB at 1 MHz and -68.3 dB at 5 MHz, and at 1 MHz it grows by about 2 dB per dB of amplitude up to -75.0 dB at 600 mVpp. At ss, 1.62 V, 85 C the 1 MHz figure is -68.8 dB at 300 mVpp and -54.1 dB at 600 mVpp, so keep the swing at or below 300 mVpp where the supply can fall to 1.62 V at high temperature. There the model follows the transistors within 0.6 dB at 300 mVpp; at typical it dips about 12 dB below them near 1 MHz.
+Both plots come from `make model` on commit b19d7fd, whose circuit is that of commit f447fcd; it runs the transistor filter and the model at each point at typical and at ss, 1.62 V, 85 C. The transistor curves are the reliable ones. At typical the THD at 300 mVpp rises from -94.5 dB at 0.1 MHz to -93.0 dB at 1 MHz and -68.3 dB at 5 MHz, and at 1 MHz it grows by 2 to 3 dB per dB of amplitude up to -75.0 dB at 600 mVpp. At ss, 1.62 V, 85 C the 1 MHz figure is -68.8 dB at 300 mVpp and -54.1 dB at 600 mVpp, so keep the swing at or below 300 mVpp where the supply can fall to 1.62 V at high temperature. There the model follows the transistors within 0.6 dB at 300 mVpp; at typical it dips about 12 dB below them near 1 MHz.
 
 ## What is not met
 

@@ -643,7 +643,7 @@ What the model does not carry is therefore in its own filter, not in its cells. 
 | ss, 1.62 V, 85 C | 300 | 2 | -63.5 | -63.1 | -0.5 |
 | ss, 1.62 V, 85 C | 300 | 5 | -65.5 | -66.1 | +0.6 |
 
-At ss, 1.62 V, 85 C the model now follows the transistors within 0.6 dB at 300 mVpp from 0.1 to 5 MHz and within 3.4 dB up to 600 mVpp: the static miss of 9 dB recorded above is gone, since the cell decks are biased at the steered-load gate voltage of their own rest point (attempt 1). At typical the model agrees within 1 dB at 0.1 to 0.5 MHz but dips to -105.6 dB at 1 MHz between -95.4 dB at 0.5 MHz and -85.2 dB at 2 MHz, where the transistors rise steadily, and it falls 5 to 23 dB below them as the amplitude grows. The dip is where the model's third-harmonic currents of gm1 and gm2 cancel at the output, which the transistors' do not as closely (section Harmonic budget).
+At ss, 1.62 V, 85 C the model now follows the transistors within 0.6 dB at 300 mVpp from 0.1 to 5 MHz and within 3.4 dB up to 600 mVpp: the static miss of 9 dB recorded above is gone. Since then the model's cell decks are biased at the steered-load gate voltage of their own rest point (attempt 1), and the transconductor was redrawn; which of the two closed the miss was not separated in a recorded run. At typical the model agrees within 1 dB at 0.1 to 0.5 MHz but dips to -105.6 dB at 1 MHz between -95.4 dB at 0.5 MHz and -85.2 dB at 2 MHz, where the transistors rise steadily, and it falls 5 to 23 dB below them as the amplitude grows. The dip is where the model's third-harmonic currents of gm1 and gm2 cancel at the output, which the transistors' do not as closely (section Harmonic budget).
 
 ## Load headroom at the low supply
 
