@@ -126,7 +126,7 @@ The operating point comes from a DC sweep of the bare triode pair (`benches/trio
 
 These figures are from `make characterize` (`signoff sim signoff/nevlin.toml triode_pair --corner CORNER`, schematic) on commit 5fffb9f. In SKY130 the knee's compression nearly cancels the mobility term at typical, so the bare pair's sign changes across the corners, and the largest deviation is the expansive one at fast. The subthreshold pair is therefore connected so that its tanh adds to Gm, which gives a compressive cubic: each PMOS drain feeds the regulated node of the triode device on its own input. With the drains swapped the pair subtracted from Gm and made the cubic expansive, which was checked by simulation on the first circuit.
 
-With the fitted theta of the first circuit (0.210 /V at vtun 0.11 V and a single device a side), eq. (6) of the reference paper (Section II.1) gives a3 = 1.64 uA/V^3 for the triode pair, and the cancellation condition of eq. (15) (Section III), with a follower gain of 0.823 and n = 2.15, gives a subthreshold tail of 12 nA. Expressed as the paper's triode-to-subthreshold W/L ratio, that is 3.3. The DC sweep of the whole transconductor settled the tail at 25 nA, a ratio of 1.6, which minimizes the worst Gm deviation over the three corners at nominal vtun and at the vtun that restores 90 uS. The paper's own values of 6 and 4 belong to another process. The tail was kept at 25 nA for the fingered pair at 0.10 V, whose compensated deviation is 0.10, 0.31 and 0.77% at typical, slow and fast (`make sheet`).
+With the fitted theta of the first circuit (0.210 /V at vtun 0.11 V and a single device a side), eq. (6) of the reference paper (Section II.1) gives a3 = 1.64 uA/V^3 for the triode pair, and the cancellation condition of eq. (15) (Section III), with a follower gain of 0.823 and n = 2.15, gives a subthreshold tail of 12 nA. Expressed as the paper's triode-to-subthreshold W/L ratio, that is 3.3. The DC sweep of the whole transconductor settled the tail at 25 nA, a ratio of 1.6, which minimizes the worst Gm deviation over the three corners at nominal vtun and at the vtun that restores 90 uS. The paper's own values of 6 and 4 belong to another process. The tail was kept at 25 nA for the fingered pair at 0.10 V, whose compensated deviation on the drawn transconductor is 0.11, 0.31 and 0.79% at typical, slow and fast (`make sheet` on commit f447fcd).
 
 ## Layout
 
