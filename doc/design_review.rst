@@ -241,10 +241,12 @@ stands in ``signoff/pending`` with its figure.
        Harmonic budget) adds up to the transistor THD within 0.1 dB at
        typical, slow, fast and ss, 1.62 V, 85 C, and names the
        transconductors' differential output residuals as the source of H3.
-       The model's cell, evaluated on the recorded port voltages, is within
-       a few dB of the transistors; the rest of the miss is the near
-       cancellation of gm1 and gm2 at typical and fast, which the model's
-       own node voltages do not reproduce. Three attempts on the mended
+       The model's cell, evaluated on the recorded port voltages, gives
+       each transconductor's third-harmonic residual within 15% and 8
+       degrees, and the budget with it lands within 2.2 dB of the
+       transistor THD at typical, slow and fast; the rest of the miss is the
+       near cancellation of gm1 and gm2 at typical and fast, which the
+       model's own node voltages do not reproduce. Three attempts on the mended
        circuit did not meet 3 dB at every corner, so the row stays open
        (design notes, Python model).
      - ``model`` at every corner (``model_thd_agreement``, in
