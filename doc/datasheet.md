@@ -156,7 +156,7 @@ The block draws 1.404 mA from vdd at typical and 1.302 mA at fast with +150 mV h
 
 ## Area
 
-One transconductor (nevlin_ota) is drawn, and its cell measures 159.0 x 121.6 um (19329 um2) from `make layout` on commit f447fcd. Its p and n halves are mirror images about one vertical axis, and every paired wiring capacitance of its extraction agrees with its partner within 1 fF or 2% (`make symmetry`, Design notes, section Layout). The CMFBs, the bias block, C1, C2 and the biquad level are not drawn yet, so the area of the whole block is not known.
+One transconductor (nevlin_ota) is drawn, and its cell measures 159.0 x 121.6 um (19329 um2) from `make layout` on commit f447fcd. Its p and n halves are mirror images about one vertical axis, and every paired wiring capacitance of its extraction agrees with its partner within 1 fF or 2% (`make symmetry`, Design notes, section Layout). The sign-off run of `signoff/nevlin_ota.toml` in CI on commit 2f72c89 passed Magic DRC with the full rules, the kit's KLayout deck and netgen LVS, and ended in SIGNOFF PASS; density and antenna rules were not run. The CMFBs, the bias block, C1, C2 and the biquad level are not drawn yet, so the area of the whole block is not known.
 
 ## Model figures
 
