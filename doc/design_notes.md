@@ -612,7 +612,7 @@ The model follows the transistors' slope against amplitude (about 2 dB per dB up
 
 Attempt 1 is the model bench on commit f447fcd and attempt 2 the model bench on commit 05b361d (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3` each). Attempt 3 is a scratch script that rebuilt the model from attempt 1's block runs with the sensitivity set to zero; the block decks are deterministic, and the same script without any change gave attempt 1's figures again.
 
-**Attempt 2 was right for the wrong reason, and was taken out again.** The harmonic budget on commit 05b361d (`make budget`, section Harmonic budget) evaluates the model's cells on the transistors' own port voltages. Without the cube the cells' third-harmonic output residuals at typical are 0.034, 0.194, 1.534 and 0.197 nA for gm1 to gm4, against 0.733, 0.651, 1.435 and 0.592 nA from the transistors, so the cells of gm1, gm2 and gm4 are 3 to 20 times too small. The sum of the budget with them still lands at -92.3 dB against -93.0 dB, because the residuals of gm1 and gm2 nearly cancel at the output and gm3 sets the figure. With the cube, the cells of the model bench on commit f447fcd give, on the same recorded voltages, 0.717, 0.624, 1.348 and 0.593 nA, each within 7% and 7 degrees of the transistors, and the sum -95.2 dB (at slow -78.3 dB against -78.0 dB); this comes from a scratch script that read the budget's recorded runs and attempt 1's block runs with the code of commit f447fcd. So the budget shows that the cube is needed, and attempt 2 met typical only through the cancellation. The committed model keeps it.
+**Attempt 2 was right for the wrong reason, and was taken out again.** The harmonic budget on commit 05b361d (`make budget`, section Harmonic budget) evaluates the model's cells on the transistors' own port voltages. Without the cube the cells' third-harmonic output residuals at typical are 0.034, 0.194, 1.534 and 0.197 nA for gm1 to gm4, against 0.733, 0.651, 1.435 and 0.592 nA from the transistors, so the cells of gm1, gm2 and gm4 are 3 to 20 times too small. The sum of the budget with them still lands at -92.3 dB against -93.0 dB, because the residuals of gm1 and gm2 nearly cancel at the output and gm3 sets the figure. With the cube (the budget bench on commit 0199570), the cells give on the same recorded voltages 0.717, 0.624, 1.348 and 0.593 nA, each within 7% and 7 degrees of the transistors, and the sum -95.2 dB (at slow -78.3 dB against -78.0 dB). So the budget shows that the cube is needed, and attempt 2 met typical only through the cancellation. The committed model keeps it.
 
 What the model does not carry is therefore in its own filter, not in its cells. With cells that match the transistors on the transistors' voltages, the model's own node voltages give 12.6 dB less distortion at typical and 5.6 dB more at fast. At both corners the output contributions of gm1 and gm2 are nearly opposite in phase (about 170 degrees apart at typical, from -84.9 and -85.9 dBc), so the THD is the small difference of two larger terms and a few degrees in the model's phases move it by several dB. The largest known difference is the common-mode ripple at node x, which the model's input common-mode term carries into gm3 (1.57 of gm3's 1.53 nA at typical): the model gives about 0.41 mV where the transistors carry 0.59 mV, and its source is not found (section Harmonic budget). model_thd_agreement stays in `signoff/pending` with the committed model's 12.6, 0.7 and 5.6 dB and the best worst-corner figure, 5.7 dB from attempt 2.
 
@@ -753,14 +753,14 @@ The model's input common-mode term is a large share of each residual: 0.43 of gm
 
 **The floor test fails on residuals at the simulator's floor.** At slow the cmc-pin third-harmonic residuals of gm3 and gm4 fall by 26.3 and 29.9 dB, and at fast the cmc-pin residuals of all four cells fall by 16.5 to 18.7 dB and the common-mode 3f residual of gm2 by 27.1 dB. These currents are 10 to 20 fA (gate current of the steered loads) and sit 200 dB or more below the fundamental at the output, so they are not resolved at abstol 1e-15. A tighter abstol (1e-16, with vntol 1e-11 and chgtol 1e-18) stopped the transient at 5 ps with a time step too small on ibias. `make budget` therefore exits non-zero at slow and fast while every budgeted contribution above -200 dBc passes, and typical (32.2 dB) and ss, 1.62 V, 85 C (37.0 dB) pass.
 
-**After the mirror redraw and the C2 trim.** `make budget` on commit 05b361d, whose circuit is that of commit f447fcd; its model's cell had the high-passed cube taken out, so the fourth column of the first table gives the cells without the cube, and the fifth the cells of the model bench on commit f447fcd, with the cube, evaluated on the same recorded voltages by a scratch script with the code of that commit (not run at ss, 1.62 V, 85 C, where that model bench has no block runs). THD at 1 MHz, 300 mVpp, in dB:
+**After the mirror redraw and the C2 trim.** `make budget` on commit 05b361d, whose circuit is that of commit f447fcd and whose model's cell had the high-passed cube taken out, gives the fourth column of the first table, the cells without the cube. The same bench on commit 0199570, with the cube back (`signoff sim corners/budget.toml budget --corner CORNER`, the commands of `make budget`, four at a time), gives the fifth; its transistor runs, sums and residuals repeat those of commit 05b361d to the digits shown. THD at 1 MHz, 300 mVpp, in dB:
 
-| Condition | Transistors H2, H3, THD | Sum of the budget H2, H3, THD | Model's cells without the cube (THD) | Model's cells with the cube (THD) | Model filter (THD, model bench on f447fcd) |
+| Condition | Transistors H2, H3, THD | Sum of the budget H2, H3, THD | Model's cells without the cube (THD) | Model's cells with the cube (THD) | Model filter (THD, model bench on f447fcd; `make model` at ss, 1.62 V, 85 C) |
 |---|---|---|---|---|---|
 | typical | -134.0, -93.0, -93.0 | -134.3, -93.0, -93.0 | -92.3 | -95.2 | -105.6 |
 | slow | -134.9, -78.0, -78.0 | -134.8, -78.0, -78.0 | -78.8 | -78.3 | -78.7 |
 | fast (1.98 V, 85 C) | -131.4, -91.6, -91.5 | -132.1, -91.6, -91.6 | -90.7 | -92.8 | -85.9 |
-| ss, 1.62 V, 85 C | -130.0, -68.8, -68.8 | -130.1, -68.8, -68.8 | -69.3 | not run | not run |
+| ss, 1.62 V, 85 C | -130.0, -68.8, -68.8 | -130.1, -68.8, -68.8 | -69.3 | -69.0 | -69.3 |
 
 The budget still closes within 0.1 dB on THD at every condition. Against the tables of commit 68c31f3 above, H2 at 1 MHz fell from -104 to -113 dBc to -130 to -135 dBc, which the mirror redraw explains, and H3 at typical moved from -90.9 to -93.0 dBc.
 
@@ -780,8 +780,8 @@ Third-harmonic differential residual at the output pins, transistors against the
 | typical | 0.733 (-44) / 0.717 (-43) / 0.034 (-170) | 0.651 (-34) / 0.624 (-41) / 0.194 (73) | 1.435 (56) / 1.348 (52) / 1.534 (82) | 0.592 (-38) / 0.593 (-43) / 0.197 (83) |
 | slow | 1.757 (70) / 1.775 (69) / 2.226 (92) | 1.169 (13) / 0.999 (15) / 1.046 (65) | 2.941 (68) / 2.890 (67) / 3.221 (83) | 0.940 (21) / 0.809 (24) / 1.048 (78) |
 | fast | 2.263 (-81) / 2.217 (-81) / 1.763 (-92) | 1.665 (-93) / 1.719 (-95) / 1.257 (-109) | 0.725 (-14) / 0.832 (-22) / 0.322 (19) | 1.668 (-95) / 1.718 (-95) / 1.258 (-110) |
-| ss, 1.62 V, 85 C | 0.234 (80) / not run / 0.632 (101) | 2.141 (-83) / not run / 1.615 (-93) | 1.311 (37) / not run / 1.332 (54) | 1.924 (-101) / not run / 1.492 (-116) |
+| ss, 1.62 V, 85 C | 0.234 (80) / 0.281 (48) / 0.632 (101) | 2.141 (-83) / 2.083 (-89) / 1.615 (-93) | 1.311 (37) / 1.321 (30) / 1.332 (54) | 1.924 (-101) / 1.889 (-107) / 1.492 (-116) |
 
-With the cube the cells follow the transistors within 15% and 8 degrees at typical, slow and fast, and the budget with them lands 2.2, 0.3 and 1.3 dB from the transistor THD. The model's own filter misses by 12.6, 0.7 and 5.6 dB, so what the model does not carry sits in its node voltages and the near cancellation of gm1 against gm2 (section Python model), not in its cells. At ss, 1.62 V, 85 C gm2 sets the THD, and the cells without the cube are 22 to 25% low on gm2 and gm4 and 2.7 times high on gm1, whose contribution is small there.
+With the cube the cells follow the transistors within 15% and 8 degrees at typical, slow and fast, and within 3% and 7 degrees on gm2, gm3 and gm4 at ss, 1.62 V, 85 C, where the small residual of gm1 is 20% high and 32 degrees off; the budget with them lands 2.2, 0.3, 1.3 and 0.2 dB from the transistor THD. The model's own filter misses by 12.6, 0.7 and 5.6 dB, so what the model does not carry sits in its node voltages and the near cancellation of gm1 against gm2 (section Python model), not in its cells. At ss, 1.62 V, 85 C gm2 sets the THD; there the cells without the cube are 22 to 25% low on gm2 and gm4 and 2.7 times high on gm1, and the model's own filter (`make model`) is 0.5 dB from the transistors.
 
 The floor test fails at all four conditions now, on 11 to 18 residuals each, every one of them at -197 dBc or below at the output (common-mode residuals of a few fA at 3f, cmc-pin residuals, and the 2f differential input residual of the node x CMFB, 1.3 fA). Every residual above -197 dBc falls by at least 35.1, 37.0, 39.0 and 33.4 dB at typical, slow, fast and ss, 1.62 V, 85 C; the CMFB residual at -197.9 and -197.2 dBc falls by only 26.9 and 20.5 dB at fast and ss, 1.62 V, 85 C. `make budget` exits non-zero at all four conditions for this reason, as the bench is written to.
