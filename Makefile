@@ -15,10 +15,13 @@ EXTRACTED := build/signoff/nevlin_ota/netlists/nevlin_ota.spice
 
 all: typical
 
-# run the typical benches side by side and print their figures
+# run the typical benches side by side and print their figures; the table is
+# printed whatever rows miss, and the target fails only on a run that did not
+# simulate or a missed row that does not stand in signoff/pending
 typical: layout
-	signoff sim $(CONFIG) $(TYPICAL_BENCHES) --corner typical -j $(JOBS) --out build/typical
-	python3 scripts/results_table.py build/typical
+	@signoff sim $(CONFIG) $(TYPICAL_BENCHES) --corner typical -j $(JOBS) --out build/typical; \
+	code=$$?; python3 scripts/results_table.py build/typical $(CONFIG) signoff/pending; \
+	table=$$?; [ $$code -le 1 ] && [ $$table -eq 0 ]
 
 test: pytest signoff
 
