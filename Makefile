@@ -4,7 +4,7 @@ SHELL := /bin/bash
 
 CONFIG := signoff/nevlin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := gm_sweep ac thd wake powerup idd cmfb_loop reg_loop tune
+TYPICAL_BENCHES := gm_sweep ac thd wake powerup idd cmfb_loop reg_loop tune local_loop cm_damping latch
 CORNERS := typical slow fast
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/nevlin_ota.gds
@@ -75,7 +75,7 @@ characterize:
 # figure and lists the rows missed there; a run that fails to simulate fails
 # the target. pole_frequency is judged at typical alone in sign-off, so its
 # misses here only show where the pole moves before the tuning loop acts.
-CROSSING_BENCHES := gm_sweep ac wake cmfb_loop reg_loop
+CROSSING_BENCHES := gm_sweep ac wake cmfb_loop reg_loop latch
 CROSSINGS := \
 	fast-1v62:$(CONFIG):fast:vdd=1.62 \
 	slow-1v98:$(CONFIG):slow:vdd=1.98 \
