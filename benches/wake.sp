@@ -16,11 +16,17 @@ xdrive vcm inp inn diff 0 drive
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn vcm
+save outp outn vcm xdut.xcore.xp xdut.xcore.xn xdut.cmcx xdut.cmco xdut.xcore.pbias xdut.xcore.hold
 tran 1n 4u 0 2n uic
 let vdiff = v(outp) - v(outn)
 let vcmout = (v(outp) + v(outn)) / 2
 let vcmref = v(vcm)
-wrdata wake.txt vdiff vcmout vcmref
+let vcmx = (v(xdut.xcore.xp) + v(xdut.xcore.xn)) / 2
+let vdiffx = v(xdut.xcore.xp) - v(xdut.xcore.xn)
+let cmcx = v(xdut.cmcx)
+let cmco = v(xdut.cmco)
+let pbias = v(xdut.xcore.pbias)
+let hold = v(xdut.xcore.hold)
+wrdata wake.txt vdiff vcmout vcmref vdiffx vcmx cmcx cmco pbias hold
 .endc
 .end

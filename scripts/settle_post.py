@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from nevlin.cli import load, main, report
-from nevlin.excursion import peak_excursion
+from nevlin.excursion import dip, magnitude_ratio, peak_excursion
 from nevlin.measures import settling_time
 from nevlin.table import ExtractError, column
 
@@ -40,15 +40,18 @@ def run():
     # settle each to its own final value, then compare the finals with the input and vcm
     diff_time = settling_time(time, diff, final_diff, DIFF_BAND * abs(final_diff), start)
     common_time = settling_time(time, common, final_common, CM_BAND_V, start)
-    # largest differential output after release, and its ratio to the final value
-    peak, peak_time = peak_excursion(time, diff, start)
+    # largest differential output after release, its magnitude over the final value, and the dip below zero
     if abs(final_diff) < 1e-3:
         raise ExtractError(f"final differential output {final_diff * 1e3:.3g} mV is too small for a peak ratio")
+    peak, peak_time = peak_excursion(time, diff, start)
+    ratio = magnitude_ratio(time, diff, start, final_diff)
+    lowest = dip(time, diff, start, final_diff)
     report(**{
         figure: max(diff_time, common_time) * 1e6,
         "peak_mv": peak * 1e3,
         "peak_us": peak_time * 1e6,
-        "peak_ratio": peak / final_diff,
+        "peak_ratio": ratio,
+        "dip_mv": lowest * 1e3,
         "out_error_mv": (final_diff - HELD_INPUT_V) * 1e3,
         "cm_error_mv": (final_common - final_reference) * 1e3,
     })
