@@ -16,7 +16,7 @@ xdrive vcm inp inn diff 0 drive
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn vcm xdut.xcore.xp xdut.xcore.xn xdut.cmcx xdut.cmco xdut.xcore.pbias xdut.xcore.hold
+save outp outn vcm xdut.xcore.xp xdut.xcore.xn xdut.cmcx xdut.cmco xdut.xcore.pbias xdut.xcore.xhold.hold xdut.xcore.xhold.ready
 tran 1n 4u 0 2n uic
 let vdiff = v(outp) - v(outn)
 let vcmout = (v(outp) + v(outn)) / 2
@@ -26,7 +26,8 @@ let vdiffx = v(xdut.xcore.xp) - v(xdut.xcore.xn)
 let cmcx = v(xdut.cmcx)
 let cmco = v(xdut.cmco)
 let pbias = v(xdut.xcore.pbias)
-let hold = v(xdut.xcore.hold)
-wrdata wake.txt vdiff vcmout vcmref vdiffx vcmx cmcx cmco pbias hold
+let hold = v(xdut.xcore.xhold.hold)
+let ready = v(xdut.xcore.xhold.ready)
+wrdata wake.txt vdiff vcmout vcmref vdiffx vcmx cmcx cmco pbias hold ready
 .endc
 .end

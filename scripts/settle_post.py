@@ -40,7 +40,8 @@ def run():
     # settle each to its own final value, then compare the finals with the input and vcm
     diff_time = settling_time(time, diff, final_diff, DIFF_BAND * abs(final_diff), start)
     common_time = settling_time(time, common, final_common, CM_BAND_V, start)
-    # largest differential output after release, its magnitude over the final value, and the dip below zero
+
+    # peak and dip after release
     if abs(final_diff) < 1e-3:
         raise ExtractError(f"final differential output {final_diff * 1e3:.3g} mV is too small for a peak ratio")
     peak, peak_time = peak_excursion(time, diff, start)

@@ -1,5 +1,46 @@
 * Nevlin biquad
 
+* wake-up hold
+* Each node pair is shorted from power-down until both common modes have come up, so that gm1 cannot
+* wind up C1 while gm3 is off. The short carries no common-mode current, so both CMFBs stay closed.
+.subckt nevlin_hold vdd vss xp xn outp outn ptail nbias pdb
+
+* node x short
+xshort_xn xp hold xn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L for the least capacitance; fully on while the pair sits low, where the windup starts
+xshort_xp xp hold_b xn vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ takes over when a pair rises toward vdd first (the outputs reach 1.5 V at slow); 3x the nfet for the lower hole mobility
+
+* output short
+xshort_on outp hold outn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xshort_xn
+xshort_op outp hold_b outn vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xshort_xp
+
+* common-mode detector
+* Both devices of a pair share drain and source, so their currents add and a differential swing
+* cannot trip the detector. Node x sits on the upper pair because it comes up last.
+xsense_load ready_b ptail vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.6 uA, 1/8 of the ptail promise, sets the trip point; off in power-down with ptail at vdd
+xsense_reset ready_b pdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds ready_b high in power-down, L=0.35 for low leakage
+xsense_xp ready_b xp sense_mid vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest device, about 4 fF on the node, and in triode once tripped, so its gate charge is linear
+xsense_xn ready_b xn sense_mid vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsense_xp
+xsense_op sense_mid outp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsense_xp
+xsense_on sense_mid outn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsense_xp
+
+* release delay
+* Only the falling edge of delay is slow, so the short opens about 0.1 us after the trip and closes
+* again at once. The common modes ring after they cross the trip point, and the output common mode
+* drops by 0.15 V when node x comes up.
+xready_p ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain inverter, L=0.35 for low leakage
+xready_n ready ready_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_p
+xdelay_p delay ready vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_p
+xdelay_n delay ready starve vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_p
+xdelay_starve starve nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.2 uA, 1/4 of the nbias promise; off in power-down with nbias at vss
+xdelay_cap vss delay vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MOS capacitor of about 0.14 pF, with the starved current about 0.1 us
+
+* switch drive
+xhold_b_p hold_b delay vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_p
+xhold_b_n hold_b delay vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_p
+xhold_p hold hold_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_p
+xhold_n hold hold_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_p
+.ends nevlin_hold
+
 * The CMFB outputs (drive) and the steered-load gates (gate) are separate
 * ports here, so the loop bench can break each common-mode loop.
 .subckt nevlin_biquad_core vdd vss inp inn outp outn vtun ibias pd vcm
@@ -34,37 +75,8 @@ xcgxn xn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mult=1 $ as xcgxp
 xcgop outp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1 $ 0.46 pF, the output loop has margin to spare
 xcgon outn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1 $ as xcgop
 
-* hold switches, one transmission gate across each node pair
-* Each pair is shorted from power-down until both common modes are up, so gm1 cannot wind up C1 while
-* gm3 is still off. The short carries only differential current, so each CMFB settles its pair meanwhile.
-xhold_xn xp hold xn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the short while the nodes sit near vss
-xhold_xp xp hold_b xn vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ carries it near vcm, where the nfet has no overdrive at 1.62 V
-xhold_on outp hold outn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xhold_xn
-xhold_op outp hold_b outn vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xhold_xp
-
-* common-mode detector
-* Two parallel pairs in series pull ready_b low once both common modes are up. Within a pair the
-* currents add, so a differential swing never releases the detector.
-xsense_load ready_b ptail vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.6 uA, 1/8 of a ptail promise device, sets the trip point
-xsense_reset ready_b pdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds ready_b high in power-down, L=0.35 for low leakage
-xsense_xp ready_b xp sense_mid vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest gate on the node, the upper pair sees node x, the later node
-xsense_xn ready_b xn sense_mid vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsense_xp
-xsense_op sense_mid outp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsense_xp
-xsense_on sense_mid outn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsense_xp
-
-* release delay
-xready_p ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain inverter, L=0.35 for low leakage
-xready_n ready ready_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_p
-xdelay_p delay ready vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores delay at once in power-down
-xdelay_n delay ready starve vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_n
-xdelay_starve starve nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.2 uA, 1/4 of an nbias promise device, off in power-down
-xdelay_cap vss delay vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MOS capacitor, about 0.14 pF, with the starved current sets the delay
-
-* switch drive
-xhold_b_p hold_b delay vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_p
-xhold_b_n hold_b delay vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_p
-xhold_p hold hold_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_p
-xhold_n hold hold_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_p
+* wake-up hold
+xhold vdd vss xp xn outp outn ptail nbias pdb nevlin_hold
 
 * estimated wire loads, not extracted
 cwxp xp vss 20f
