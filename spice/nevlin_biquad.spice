@@ -6,8 +6,8 @@
 .subckt nevlin_hold vdd vss xp xn outp outn ptail nbias pdb
 
 * node x short
-xshort_xn xp hold xn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L for the least capacitance; fully on while the pair sits low, where the windup starts
-xshort_xp xp hold_b xn vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ takes over when a pair rises toward vdd first (the outputs reach 1.5 V at slow); 3x the nfet for the lower hole mobility
+xshort_xn xp hold xn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L for the least capacitance; carries the short while the pair sits low, where the windup starts
+xshort_xp xp hold_b xn vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ carries it at vcm, where the nfet has no overdrive at 1.62 V, and when the outputs rise toward vdd first; about 4 kOhm at vcm at slow
 
 * output short
 xshort_on outp hold outn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xshort_xn
