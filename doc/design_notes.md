@@ -22,6 +22,7 @@ Each entry is a design failure met while building Nevlin, with its cause and fix
 | Load headroom at the low supply | the loads' margin, THD against it and the resize attempts |
 | Wake-up overshoot | the mechanism of the output peak after power-down release |
 | Harmonic budget | where the filter's distortion is made, before and after each change |
+| Wake-up hold | the shorts that keep node x from winding up, their release and their cost in normal operation |
 
 ## Kit and simulator
 
@@ -785,3 +786,78 @@ Third-harmonic differential residual at the output pins, transistors against the
 With the cube the cells follow the transistors within 15% and 8 degrees at typical, slow and fast, and within 3% and 7 degrees on gm2, gm3 and gm4 at ss, 1.62 V, 85 C, where the small residual of gm1 is 20% high and 32 degrees off; the budget with them lands 2.2, 0.3, 1.3 and 0.2 dB from the transistor THD. The model's own filter misses by 12.6, 0.7 and 5.6 dB, so what the model does not carry sits in its node voltages and the near cancellation of gm1 against gm2 (section Python model), not in its cells. At ss, 1.62 V, 85 C gm2 sets the THD; there the cells without the cube are 22 to 25% low on gm2 and gm4 and 2.7 times high on gm1, and the model's own filter (`make model`) is 0.5 dB from the transistors.
 
 The floor test fails at all four conditions now, on 11 to 18 residuals each, every one of them at -197 dBc or below at the output (common-mode residuals of a few fA at 3f, cmc-pin residuals, and the 2f differential input residual of the node x CMFB, 1.3 fA). Every residual above -197 dBc falls by at least 35.1, 37.0, 39.0 and 33.4 dB at typical, slow, fast and ss, 1.62 V, 85 C; the CMFB residual at -197.9 and -197.2 dBc falls by only 26.9 and 20.5 dB at fast and ss, 1.62 V, 85 C. `make budget` exits non-zero at all four conditions for this reason, as the bench is written to.
+
+## Wake-up hold
+
+The hold makes wake-up a plain step of the biquad. It is the subcircuit `nevlin_hold` in `spice/nevlin_biquad.spice`. A transmission gate across each node pair (xp to xn, outp to outn) is closed from power-down until a detector sees both common modes up, and it opens about 0.12 us later. The gates short only the differential voltage, so both CMFBs stay closed and bring each pair to vcm while it is held. gm1 therefore has no open C1 to integrate into while gm3 is still off, which was the cause of the 3.2x output peak (section Wake-up overshoot). In power-down the detector load is off (ptail at vdd), its reset device holds it, and the current source of the delay is off (nbias at vss), so the hold adds nothing to the power-down current.
+
+| Part | Devices | Function |
+|---|---|---|
+| shorts | nfet W=2 L=0.15 and pfet W=6 L=0.15 across each pair | the nfet conducts while a pair sits low, the pfet at vcm and above |
+| detector | two parallel pairs of nfet W=0.42 L=1 in series, node x on top, pfet W=1 L=4 load on ptail (0.6 uA) | trips when both common modes have passed its trip point; a differential swing cannot trip it |
+| delay | starved inverter, 1.2 uA from nbias into a 0.14 pF MOS capacitor | opens the shorts about 0.12 us after the trip and closes them at once |
+
+Figures in this section come from `signoff sim signoff/nevlin.toml BENCH --corner CORNER` on commit fbe9432, with the bench named in each table. Slow and fast at the other temperature end, and the crossings, were run with `--at`.
+
+### Normal operation
+
+Once released, every hold device is off by about 1 V of gate drive, and the detector sits in triode with 0.6 uA through it. The bench `hold_switch` holds both pairs 150 mV apart around vcm and reads what the hold draws and adds there. It sets gmin to 1e-18 S, because the default gmin alone passes 0.15 pA at 150 mV.
+
+| Condition (`hold_switch`) | Trip point (V) | Trip point below vcm (mV) | Leakage across the open shorts (fA) | Leakage from xp (pA) | Capacitance added to xp (fF) |
+|---|---|---|---|---|---|
+| typical | 0.689 | 327 | below 0.01 | 0.002 | 7.65 |
+| slow | 0.731 | 325 | below 0.01 | below 0.001 | 8.09 |
+| fast | 0.634 | 345 | 0.18 | 0.83 | 7.23 |
+| ss, 1.62 V, 85 C | 0.697 | 395 | 0.07 | 0.83 | 8.19 |
+| ff, 1.98 V, 0 C | 0.670 | 293 | 0.23 | below 0.001 | 7.21 |
+
+The leakage from xp is junction current to the wells and substrate, and it is the same on xn. Even unmatched, 0.83 pA against a Gm of 90 uS is 9 nV of offset. The added capacitance is about 1% of the grounded MIM on node x. It moves the pole from 63.80 to 63.64 Mrad/s and Q from 1.345 to 1.344 at typical (`ac` on the working tree of fbe9432 with and without the hold instance), so C1 and C2 were not trimmed again. THD at 1 MHz, 300 mVpp did not move:
+
+| Condition (`thd`) | THD with the hold (dB) | Before (dB) |
+|---|---|---|
+| typical | -92.96 | -93.0 |
+| typical, 0 C | -89.53 | -89.6 |
+| typical, 85 C | -98.68 | -98.8 |
+| ss, 1.62 V, 85 C | -68.74 | -68.8 |
+
+The load margin printed by the thd bench at ss, 1.62 V, 85 C is 200.7 mV, against 201 mV before. The figures before are those of the README (`make sheet` on commit f447fcd).
+
+### Wake-up and power-up
+
+The wake bench prints the peak ratio, the largest magnitude of the differential output after release over its final value, and the dip, the lowest differential output after release on the side of its final value. A clean step at Q 1.32 overshoots by 28% and at the 1.407 of fast by 30%, so the row `wake_peak_ratio` (at most 1.4) leaves about 0.1 of the final value above a clean step at every corner. Such a step starts from rest and its undershoot stays at 0.92 of its final value, so it never goes below zero. The row `wake_dip` (at least -15 mV) allows 10% of the held 150 mV below zero for what the release leaves behind. A windup that swings the output through zero fails it by far. Each row has a twin at 0 and 85 C.
+
+| Condition (`wake`, `powerup`) | Wake-up (us) | Peak (mV) | Peak ratio | Dip (mV) | Power-up settling (us) | Power-up peak ratio | Power-up dip (mV) |
+|---|---|---|---|---|---|---|---|
+| typical | 0.80 | 182.0 | 1.227 | -0.14 | 0.41 | 1.227 | -0.07 |
+| typical, 0 C | 0.76 | 178.4 | 1.202 | -0.12 | | | |
+| typical, 85 C | 0.88 | 182.9 | 1.238 | -0.20 | | | |
+| slow | 0.76 | 176.1 | 1.197 | -0.17 | 0.47 | 1.197 | -1.03 |
+| slow, 85 C | 0.89 | 176.4 | 1.216 | -0.34 | | | |
+| fast | 0.87 | 186.9 | 1.258 | -0.33 | 0.38 | 1.258 | -0.03 |
+| fast, 0 C | 0.77 | 187.6 | 1.259 | -0.15 | 0.33 | 1.260 | -0.04 |
+
+Before the hold the peak was 476, 467 and 478 mV at typical, slow and fast (section Wake-up overshoot). The final output and common-mode rows are unchanged to the digit: -1.7 and +3.0 mV at typical, -2.9 and +0.7 mV at slow, -1.4 and +4.7 mV at fast. At the five crossings that the corners and their temperature ends do not reach (fast at 1.62 V, slow at 1.98 V, the passives against the transistors as in `make crossings`), wake-up takes 0.74 to 0.91 us with peak ratios of 1.20 to 1.25 and dips of -0.28 mV or less, and power-up settles in 0.35 to 0.53 us with peak ratios of 1.21 to 1.25.
+
+The power-down current is 3.5, 4.5 and 3.9 nA at typical, slow and fast, and 4.3 nA at fast, 0 C, against 3.7 nA before (`idd`). The active current is 1.404, 1.473 and 1.303 mA (1.410 mA at fast, 0 C), of which the detector and the delay take under 2 uA.
+
+### Release timing
+
+The release follows the node x CMFB. Times are from pd release (0.2 us in the wake bench), read from the pbias, ready and hold columns that the bench saves.
+
+| Condition (`wake`) | pbias within 20 mV (us) | Detector trips (us) | Shorts open (us) | Node x held at (mV) | Output held at (mV) | Settled to 1% (us) |
+|---|---|---|---|---|---|---|
+| typical | 0.40 | 0.52 | 0.64 | 47 | 12 | 0.80 |
+| slow | 0.39 | 0.50 | 0.62 | 70 | 26 | 0.76 |
+| fast | 0.42 | 0.55 | 0.67 | 11 | 1 | 0.87 |
+| typical, 0 C | 0.39 | 0.51 | 0.62 | 73 | 28 | 0.76 |
+| typical, 85 C | 0.42 | 0.54 | 0.65 | 22 | 3 | 0.88 |
+
+The detector trips 0.11 to 0.13 us after pbias has settled, when the node x CMFB lifts that pair past the trip point, and the wake-up ends 0.13 to 0.21 us after the shorts open. A CMFB that lifts node x later delays the release by the same time, and the wake-up limit of 2 us leaves about 1.1 us for it.
+
+### Failures and fixes
+
+**A release that waits for the common modes while the pairs are held low never fires.** With both pairs pulled to vss each CMFB sits at its helper's limit, so cmc cannot reach its operating value until the pairs are free. Fix: the shorts hold only the differential voltage. The pull-downs of the transconductors still release with pd, and the CMFBs bring each held pair to vcm before the detector lets go.
+
+**At vcm the short is weak at the low supply and cold.** At slow the nfet has 0.57 V of gate drive with its source at 1.05 V, which is below its threshold, and only the pfet conducts, with about 1.05 V of gate drive against a threshold near 1 V. The short is then about 5 kOhm, and node x reaches 70 mV of the 150 mV it settles to before the release. The nfet at W=4 and at W=8 left node x at the same 68 mV in the wake bench at slow (scratch changes to the working tree before commit 27ad9fd and on it), which showed that the pfet alone sets it. This is no windup. Once both common modes are at vcm every transconductor is on, so the state is bounded by the short and the closed loop. A wider pfet would bring the held state nearer zero and the peak ratio nearer the clean step's 1.28 at the cost of more junction capacitance on the signal nodes, so the pfet stays at W=6.
+
+**During a supply ramp the hold starts open.** With pd low, hold sits low until the supply reaches about 1.1 V, because the inverter chain starts from the initial state of the transient. It closes at 0.6 us (`powerup` at typical), when vcm has only just started to rise and no differential state has built up, and the sequence then runs as after a pd release. The shorts open at 1.24 us, with the ramp ending at 1 us.
