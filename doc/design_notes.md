@@ -811,7 +811,7 @@ Once released, every hold device is off by about 1 V of gate drive, and the dete
 | ss, 1.62 V, 85 C | 0.697 | 395 | 0.07 | 0.83 | 8.19 |
 | ff, 1.98 V, 0 C | 0.670 | 293 | 0.23 | below 0.001 | 7.21 |
 
-The leakage from xp is junction current to the wells and substrate, and it is the same on xn. Even unmatched, 0.83 pA against a Gm of 90 uS is 9 nV of offset. The added capacitance is about 1% of the grounded MIM on node x. It moves the pole from 63.80 to 63.64 Mrad/s and Q from 1.345 to 1.344 at typical (`ac` on the working tree of fbe9432 with and without the hold instance), so C1 and C2 were not trimmed again. THD at 1 MHz, 300 mVpp did not move:
+Note that the shorts close again at once if either common mode falls below the trip point, 293 mV or more under vcm, and open 0.12 us after it recovers, so a common-mode disturbance of that size interrupts the signal. The leakage from xp is junction current to the wells and substrate, and it is the same on xn. Even unmatched, 0.83 pA against a Gm of 90 uS is 9 nV of offset. The added capacitance is about 1% of the grounded MIM on node x. It moves the pole from 63.80 to 63.64 Mrad/s and Q from 1.345 to 1.344 at typical (`ac` on the working tree of fbe9432 with and without the hold instance), so C1 and C2 were not trimmed again. THD at 1 MHz, 300 mVpp did not move:
 
 | Condition (`thd`) | THD with the hold (dB) | Before (dB) |
 |---|---|---|
