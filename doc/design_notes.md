@@ -852,7 +852,7 @@ The release follows the node x CMFB. Times are from pd release (0.2 us in the wa
 | typical, 0 C | 0.39 | 0.51 | 0.62 | 73 | 28 | 0.76 |
 | typical, 85 C | 0.42 | 0.54 | 0.65 | 22 | 3 | 0.88 |
 
-The detector trips 0.11 to 0.13 us after pbias has settled, when the node x CMFB lifts that pair past the trip point, and the wake-up ends 0.13 to 0.21 us after the shorts open. A CMFB that lifts node x later delays the release by the same time, and the wake-up limit of 2 us leaves about 1.1 us for it.
+The detector trips 0.11 to 0.13 us after pbias has settled, when the node x CMFB lifts that pair past the trip point, and the wake-up ends 0.13 to 0.21 us after the shorts open. A CMFB that lifts node x later delays the release by the same time, and the wake-up limit of 2 us leaves about 1.1 us for it. The detector senses the common modes instead of pbias for that reason. Node x settles within 10 mV of its final common mode 0.18 to 0.19 us after pbias, and a release timed from pbias would rely on the CMFB being that fast without seeing it.
 
 ### Failures and fixes
 
