@@ -801,7 +801,7 @@ Figures in this section come from `signoff sim signoff/nevlin.toml BENCH --corne
 
 ### Normal operation
 
-Once released, every hold device is off by about 1 V of gate drive, and the detector sits in triode with 0.6 uA through it. The bench `hold_switch` holds both pairs 150 mV apart around vcm and reads what the hold draws and adds there. It sets gmin to 1e-18 S, because the default gmin alone passes 0.15 pA at 150 mV.
+Once released, each short has its gates at the far rails, and the detector sits in triode with 0.6 uA through it. The bench `hold_switch` holds both pairs 150 mV apart around vcm and reads what the hold draws and adds there. It sets gmin to 1e-18 S, because the default gmin alone passes 0.15 pA at 150 mV.
 
 | Condition (`hold_switch`) | Trip point (V) | Trip point below vcm (mV) | Leakage across the open shorts (fA) | Leakage from xp (pA) | Capacitance added to xp (fF) |
 |---|---|---|---|---|---|
@@ -836,9 +836,9 @@ The wake bench prints the peak ratio, the largest magnitude of the differential 
 | fast | 0.87 | 186.9 | 1.258 | -0.33 | 0.38 | 1.258 | -0.03 |
 | fast, 0 C | 0.77 | 187.6 | 1.259 | -0.15 | 0.33 | 1.260 | -0.04 |
 
-Before the hold the peak was 476, 467 and 478 mV at typical, slow and fast (section Wake-up overshoot). The final output and common-mode rows are unchanged to the digit: -1.7 and +3.0 mV at typical, -2.9 and +0.7 mV at slow, -1.4 and +4.7 mV at fast. At the five crossings that the corners and their temperature ends do not reach (fast at 1.62 V, slow at 1.98 V, the passives against the transistors as in `make crossings`), wake-up takes 0.74 to 0.91 us with peak ratios of 1.20 to 1.25 and dips of -0.28 mV or less, and power-up settles in 0.35 to 0.53 us with peak ratios of 1.21 to 1.25.
+Before the hold the peak was 476, 467 and 478 mV at typical, slow and fast (section Wake-up overshoot). The final output and common-mode rows are unchanged to the digit: -1.7 and +3.0 mV at typical, -2.9 and +0.7 mV at slow, -1.4 and +4.7 mV at fast. At the five crossings that the corners and their temperature ends do not reach (fast at 1.62 V, slow at 1.98 V, the passives against the transistors as in `make crossings`), wake-up takes 0.74 to 0.91 us with peak ratios of 1.20 to 1.25 and no dip deeper than -0.28 mV, and power-up settles in 0.35 to 0.53 us with peak ratios of 1.21 to 1.25.
 
-The power-down current is 3.5, 4.5 and 3.9 nA at typical, slow and fast, and 4.3 nA at fast, 0 C, against 3.7 nA before (`idd`). The active current is 1.404, 1.473 and 1.303 mA (1.410 mA at fast, 0 C), of which the detector and the delay take under 2 uA.
+The power-down current is 3.5, 4.5 and 3.9 nA at typical, slow and fast, and 4.3 nA at fast, 0 C, against 3.7 nA before (`idd`). The active current is 1.404, 1.473 and 1.303 mA (1.410 mA at fast, 0 C), of which the detector takes 0.6 uA.
 
 ### Release timing
 
@@ -852,7 +852,7 @@ The release follows the node x CMFB. Times are from pd release (0.2 us in the wa
 | typical, 0 C | 0.39 | 0.51 | 0.62 | 73 | 28 | 0.76 |
 | typical, 85 C | 0.42 | 0.54 | 0.65 | 22 | 3 | 0.88 |
 
-The detector trips 0.11 to 0.13 us after pbias has settled, when the node x CMFB lifts that pair past the trip point, and the wake-up ends 0.13 to 0.21 us after the shorts open. A CMFB that lifts node x later delays the release by the same time, and the wake-up limit of 2 us leaves about 1.1 us for it. The detector senses the common modes instead of pbias for that reason. Node x settles within 10 mV of its final common mode 0.18 to 0.19 us after pbias, and a release timed from pbias would rely on the CMFB being that fast without seeing it.
+The detector trips 0.11 to 0.13 us after pbias has settled, when the node x CMFB lifts that pair past the trip point, and the wake-up ends 0.13 to 0.23 us after the shorts open. A CMFB that lifts node x later delays the release by the same time, and the wake-up limit of 2 us leaves about 1.1 us for it. The detector senses the common modes instead of pbias for that reason. Node x settles within 10 mV of its final common mode 0.17 to 0.19 us after pbias, and a release timed from pbias would rely on the CMFB being that fast without seeing it.
 
 ### Failures and fixes
 
