@@ -7,7 +7,7 @@
 
 * node x short
 xshort_xn xp hold xn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest L for the least capacitance; carries the short while the pair sits low, where the windup starts
-xshort_xp xp hold_b xn vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ carries it at vcm, where the nfet has no overdrive at 1.62 V, and when the outputs rise toward vdd first; about 4 kOhm at vcm at slow
+xshort_xp xp hold_b xn vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ carries it at vcm, where the nfet has no overdrive at 1.62 V, and when the outputs rise toward vdd first; about 5 kOhm at vcm at slow
 
 * output short
 xshort_on outp hold outn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xshort_xn
@@ -24,7 +24,7 @@ xsense_op sense_mid outp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as
 xsense_on sense_mid outn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsense_xp
 
 * release delay
-* Only the falling edge of delay is slow, so the short opens about 0.1 us after the trip and closes
+* Only the falling edge of delay is slow, so the shorts open about 0.12 us after the trip and close
 * again at once. The common modes ring after they cross the trip point, and the output common mode
 * drops by 0.15 V when node x comes up.
 xready_p ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain inverter, L=0.35 for low leakage
@@ -32,7 +32,7 @@ xready_n ready ready_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.2
 xdelay_p delay ready vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_p
 xdelay_n delay ready starve vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_p
 xdelay_starve starve nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.2 uA, 1/4 of the nbias promise; off in power-down with nbias at vss
-xdelay_cap vss delay vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MOS capacitor of about 0.14 pF, with the starved current about 0.1 us
+xdelay_cap vss delay vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MOS capacitor of about 0.14 pF, with the starved current about 0.12 us
 
 * switch drive
 xhold_b_p hold_b delay vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xready_p
