@@ -75,3 +75,16 @@ def test_a_wider_replica_finger_is_caught():
     replica = read_fingers("xtriode_upper1 a b c d n W=3.75 L=2\nxtriode_upper2 a b c d n W=3.68 L=2\n",
                            r"xtriode_upper\d+", "case")
     assert replica != ota
+
+
+def test_tune_bench_knee_copy_uses_the_transconductor_finger():
+    path = "benches/tune.sp"
+    print(f"reading the knee copy from {path}")
+    copy = read_fingers((ROOT / path).read_text(), r"xknee", path)
+    finger = load_group("transconductor, inp side")[0]
+    assert copy == [finger], f"knee copy {copy}, transconductor finger {finger}"
+
+
+def test_missing_instance_fails():
+    with pytest.raises(ValueError):
+        read_fingers("xother a b c d sky130_fd_pr__nfet_01v8 W=1 L=1", r"xknee", "text")
