@@ -48,14 +48,16 @@ xclamp_nbias nbias pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 
 * vcm replica
 * Minimum-width diodes are used because they follow the triode threshold over the corners within
 * about 15 mV, where a W=2 diode misses fast by about 50 mV. L trims vcm at typical.
+* The overdrive at fixed current still rises with temperature, from 0.39 V at ss, 0 C to 0.50 V at
+* ss, 85 C, so vcm is set by the hot corner's load headroom and the cold corners' knee margin.
 xvcm_source1 vcm ptail vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ptail copy, 5 uA each
 xvcm_source2 vcm ptail vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ptail copy, 5 uA each
 xvcm_source3 vcm ptail vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ptail copy, 5 uA each
 xvcm_source4 vcm ptail vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ptail copy, 5 uA each
-xvcm_diode1 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.40 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets vcm near Vth + 0.46 V at 5 uA
-xvcm_diode2 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.40 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets vcm near Vth + 0.46 V at 5 uA
-xvcm_diode3 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.40 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets vcm near Vth + 0.46 V at 5 uA
-xvcm_diode4 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.40 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets vcm near Vth + 0.46 V at 5 uA
+xvcm_diode1 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.40 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vcm near Vth + 0.40 V at 5 uA, 65 mV under L=1.88, for 110 mV more load margin at ss, 1.62 V, 85 C
+xvcm_diode2 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.40 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vcm near Vth + 0.40 V at 5 uA, 65 mV under L=1.88, for 110 mV more load margin at ss, 1.62 V, 85 C
+xvcm_diode3 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.40 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vcm near Vth + 0.40 V at 5 uA, 65 mV under L=1.88, for 110 mV more load margin at ss, 1.62 V, 85 C
+xvcm_diode4 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.40 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vcm near Vth + 0.40 V at 5 uA, 65 mV under L=1.88, for 110 mV more load margin at ss, 1.62 V, 85 C
 xclamp_vcm vcm pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vcm to vss in power-down
 
 * replica triode branch

@@ -21,11 +21,11 @@ xcmx vdd vss xp xn vcm cmcx_drive nbias pbias pd pdb nevlin_cmfb
 xcmo vdd vss outp outn vcm cmco_drive nbias pbias pd pdb nevlin_cmfb
 
 * C1 as antiparallel halves, sized with the node's parasitics
-xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0 mult=1 $ 0.21 pF, trimmed with C2 on the drawn transconductors for 63.0 Mrad/s at typical (ac bench); the grounded MIMs and device parasitics make up the rest of C1
+xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0 mult=1 $ 0.25 pF, trimmed with C2 on the drawn transconductors for 63.4 Mrad/s at typical at the lower vcm (ac bench); the grounded MIMs and device parasitics make up the rest of C1
 xc1b xn xp sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0 mult=1 $ as xc1a, reversed so both nodes see the same bottom plate
 
 * C2 as antiparallel halves
-xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 mult=1 $ 0.26 pF; C2 over C1 trimmed on the mirrored transconductor for Q 1.345 at typical, which centres the Q spread over the corners at 0 and 85 C (ac)
+xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 mult=1 $ 0.28 pF; C2 over C1 centres Q between 1.263 at ss, 85 C and 1.383 at ff, 85 C, 1.319 at typical (ac)
 xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 mult=1 $ as xc2a, reversed
 
 * grounded common-mode capacitance for the CMFB loops

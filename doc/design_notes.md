@@ -785,3 +785,56 @@ Third-harmonic differential residual at the output pins, transistors against the
 With the cube the cells follow the transistors within 15% and 8 degrees at typical, slow and fast, and within 3% and 7 degrees on gm2, gm3 and gm4 at ss, 1.62 V, 85 C, where the small residual of gm1 is 20% high and 32 degrees off; the budget with them lands 2.2, 0.3, 1.3 and 0.2 dB from the transistor THD. The model's own filter misses by 12.6, 0.7 and 5.6 dB, so what the model does not carry sits in its node voltages and the near cancellation of gm1 against gm2 (section Python model), not in its cells. At ss, 1.62 V, 85 C gm2 sets the THD; there the cells without the cube are 22 to 25% low on gm2 and gm4 and 2.7 times high on gm1, and the model's own filter (`make model`) is 0.5 dB from the transistors.
 
 The floor test fails at all four conditions now, on 11 to 18 residuals each, every one of them at -197 dBc or below at the output (common-mode residuals of a few fA at 3f, cmc-pin residuals, and the 2f differential input residual of the node x CMFB, 1.3 fA). Every residual above -197 dBc falls by at least 35.1, 37.0, 39.0 and 33.4 dB at typical, slow, fast and ss, 1.62 V, 85 C; the CMFB residual at -197.9 and -197.2 dBc falls by only 26.9 and 20.5 dB at fast and ss, 1.62 V, 85 C. `make budget` exits non-zero at all four conditions for this reason, as the bench is written to.
+
+## Operating point
+
+The operating point of the filter is set by vcm, the vtun range, the triode fingers and the inputs of the regulation amplifiers. vcm comes from the four minimum-width diodes of the bias block at 5 uA each, and the triode pair, its replica and the output common mode all sit on it. The vtun range stays at 0.07 to 0.16 V with 0.10 V nominal, the triode device stays at four W=3.68 L=2 fingers a side and the amplifier inputs stay at W=150 L=2. Only the diode length and C1 and C2 changed.
+
+| Item | Value | Reason |
+|---|---|---|
+| vcm diodes | four W=0.42 L=1.40 (was L=1.88) | 110 mV more load margin at ss, 1.62 V, 85 C |
+| C1 halves (xc1a, xc1b) | 11.0 um square, about 0.25 pF each (was 10.0 um) | pole back to 63.4 Mrad/s at typical |
+| C2 halves (xc2a, xc2b) | 11.6 um square, about 0.28 pF each (was 11.1 um) | Q centred in its window over the corners at 0 and 85 C |
+| feed-forward capacitors (xcfp, xcfn) | unchanged, 2.6 um square | the Q spread narrowed, so no retrim was needed |
+
+The tune bench prints the knee at both ends of the range from a copy of one triode finger beside the filter, with its gate 150 mV below the filter's own vcm and its drain at vtun. `knee_low_mv` and `knee_high_mv` are its saturation voltage less vtun, the margin that the `triode_pair` bench prints. `overdrive_high_v` is vcm less the copy's threshold at vtun 0.16 V, and `knee_rule_high_mv` is the rule of the architecture, (overdrive - 150 mV) - (1.3 vtun + 0.1 V), at 0.16 V. A test holds the copy to the transconductor's finger.
+
+**The loads lacked margin at ss, 1.62 V, 85 C because vcm rises with temperature.** The diodes carry a fixed current, so their overdrive grows as mobility falls. With L=1.88 the triode overdrive read 0.46 V at slow (ss, 1.62 V, 0 C) but 0.59 V at ss, 85 C, where vcm sat at 1.092 V, and the steered loads kept 201 mV above saturation at the peak of the 300 mVpp swing (THD -68.8 dB). The same 0.59 V gives the knee rule 130 mV to spare at vtun 0.16 V there, so the hot corner had room for a lower vcm. Fix: shorter diodes (L=1.40), which lower vcm by 53 to 90 mV over the corners and temperature ends.
+
+vcm and the knee at vtun 0.16 V, from `signoff sim signoff/nevlin.toml tune --corner typical,slow,fast` (every corner also at 0 and 85 C), on commit 3f36093 with the knee copy added (L=1.88) and on commit f76e6bc (L=1.40):
+
+| Condition | vcm (V), L=1.88 / 1.40 | Overdrive at 0.16 V (V) | Knee margin at 0.16 V (mV) | Knee rule at 0.16 V (mV) |
+|---|---|---|---|---|
+| typical | 1.016 / 0.951 | 0.465 / 0.400 | 104 / 55 | +7 / -58 |
+| tt, 0 C | 1.009 / 0.949 | 0.429 / 0.369 | 75 / 30 | -29 / -89 |
+| tt, 85 C | 1.032 / 0.955 | 0.543 / 0.467 | 163 / 104 | +85 / +9 |
+| slow (ss, 1.62 V, 0 C) | 1.056 / 0.988 | 0.460 / 0.392 | 98 / 47 | +2 / -66 |
+| ss, 1.62 V, 85 C | 1.092 / 1.003 | 0.588 / 0.498 | 195 / 128 | +130 / +40 |
+| fast (ff, 1.98 V, 85 C) | 0.979 / 0.911 | 0.506 / 0.438 | 135 / 82 | +48 / -20 |
+| ff, 1.98 V, 0 C | 0.963 / 0.910 | 0.399 / 0.346 | 53 / 13 | -59 / -112 |
+
+THD at ss, 1.62 V, 85 C, 1 MHz, 300 mVpp and the loads' margin, from `signoff sim signoff/nevlin.toml thd --corner slow --at temp=85`:
+
+| Circuit | Output peak (V) | Steered load margin (mV) | Fixed load margin (mV) | THD (dB) |
+|---|---|---|---|---|
+| L=1.88 (commit 1d2845a, section Load headroom at the low supply) | 1.167 | 201 | 269 | -68.6 |
+| L=1.40, C1 and C2 as before (working tree on commit 3f36093) | 1.078 | 311 | 372 | -82.7 |
+| L=1.40, C1 and C2 retrimmed (commit f76e6bc) | 1.078 | 311 | 372 | -81.7 |
+
+The margin grew by 110 mV against the 55 mV that the supply sweep asked for (section Load headroom at the low supply), and THD improved by about 12 dB for each 100 mV, close to the 11 dB of the supply sweep.
+
+**The knee rule is met at the vtun in use, not at 0.16 V at the cold corners.** At 0.16 V the rule now misses at typical, slow, fast and both 0 C ends (table above). It already missed at tt, 0 C and ff, 0 C with L=1.88. No corner uses 0.16 V, because the tuning loop sets vtun for 63.0 Mrad/s, and the overdrive is highest exactly where the highest vtun is needed (ss, 85 C). The vtun that restores 63.0 Mrad/s, taken by linear interpolation between the poles that the tune bench fits at 0.07 and 0.16 V (commit f76e6bc), and the rule at that vtun, with the threshold at 0.16 V:
+
+| Condition | Pole at 0.07 / 0.16 V (Mrad/s) | vtun for 63.0 Mrad/s (V) | Knee rule there (mV) |
+|---|---|---|---|
+| typical | 44.9 / 101.6 | 0.099 | +22 |
+| tt, 0 C | 52.2 / 118.6 | 0.085 | +9 |
+| tt, 85 C | 35.4 / 76.1 | 0.131 | +46 |
+| slow | 46.8 / 106.5 | 0.094 | +19 |
+| ss, 1.62 V, 85 C | 31.7 / 67.9 | 0.148 | +56 |
+| fast | 39.5 / 85.1 | 0.116 | +37 |
+| ff, 1.98 V, 0 C | 58.3 / 132.2 | 0.076 | -2 |
+
+At ff, 0 C the rule misses by about 2 mV at the retuned vtun (it had 52 mV with L=1.88). Note that the 25% tuning reach above the retuned vtun is not covered by the rule at the cold corners.
+
+**The offset falls with vcm when the vtun range is kept.** The offset gain of a regulation amplifier is (Vov - vtun)/vtun. Lowering vcm with a wider triode pair and a lower vtun range would raise it (3.6 to about 4.4 for 55 mV), but lowering vcm alone lowers it, from 3.6 to 2.9 at slow with vtun 0.10 V (overdrive from the tune bench). That cuts the amplifiers' predicted share of the output offset variance at slow from 10.5 to about 6.9 mV^2. The loads carry about 15% less current at the lower overdrive, which lowers their offset gain too. For this reason the triode width, the vtun range and the amplifier inputs were left as they were.
