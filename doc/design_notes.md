@@ -838,3 +838,33 @@ The margin grew by 110 mV against the 55 mV that the supply sweep asked for (sec
 At ff, 0 C the rule misses by about 2 mV at the retuned vtun (it had 52 mV with L=1.88). Note that the 25% tuning reach above the retuned vtun is not covered by the rule at the cold corners.
 
 **The offset falls with vcm when the vtun range is kept.** The offset gain of a regulation amplifier is (Vov - vtun)/vtun. Lowering vcm with a wider triode pair and a lower vtun range would raise it (3.6 to about 4.4 for 55 mV), but lowering vcm alone lowers it, from 3.6 to 2.9 at slow with vtun 0.10 V (overdrive from the tune bench). That cuts the amplifiers' predicted share of the output offset variance at slow from 10.5 to about 6.9 mV^2. The loads carry about 15% less current at the lower overdrive, which lowers their offset gain too. For this reason the triode width, the vtun range and the amplifier inputs were left as they were.
+
+The Monte Carlo run at slow on commit f76e6bc (`signoff sim signoff/nevlin.toml mc --corner slow -j 1`, the 50 fixed seeds of the row) gives an output offset sigma of 4.29 mV and 49 of 50 samples in the specification, against 5.02 mV and 47 of 50 on commit f447fcd with the same seeds. The one failing sample has 11.7 mV of offset, and the Gm deviation spans 0.56 to 0.94%. The 4 mV budget is still missed by 0.29 mV. The fast corner was not run.
+
+**The CMFB loop lost phase margin at the lower vcm.** The lower loop of `cmfb_loop` reads 61.6, 59.9 and 64.1 degrees at typical, slow and fast, 59.0 degrees at tt, 0 C and 57.6 degrees at ff, 0 C, against 65.8 and 64.6 degrees at typical and slow and 62.5 degrees at ff, 0 C, the worst end, before (README, commit f447fcd). The gain margin rose to 5.1, 6.2 and 4.9 dB from 3.7, 4.9 and 3.5 dB. So cmfb_phase_margin misses at slow by 0.1 degree and its row at the temperature ends misses at tt, 0 C and ff, 0 C, by up to 2.4 degrees. The loads and the CMFB are not part of this change, and the common-mode control must be sized on this operating point. Fix: none here.
+
+Figures of the filter on commit f76e6bc at the three corners. Gm comes from `gm_sweep` on the working tree just before that commit, with the same bias block and transconductor.
+
+| Bench | Figure | typical | slow | fast |
+|---|---|---|---|---|
+| gm_sweep | Gm at zero input (uS) | 92.2 | 104.1 | 72.9 |
+| gm_sweep | Gm deviation (%) | 0.43 | 0.73 | 0.23 |
+| gm_sweep | Gm phase at 10.03 MHz (deg) | -1.27 | -1.01 | -1.92 |
+| ac | pole (Mrad/s) | 63.39 | 66.37 | 53.86 |
+| ac | Q | 1.319 | 1.266 | 1.383 |
+| ac | Q at 0 C / 85 C | 1.312 / 1.326 | 1.266 / 1.263 | 1.346 / 1.383 |
+| ac | DC gain (dB) | -0.054 | -0.094 | -0.036 |
+| thd | THD at 1 MHz, 300 mVpp (dB) | not run | -85.9 | -99.5 |
+| thd | load margin (mV) | not run | 344 | 773 |
+| thd | THD at 0 C / 85 C (dB) | not run | -85.9 / -81.7 | -85.2 / -99.5 |
+| tune | pole at 0.07 / 0.16 V (Mrad/s) | 44.9 / 101.6 | 46.8 / 106.5 | 39.5 / 85.1 |
+| tune | tuning down / up | 0.712 / 1.613 | 0.743 / 1.691 | 0.626 / 1.351 |
+| tune | output common mode less vcm at 0.07 / 0.16 V (mV) | +3.0 / -0.1 | +1.2 / -1.1 | +0.6 / +1.7 |
+| wake | wake-up (us) | 0.92 | 0.89 | 0.97 |
+| wake | final output, common mode error (mV) | -1.3, +2.0 | -1.9, +0.2 | -1.1, +3.5 |
+| wake | output peak (mV) | 410 | 403 | 419 |
+| cmfb_loop | lower phase margin (deg), gain margin (dB) | 61.6, 5.1 | 59.9, 6.2 | 64.1, 4.9 |
+| cmfb_loop | lower phase margin at 0 C / 85 C (deg) | 59.0 / 65.3 | 59.9 / 66.3 | 57.6 / 64.1 |
+| reg_loop | peaking (dB) | 0.09 | 0.00 | 0.01 |
+
+Every pole at the top of the range stays at or above 63.0 Mrad/s (67.9 Mrad/s at ss, 1.62 V, 85 C) and every pole at the bottom below it (58.3 Mrad/s at ff, 1.98 V, 0 C). Tuning down at slow now meets its stretch limit by 0.007. The output common mode follows vcm within 4 mV at both ends of the range at every corner and temperature end (tune), as it did with L=1.88 (within 4.8 mV), so the CMFB replica needs no retrim for this change, although the absolute common mode falls with vcm by 53 to 90 mV.
