@@ -835,7 +835,7 @@ The margin grew by 110 mV against the 55 mV that the supply sweep asked for (sec
 | fast | 39.5 / 85.1 | 0.116 | +37 |
 | ff, 1.98 V, 0 C | 58.3 / 132.2 | 0.076 | -2 |
 
-At ff, 0 C the rule misses by about 2 mV at the retuned vtun (it had 52 mV with L=1.88). Note that the 25% tuning reach above the retuned vtun is not covered by the rule at the cold corners.
+At ff, 0 C the rule misses by about 2 mV at the retuned vtun (it had 52 mV with L=1.88), and the miss shows. `python3 scripts/retune.py --jobs 1 fast_0c` (the `make retune` script, one condition) finds 63.0 Mrad/s at vtun 0.0760 V and reads there a Gm deviation of 1.68% and THD of -83.2 dB, against 0.37% and -85.5 dB at 0.0756 V on commit 5fffb9f (section Crossings and retuning on the drawn transconductor). The Gm deviation row is judged at vtun 0.10 V, where fast reads 0.23%, but the retuned figure is over the 1.5% of the specification. Note also that the 25% tuning reach above the retuned vtun is not covered by the rule at the cold corners.
 
 **The offset falls with vcm when the vtun range is kept.** The offset gain of a regulation amplifier is (Vov - vtun)/vtun. Lowering vcm with a wider triode pair and a lower vtun range would raise it (3.6 to about 4.4 for 55 mV), but lowering vcm alone lowers it, from 3.6 to 2.9 at slow with vtun 0.10 V (overdrive from the tune bench). That cuts the amplifiers' predicted share of the output offset variance at slow from 10.5 to about 6.9 mV^2. The loads carry about 15% less current at the lower overdrive, which lowers their offset gain too. For this reason the triode width, the vtun range and the amplifier inputs were left as they were.
 
