@@ -867,9 +867,9 @@ Figures of the filter on commit f76e6bc at the three corners. Gm comes from `gm_
 | cmfb_loop | lower phase margin at 0 C / 85 C (deg) | 59.0 / 65.3 | 59.9 / 66.3 | 57.6 / 64.1 |
 | reg_loop | peaking (dB) | 0.09 | 0.00 | 0.01 |
 
-Every pole at the top of the range stays at or above 63.0 Mrad/s (67.9 Mrad/s at ss, 1.62 V, 85 C) and every pole at the bottom below it (58.3 Mrad/s at ff, 1.98 V, 0 C). Tuning down at slow now meets its stretch limit by 0.007. The output common mode follows vcm within 4 mV at both ends of the range at every corner and temperature end (tune), as it did with L=1.88 (within 4.8 mV), so the CMFB replica needs no retrim for this change, although the absolute common mode falls with vcm by 53 to 90 mV.
+Every pole at the top of the range stays at or above 63.0 Mrad/s (67.9 Mrad/s at ss, 1.62 V, 85 C) and every pole at the bottom below it (58.3 Mrad/s at ff, 1.98 V, 0 C). Tuning down at slow now meets its stretch limit by 0.007. The output common mode follows vcm within 4 mV at both ends of the range at every corner and temperature end (tune), as it did with L=1.88 (within 4.8 mV), so the CMFB replica needs no retrim for this change, although the absolute common mode falls with vcm by 53 to 90 mV. The powerup and idd benches, THD at typical and the Monte Carlo run at fast were not run on this circuit.
 
-**The trade between the hot load margin and the cold knee.** A longer diode gives back knee margin at the cold corners and CMFB phase margin, and costs load margin at ss, 1.62 V, 85 C and offset. L=1.50 was run on a copy of commit 774dd36 with only the diode length changed (`thd --corner slow --at temp=85`, `cmfb_loop --corner typical,slow,fast`, and `scripts/retune.py fast_0c`). Its Monte Carlo was not run.
+**The trade between the hot load margin and the cold knee.** A longer diode gives back knee margin at the cold corners and CMFB phase margin, and costs load margin at ss, 1.62 V, 85 C and offset. L=1.50 was run on a copy of the circuit of commit f76e6bc with only the diode length changed (`thd --corner slow --at temp=85`, `cmfb_loop --corner typical,slow,fast`, and `scripts/retune.py fast_0c`). Its Monte Carlo was not run.
 
 | Diode length (um) | THD at ss, 1.62 V, 85 C (dB) | Load margin there (mV) | CMFB phase margin, slow / tt, 0 C / ff, 0 C (deg) | Gm deviation at the retuned vtun, ff, 0 C (%) | Offset sigma at slow (mV) |
 |---|---|---|---|---|---|
