@@ -869,12 +869,12 @@ Figures of the filter on commit f76e6bc at the three corners. Gm comes from `gm_
 
 Every pole at the top of the range stays at or above 63.0 Mrad/s (67.9 Mrad/s at ss, 1.62 V, 85 C) and every pole at the bottom below it (58.3 Mrad/s at ff, 1.98 V, 0 C). Tuning down at slow now meets its stretch limit by 0.007. The output common mode follows vcm within 4 mV at both ends of the range at every corner and temperature end (tune), as it did with L=1.88 (within 4.8 mV), so the CMFB replica needs no retrim for this change, although the absolute common mode falls with vcm by 53 to 90 mV. The powerup and idd benches, THD at typical and the Monte Carlo run at fast were not run on this circuit.
 
-**The trade between the hot load margin and the cold knee.** A longer diode gives back knee margin at the cold corners and CMFB phase margin, and costs load margin at ss, 1.62 V, 85 C and offset. L=1.50 was run on a copy of the circuit of commit f76e6bc with only the diode length changed (`thd --corner slow --at temp=85`, `cmfb_loop --corner typical,slow,fast`, and `scripts/retune.py fast_0c`). Its Monte Carlo was not run.
+**The trade between the hot load margin and the cold knee.** A longer diode gives back knee margin at the cold corners and CMFB phase margin, and costs load margin at ss, 1.62 V, 85 C and offset. L=1.50 was run on a copy of the circuit of commit f76e6bc with only the diode length changed (`thd --corner slow --at temp=85`, `cmfb_loop --corner typical,slow,fast`, `scripts/retune.py fast_0c` and `mc --corner slow -j 2`).
 
 | Diode length (um) | THD at ss, 1.62 V, 85 C (dB) | Load margin there (mV) | CMFB phase margin, slow / tt, 0 C / ff, 0 C (deg) | Gm deviation at the retuned vtun, ff, 0 C (%) | Offset sigma at slow (mV) |
 |---|---|---|---|---|---|
 | 1.88 | -68.6 | 201 | 64.6 / not run / 62.5 | 0.37 | 5.02 |
-| 1.50 | -79.9 | 287 | 61.2 / 60.2 / 58.9 | 1.24 | not run |
-| 1.40 | -81.7 | 311 | 59.9 / 59.0 / 57.6 | 1.68 | 4.29 |
+| 1.50 | -79.9 | 287 | 61.2 / 60.2 / 58.9 | 1.24 | 4.45 (49 of 50) |
+| 1.40 | -81.7 | 311 | 59.9 / 59.0 / 57.6 | 1.68 | 4.29 (49 of 50) |
 
-The L=1.88 row takes THD and the margin from the supply sweep (commit 1d2845a), the phase margins from the README (commit f447fcd), the retuned Gm deviation from commit 5fffb9f and the offset from commit f447fcd. L=1.40 is kept because the offset has the priority and it is the only length whose offset was measured. L=1.50 meets -75 dB with 4.9 dB to spare and keeps the retuned Gm deviation at ff, 0 C under 1.5%, and it is the better choice if the offset at slow reads the same there.
+The L=1.88 row takes THD and the margin from the supply sweep (commit 1d2845a), the phase margins from the README (commit f447fcd), the retuned Gm deviation from commit 5fffb9f and the offset from commit f447fcd. L=1.40 is kept because the offset has the priority, and it gives the lowest sigma of the three. L=1.50 costs 0.16 mV of sigma, meets -75 dB with 4.9 dB to spare, keeps the retuned Gm deviation at ff, 0 C under 1.5% and keeps the CMFB phase margin at slow and tt, 0 C, so it is the length to take if the common-mode control cannot recover the margin at L=1.40. Neither length brings the sigma under 4 mV.
