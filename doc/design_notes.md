@@ -23,6 +23,7 @@ Each entry is a design failure met while building Nevlin, with its cause and fix
 | Wake-up overshoot | the mechanism of the output peak after power-down release |
 | Harmonic budget | where the filter's distortion is made, before and after each change |
 | Wake-up hold | the shorts that keep node x from winding up, their release and their cost in normal operation |
+| Operating point | vcm, the knee at the top of the vtun range, and the trade between load margin and knee |
 
 ## Kit and simulator
 
@@ -861,3 +862,96 @@ The detector trips 0.11 to 0.13 us after pbias has settled, when the node x CMFB
 **At vcm the short is weak at the low supply and cold.** At slow the nfet has 0.57 V of gate drive with its source at 1.05 V, which is below its threshold, and only the pfet conducts, with about 1.05 V of gate drive against a threshold near 1 V. The short is then about 5 kOhm, and node x reaches 70 mV of the 150 mV it settles to before the release. The nfet at W=4 and at W=8 left node x at the same 68 mV in the wake bench at slow (scratch changes to the working tree before commit 27ad9fd and on it), which showed that the pfet alone sets it. This is no windup. Once both common modes are at vcm every transconductor is on, so the state is bounded by the short and the closed loop. A wider pfet would bring the held state nearer zero and the peak ratio nearer the clean step's 1.28 at the cost of more junction capacitance on the signal nodes, so the pfet stays at W=6.
 
 **During a supply ramp the hold starts open.** With pd low, hold sits low until the supply reaches about 1.1 V, because the inverter chain starts from the initial state of the transient. It closes at 0.6 us (`powerup` at typical), when vcm has only just started to rise and no differential state has built up, and the sequence then runs as after a pd release. The shorts open at 1.24 us, with the ramp ending at 1 us.
+
+## Operating point
+
+The operating point of the filter is set by vcm, the vtun range, the triode fingers and the inputs of the regulation amplifiers. vcm comes from the four minimum-width diodes of the bias block at 5 uA each, and the triode pair, its replica and the output common mode all sit on it. The vtun range stays at 0.07 to 0.16 V with 0.10 V nominal, the triode device stays at four W=3.68 L=2 fingers a side and the amplifier inputs stay at W=150 L=2. Only the diode length and C1 and C2 changed.
+
+| Item | Value | Reason |
+|---|---|---|
+| vcm diodes | four W=0.42 L=1.40 (was L=1.88) | 110 mV more load margin at ss, 1.62 V, 85 C |
+| C1 halves (xc1a, xc1b) | 11.0 um square, about 0.25 pF each (was 10.0 um) | pole back to 63.4 Mrad/s at typical |
+| C2 halves (xc2a, xc2b) | 11.6 um square, about 0.28 pF each (was 11.1 um) | Q centred in its window over the corners at 0 and 85 C |
+| feed-forward capacitors (xcfp, xcfn) | unchanged, 2.6 um square | the Q spread narrowed, so no retrim was needed |
+
+The tune bench prints the knee at both ends of the range from a copy of one triode finger beside the filter, with its gate 150 mV below the filter's own vcm and its drain at vtun. `knee_low_mv` and `knee_high_mv` are its saturation voltage less vtun, the margin that the `triode_pair` bench prints. `overdrive_high_v` is vcm less the copy's threshold at vtun 0.16 V, and `knee_rule_high_mv` is the rule of the architecture, (overdrive - 150 mV) - (1.3 vtun + 0.1 V), at 0.16 V. A test holds the copy to the transconductor's finger.
+
+**The loads lacked margin at ss, 1.62 V, 85 C because vcm rises with temperature.** The diodes carry a fixed current, so their overdrive grows as mobility falls. With L=1.88 the triode overdrive read 0.46 V at slow (ss, 1.62 V, 0 C) but 0.59 V at ss, 85 C, where vcm sat at 1.092 V, and the steered loads kept 201 mV above saturation at the peak of the 300 mVpp swing (THD -68.8 dB). The same 0.59 V gives the knee rule 130 mV to spare at vtun 0.16 V there, so the hot corner had room for a lower vcm. Fix: shorter diodes (L=1.40), which lower vcm by 53 to 90 mV over the corners and temperature ends.
+
+vcm and the knee at vtun 0.16 V, from `signoff sim signoff/nevlin.toml tune --corner typical,slow,fast` (every corner also at 0 and 85 C), on commit 3f36093 with the knee copy added (L=1.88) and on commit f76e6bc (L=1.40):
+
+| Condition | vcm (V), L=1.88 / 1.40 | Overdrive at 0.16 V (V) | Knee margin at 0.16 V (mV) | Knee rule at 0.16 V (mV) |
+|---|---|---|---|---|
+| typical | 1.016 / 0.951 | 0.465 / 0.400 | 104 / 55 | +7 / -58 |
+| tt, 0 C | 1.009 / 0.949 | 0.429 / 0.369 | 75 / 30 | -29 / -89 |
+| tt, 85 C | 1.032 / 0.955 | 0.543 / 0.467 | 163 / 104 | +85 / +9 |
+| slow (ss, 1.62 V, 0 C) | 1.056 / 0.988 | 0.460 / 0.392 | 98 / 47 | +2 / -66 |
+| ss, 1.62 V, 85 C | 1.092 / 1.003 | 0.588 / 0.498 | 195 / 128 | +130 / +40 |
+| fast (ff, 1.98 V, 85 C) | 0.979 / 0.911 | 0.506 / 0.438 | 135 / 82 | +48 / -20 |
+| ff, 1.98 V, 0 C | 0.963 / 0.910 | 0.399 / 0.346 | 53 / 13 | -59 / -112 |
+
+THD at ss, 1.62 V, 85 C, 1 MHz, 300 mVpp and the loads' margin, from `signoff sim signoff/nevlin.toml thd --corner slow --at temp=85`:
+
+| Circuit | Output peak (V) | Steered load margin (mV) | Fixed load margin (mV) | THD (dB) |
+|---|---|---|---|---|
+| L=1.88 (commit 1d2845a, section Load headroom at the low supply) | 1.167 | 201 | 269 | -68.6 |
+| L=1.40, C1 and C2 as before (working tree on commit 3f36093) | 1.078 | 311 | 372 | -82.7 |
+| L=1.40, C1 and C2 retrimmed (commit f76e6bc) | 1.078 | 311 | 372 | -81.7 |
+
+The margin grew by 110 mV against the 55 mV that the supply sweep asked for (section Load headroom at the low supply), and THD improved by about 12 dB for each 100 mV, close to the 11 dB of the supply sweep.
+
+**The knee rule is met at the vtun in use, not at 0.16 V at the cold corners.** At 0.16 V the rule now misses at typical, slow, fast and both 0 C ends (table above). It already missed at tt, 0 C and ff, 0 C with L=1.88. No corner uses 0.16 V, because the tuning loop sets vtun for 63.0 Mrad/s, and the overdrive is highest exactly where the highest vtun is needed (ss, 85 C). The vtun that restores 63.0 Mrad/s, taken by linear interpolation between the poles that the tune bench fits at 0.07 and 0.16 V (commit f76e6bc), and the rule at that vtun, with the threshold at 0.16 V:
+
+| Condition | Pole at 0.07 / 0.16 V (Mrad/s) | vtun for 63.0 Mrad/s (V) | Knee rule there (mV) |
+|---|---|---|---|
+| typical | 44.9 / 101.6 | 0.099 | +22 |
+| tt, 0 C | 52.2 / 118.6 | 0.085 | +9 |
+| tt, 85 C | 35.4 / 76.1 | 0.131 | +46 |
+| slow | 46.8 / 106.5 | 0.094 | +19 |
+| ss, 1.62 V, 85 C | 31.7 / 67.9 | 0.148 | +56 |
+| fast | 39.5 / 85.1 | 0.116 | +37 |
+| ff, 1.98 V, 0 C | 58.3 / 132.2 | 0.076 | -2 |
+
+At ff, 0 C the rule misses by about 2 mV at the retuned vtun (it had 52 mV with L=1.88), and the miss shows. `python3 scripts/retune.py --jobs 1 fast_0c` (the `make retune` script, one condition) finds 63.0 Mrad/s at vtun 0.0760 V and reads there a Gm deviation of 1.68% and THD of -83.2 dB, against 0.37% and -85.5 dB at 0.0756 V on commit 5fffb9f (section Crossings and retuning on the drawn transconductor). The Gm deviation row is judged at vtun 0.10 V, where fast reads 0.23%, but the retuned figure is over the 1.5% of the specification. Note also that the 25% tuning reach above the retuned vtun is not covered by the rule at the cold corners.
+
+**The offset falls with vcm when the vtun range is kept.** The offset gain of a regulation amplifier is (Vov - vtun)/vtun. Lowering vcm with a wider triode pair and a lower vtun range would raise it (3.6 to about 4.4 for 55 mV), but lowering vcm alone lowers it, from 3.6 to 2.9 at slow with vtun 0.10 V (overdrive from the tune bench). That cuts the amplifiers' predicted share of the output offset variance at slow from 10.5 to about 6.9 mV^2. The loads carry about 15% less current at the lower overdrive, which lowers their offset gain too. For this reason the triode width, the vtun range and the amplifier inputs were left as they were.
+
+The Monte Carlo run at slow on commit f76e6bc (`signoff sim signoff/nevlin.toml mc --corner slow -j 1`, the 50 fixed seeds of the row) gives an output offset sigma of 4.29 mV and 49 of 50 samples in the specification, against 5.02 mV and 47 of 50 on commit f447fcd with the same seeds. The one failing sample has 11.7 mV of offset, and the Gm deviation spans 0.56 to 0.94%. The 4 mV budget is still missed by 0.29 mV. The fast corner was not run.
+
+**The CMFB loop lost phase margin at the lower vcm.** The lower loop of `cmfb_loop` reads 61.6, 59.9 and 64.1 degrees at typical, slow and fast, 59.0 degrees at tt, 0 C and 57.6 degrees at ff, 0 C, against 65.8 and 64.6 degrees at typical and slow and 62.5 degrees at ff, 0 C, the worst end, before (README, commit f447fcd). The gain margin rose to 5.1, 6.2 and 4.9 dB from 3.7, 4.9 and 3.5 dB. So cmfb_phase_margin misses at slow by 0.1 degree and its row at the temperature ends misses at tt, 0 C and ff, 0 C, by up to 2.4 degrees. The loads and the CMFB are not part of this change, and the common-mode control must be sized on this operating point. Fix: none here.
+
+Figures of the filter on commit f76e6bc at the three corners. Gm comes from `gm_sweep` on the working tree just before that commit, with the same bias block and transconductor.
+
+| Bench | Figure | typical | slow | fast |
+|---|---|---|---|---|
+| gm_sweep | Gm at zero input (uS) | 92.2 | 104.1 | 72.9 |
+| gm_sweep | Gm deviation (%) | 0.43 | 0.73 | 0.23 |
+| gm_sweep | Gm phase at 10.03 MHz (deg) | -1.27 | -1.01 | -1.92 |
+| ac | pole (Mrad/s) | 63.39 | 66.37 | 53.86 |
+| ac | Q | 1.319 | 1.266 | 1.383 |
+| ac | Q at 0 C / 85 C | 1.312 / 1.326 | 1.266 / 1.263 | 1.346 / 1.383 |
+| ac | DC gain (dB) | -0.054 | -0.094 | -0.036 |
+| thd | THD at 1 MHz, 300 mVpp (dB) | not run | -85.9 | -99.5 |
+| thd | load margin (mV) | not run | 344 | 773 |
+| thd | THD at 0 C / 85 C (dB) | not run | -85.9 / -81.7 | -85.2 / -99.5 |
+| tune | pole at 0.07 / 0.16 V (Mrad/s) | 44.9 / 101.6 | 46.8 / 106.5 | 39.5 / 85.1 |
+| tune | tuning down / up | 0.712 / 1.613 | 0.743 / 1.691 | 0.626 / 1.351 |
+| tune | output common mode less vcm at 0.07 / 0.16 V (mV) | +3.0 / -0.1 | +1.2 / -1.1 | +0.6 / +1.7 |
+| wake | wake-up (us) | 0.92 | 0.89 | 0.97 |
+| wake | final output, common mode error (mV) | -1.3, +2.0 | -1.9, +0.2 | -1.1, +3.5 |
+| wake | output peak (mV) | 410 | 403 | 419 |
+| cmfb_loop | lower phase margin (deg), gain margin (dB) | 61.6, 5.1 | 59.9, 6.2 | 64.1, 4.9 |
+| cmfb_loop | lower phase margin at 0 C / 85 C (deg) | 59.0 / 65.3 | 59.9 / 66.3 | 57.6 / 64.1 |
+| reg_loop | peaking (dB) | 0.09 | 0.00 | 0.01 |
+
+Every pole at the top of the range stays at or above 63.0 Mrad/s (67.9 Mrad/s at ss, 1.62 V, 85 C) and every pole at the bottom below it (58.3 Mrad/s at ff, 1.98 V, 0 C). Tuning down at slow now meets its stretch limit by 0.007. The output common mode follows vcm within 4 mV at both ends of the range at every corner and temperature end (tune), as it did with L=1.88 (within 4.8 mV), so the CMFB replica needs no retrim for this change, although the absolute common mode falls with vcm by 53 to 90 mV. The powerup and idd benches, THD at typical and the Monte Carlo run at fast were not run on this circuit.
+
+**The trade between the hot load margin and the cold knee.** A longer diode gives back knee margin at the cold corners and CMFB phase margin, and costs load margin at ss, 1.62 V, 85 C and offset. L=1.50 was run on a copy of the circuit of commit f76e6bc with only the diode length changed (`thd --corner slow --at temp=85`, `cmfb_loop --corner typical,slow,fast`, `scripts/retune.py fast_0c` and `mc --corner slow -j 2`).
+
+| Diode length (um) | THD at ss, 1.62 V, 85 C (dB) | Load margin there (mV) | CMFB phase margin, slow / tt, 0 C / ff, 0 C (deg) | Gm deviation at the retuned vtun, ff, 0 C (%) | Offset sigma at slow (mV) |
+|---|---|---|---|---|---|
+| 1.88 | -68.6 | 201 | 64.6 / not run / 62.5 | 0.37 | 5.02 |
+| 1.50 | -79.9 | 287 | 61.2 / 60.2 / 58.9 | 1.24 | 4.45 (49 of 50) |
+| 1.40 | -81.7 | 311 | 59.9 / 59.0 / 57.6 | 1.68 | 4.29 (49 of 50) |
+
+The L=1.88 row takes THD and the margin from the supply sweep (commit 1d2845a), the phase margins from the README (commit f447fcd), the retuned Gm deviation from commit 5fffb9f and the offset from commit f447fcd. L=1.40 is kept because the offset has the priority, and it gives the lowest sigma of the three. L=1.50 costs 0.16 mV of sigma, meets -75 dB with 4.9 dB to spare, keeps the retuned Gm deviation at ff, 0 C under 1.5% and keeps the CMFB phase margin at slow and tt, 0 C, so it is the length to take if the common-mode control cannot recover the margin at L=1.40. Neither length brings the sigma under 4 mV.
