@@ -955,3 +955,5 @@ Every pole at the top of the range stays at or above 63.0 Mrad/s (67.9 Mrad/s at
 | 1.40 | -81.7 | 311 | 59.9 / 59.0 / 57.6 | 1.68 | 4.29 (49 of 50) |
 
 The L=1.88 row takes THD and the margin from the supply sweep (commit 1d2845a), the phase margins from the README (commit f447fcd), the retuned Gm deviation from commit 5fffb9f and the offset from commit f447fcd. L=1.40 is kept because the offset has the priority, and it gives the lowest sigma of the three. L=1.50 costs 0.16 mV of sigma, meets -75 dB with 4.9 dB to spare, keeps the retuned Gm deviation at ff, 0 C under 1.5% and keeps the CMFB phase margin at slow and tt, 0 C, so it is the length to take if the common-mode control cannot recover the margin at L=1.40. Neither length brings the sigma under 4 mV.
+
+**L=1.50 is taken in the merged circuit.** The redesigned common-mode control cuts the steered share of the loads, which removes most of their offset, so the 0.16 mV of sigma that L=1.40 saves is not needed, while its knee miss at ff, 0 C shows as 1.68% of Gm deviation at the retuned vtun. With L=1.50 the tune bench at ff, 1.98 V, 0 C (`signoff sim signoff/nevlin.toml tune --corner fast --at temp=0` on the commit that sets L=1.50) reads an overdrive of 0.358 V and poles of 57.7 and 130.9 Mrad/s at 0.07 and 0.16 V, so 63.0 Mrad/s needs vtun of about 0.0765 V and the knee rule holds there by 8 mV.
