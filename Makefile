@@ -107,16 +107,17 @@ retune:
 # every filter bench at each corner its rows are judged at, one run each,
 # for the datasheet table and curves; the folder starts empty, so the table
 # reads only these runs, and a run that fails to simulate fails the target
-SHEET_RUNS := $(foreach bench,gm_sweep ac thd wake powerup cmfb_loop reg_loop tune,\
-	$(foreach corner,$(CORNERS),$(bench):$(corner))) idd:typical idd:fast mc:slow
+SHEET_RUNS := $(foreach bench,gm_sweep ac thd wake powerup cmfb_loop local_loop cm_damping latch reg_loop tune,\
+	$(foreach corner,$(CORNERS),$(bench):$(corner))) idd:typical idd:fast hold_switch:typical mc:slow mc:fast
+SHEET_PARALLEL ?= 3
 
+# every bench at the corners of its rows, SHEET_PARALLEL runs at a time, each
+# with two ngspice jobs; a run that did not simulate fails the target
 sheet: layout
 	@rm -rf build/sheet && mkdir -p build/sheet
-	@status=0; for run in $(SHEET_RUNS); do \
-		IFS=: read -r bench corner <<< "$$run"; \
-		signoff sim $(CONFIG) $$bench --corner $$corner -j 2 --out build/sheet/$$bench-$$corner; \
-		code=$$?; [ $$code -le 1 ] || status=1; \
-	done; exit $$status
+	@printf '%s\n' $(SHEET_RUNS) | tr : ' ' | xargs -P $(SHEET_PARALLEL) -n 2 sh -c \
+		'signoff sim $(CONFIG) $$0 --corner $$1 -j 2 --out build/sheet/$$0-$$1 > build/sheet/$$0-$$1.log 2>&1; \
+		code=$$?; echo "$$0 $$1: exit $$code"; [ $$code -le 1 ]'
 	set -o pipefail; python3 scripts/sheet_table.py build/sheet | tee build/sheet/table.md
 
 # THD against amplitude and frequency, model beside transistors, at typical
