@@ -60,10 +60,10 @@ xcvt vtun vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mult=1 $ 1.5 pF for the 3
 * 100 um2 amplifier inputs.
 
 * output loads
-xmlpf outp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=3 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ fixed part, same as the bias block's pbias diode; W/L 30 at L=3 gives 1.2 to 1.4 MOhm at slow and 85 C
-xmlps outp cmc vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ steered part, 60 um2 for offset at L=2, as strong as the fixed part for start-up
-xmlnf outn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=3 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ as xmlpf
-xmlns outn cmc vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xmlps
+xmlpf outp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=4 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ fixed part, W/L 48 against the W/L 30 pbias diode carries 80% of the triode current; L=4 because a load's offset goes as its current over L squared
+xmlps outp cmc vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ steered part, 20% of the current; 24 um2 keeps the cmc pole well above the CMFB loops, start-up has its own path in the CMFB
+xmlnf outn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=4 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ as xmlpf
+xmlns outn cmc vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xmlps
 
 * output pull-downs
 xmsop outp pd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds outp at vss in power-down, L=0.5 for low leakage when off
