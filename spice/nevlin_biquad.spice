@@ -29,10 +29,10 @@ xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1 mult=1 $ 0.26 pF; C2 ove
 xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1 mult=1 $ as xc2a, reversed
 
 * grounded common-mode capacitance for the CMFB loops
-xcgxp xp vss sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3 mult=1 $ 0.48 pF, smaller by the drain capacitance that the larger fixed loads add, which keeps the pole and the common-mode capacitance
-xcgxn xn vss sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3 mult=1 $ as xcgxp
-xcgop outp vss sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7 mult=1 $ 0.28 pF, as xcgxp
-xcgon outn vss sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7 mult=1 $ as xcgop
+xcgxp xp vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 mult=1 $ 0.56 pF, smaller by the drain capacitance that the larger fixed loads add, which keeps the pole and the common-mode capacitance
+xcgxn xn vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 mult=1 $ as xcgxp
+xcgop outp vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2 mult=1 $ 0.36 pF, as xcgxp
+xcgon outn vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2 mult=1 $ as xcgop
 
 * estimated wire loads, not extracted
 cwxp xp vss 20f

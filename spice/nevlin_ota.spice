@@ -60,9 +60,9 @@ xcvt vtun vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mult=1 $ 1.5 pF for the 3
 * 100 um2 amplifier inputs.
 
 * output loads
-xmlpf outp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=4 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ fixed part, W/L 48 against the W/L 30 pbias diode carries 80% of the triode current; L=4 because a load's offset goes as its current over L squared
+xmlpf outp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=3 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ fixed part, 1.6 times the pbias diode at its length, so 80% of the triode current tracks over corners and temperature
 xmlps outp cmc vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ steered part, 20% of the current; 24 um2 keeps the cmc pole well above the CMFB loops, start-up has its own path in the CMFB
-xmlnf outn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=4 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ as xmlpf
+xmlnf outn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=3 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ as xmlpf
 xmlns outn cmc vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xmlps
 
 * output pull-downs
