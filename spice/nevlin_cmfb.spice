@@ -18,7 +18,7 @@ xmbv nr vcm sb vss sky130_fd_pr__nfet_01v8 W=16 L=0.75 ad=4.64 as=4.64 pd=32.58 
 * main follower drives the steered loads outside any local loop. xmpn supplies part of the vcm-side
 * current, so the replica carries less than the sense devices and the gain from the node pair to the
 * steered loads rises by that ratio.
-xmr nr cmr vdd vdd sky130_fd_pr__pfet_01v8 W=14.8 L=2 ad=4.292 as=4.292 pd=30.18 ps=30.18 $ at the steered loads' length, so it tracks them; width trimmed so node x sits 6 mV and the outputs 1 mV from vcm at typical (latch)
+xmr nr cmr vdd vdd sky130_fd_pr__pfet_01v8 W=14.8 L=2 ad=4.292 as=4.292 pd=30.18 ps=30.18 $ at the steered loads' length, so it tracks them; width trimmed so node x sits within 14 mV and the outputs within 4 mV of vcm at typical (latch)
 xmpn nr pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=3 ad=1.653 as=1.653 pd=12.58 ps=12.58 $ 2.5 uA, a sixth of the vcm-side current; a third slowed nr and cost 6 degrees at fast, 0 C
 xmrf vdd nr cmr vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ xmsf's current density, so cmr sits at cmc; light load, so its pole stays far above the replica loop
 xmrs cmr nbias vss vss sky130_fd_pr__nfet_01v8 W=38.4 L=2 ad=11.136 as=11.136 pd=77.58 ps=77.58 $ 96 uA, 4/5 of xmss

@@ -957,3 +957,59 @@ Every pole at the top of the range stays at or above 63.0 Mrad/s (67.9 Mrad/s at
 The L=1.88 row takes THD and the margin from the supply sweep (commit 1d2845a), the phase margins from the README (commit f447fcd), the retuned Gm deviation from commit 5fffb9f and the offset from commit f447fcd. L=1.40 is kept because the offset has the priority, and it gives the lowest sigma of the three. L=1.50 costs 0.16 mV of sigma, meets -75 dB with 4.9 dB to spare, keeps the retuned Gm deviation at ff, 0 C under 1.5% and keeps the CMFB phase margin at slow and tt, 0 C, so it is the length to take if the common-mode control cannot recover the margin at L=1.40. Neither length brings the sigma under 4 mV.
 
 **L=1.50 is taken in the merged circuit.** The redesigned common-mode control cuts the steered share of the loads, which removes most of their offset, so the 0.16 mV of sigma that L=1.40 saves is not needed, while its knee miss at ff, 0 C shows as 1.68% of Gm deviation at the retuned vtun. With L=1.50 the tune bench at ff, 1.98 V, 0 C (`signoff sim signoff/nevlin.toml tune --corner fast --at temp=0` on the commit that sets L=1.50) reads an overdrive of 0.358 V and poles of 57.7 and 130.9 Mrad/s at 0.07 and 0.16 V, so 63.0 Mrad/s needs vtun of about 0.0765 V and the knee rule holds there by 8 mV.
+
+## Loads and common-mode control
+
+Each transconductor output now has a fixed load of W=144 L=3 on pbias, which carries 80% of the triode current, and a steered load of W=12 L=2 on the control line, which carries the other 20%. The fixed load is 1.6 times the pbias diode at the diode's own length, so its share tracks over corners, temperature and vtun. The steered gate area on each control line fell from 240 to 96 um2.
+
+Each CMFB senses its node pair with two weak-inversion pairs (W=16 L=0.75, 15 uA tails from pbias) against vcm. The vcm-side current flows into nr, where a replica of the steered loads (xmr, W=14.8 L=2) and a pbias copy (xmpn, 2.5 uA) supply it. Two followers copy nr: xmsf (120 uA) drives the steered loads on cmc, and xmrf (96 uA, same current density) drives only the replica's gate on cmr. Two 2x2 um MIMs carry the common mode of the node pair straight into nr. A start-up detector compares a half copy of the replica with 1.7 times its balance current. Only near the end of the CMFB's range does it pull su low, which turns on a W=7.5 L=0.5 source from vdd into each node of the pair. At balance su sits at vdd, so the start-up sources carry no current and add no offset.
+
+| Loop | Break | Bench |
+|---|---|---|
+| outer loop, node pair to cmc and back | CMFB output against the steered-load gates | `cmfb_loop` |
+| replica loop (xmr, nr, xmrf, cmr) | gate of xmrf | `local_loop`, command `scripts/local_loop.py xmrf gate` |
+| outer loop seen from the main follower | gate of xmsf | `local_loop` with `xmsf gate` (same figures as `cmfb_loop`) |
+
+The replica loop no longer passes through the main follower, so the gate of xmsf now breaks the outer loop, and the local_loop bench in `signoff/nevlin.toml` breaks the replica loop at the gate of xmrf instead.
+
+The figures below come from `signoff sim signoff/nevlin.toml BENCH --corner typical,slow,fast -j 2` on commit 57982d3, which holds the lower vcm of the bias block. Margins are in degrees and dB, node x first, then the output.
+
+| Condition | cmfb_loop, x | cmfb_loop, output | cm_damping, x and output | latch, node x / output common mode (mV) |
+|---|---|---|---|---|
+| typical | 62.3 / 16.0 | 96.7 / 18.8 | 0.39 at 91 MHz | 13.9 / -3.7 |
+| typical, 0 C | 60.6 / 15.5 | 95.4 / 18.3 | 0.35 at 102 MHz | |
+| typical, 85 C | 64.8 / 17.5 | 98.5 / 20.0 | 0.45 at 75 MHz | |
+| slow | 62.5 / 16.2 | 96.5 / 18.6 | 0.41 at 97 MHz | -1.5 / 0.4 |
+| slow, 85 C | 67.1 / 18.1 | 99.6 / 20.3 | 0.51 at 72 MHz | |
+| fast | 62.2 / 17.1 | 97.0 / 19.9 | 0.42 at 78 MHz | 10.4 / -2.1 |
+| fast, 0 C | 58.3 / 15.1 | 93.8 / 18.1 | 0.29 at 109 MHz | |
+
+The outer gain margin now clears 10 dB everywhere, and the phase margin misses 60 degrees only at fast, 0 C, where the lower vcm took it from 63.1 to 58.3 degrees. The least damped common-mode pole pair reads 0.29 to 0.51 against 0.5. It disappears when both CMFBs are opened at AC (scratch copy of the `cm_damping` deck), so it belongs to the common-mode control, and the damper on nr above barely moved it. The replica loop, broken at the gate of xmrf with the outer loop closed, starts at a return ratio of 0.26 to 0.37, because the outer loop holds nr at low frequencies, so `scripts/local_loop.py` stops with "loop gain starts at 0.31, not above 1" at every corner. Read by hand from the same bench at typical, 0 C before the last replica trim (scratch edit of commit 2cd9a6d), it rises to +14 dB near 70 MHz and crosses unity near 185 MHz with about 35 degrees.
+
+At typical on commit 57982d3: pole 62.40 Mrad/s, Q 1.318 and DC gain -0.06 dB (`ac`), THD -62.8 dB at 1 MHz, 300 mVpp (`thd`), supply current 1.567 mA (`idd`), regulation peaking 0.06 dB (`reg_loop`), output common mode +2.6 and -0.5 mV at vtun 0.07 and 0.16 V (`tune`), wake-up 1.23 us with the final output and common mode within 1.6 and 3.7 mV (`wake`), power-up 0.83 us (`powerup`). The THD is 33 dB worse than the -95.6 dB of main's own circuit at the same vcm (scratch snapshot of main at e3bd4dc). Taking out the feedforward MIMs (-62.9 dB) or returning the sense devices to W=4 L=1.5 (-62.8 dB) left it where it was, and without the start-up sources the filter settled off balance (-32.6 dB). The cause is not found.
+
+The Monte Carlo runs (`mc`, 50 samples) read an output offset sigma of 4.00 mV with a yield of 0.98 at slow on commit 3283893, and 4.16 mV with a yield of 0.96 at fast on commit c29c125, against 5.02 and 5.27 mV before. Neither has been run on the lower vcm.
+
+**The control line had its pole within a factor of two of the replica loop.** The follower drove 240 um2 of steered gate, so the cmc pole sat near 200 MHz and the replica and follower loop rang near 118 MHz (design review R31). Fix: the steered share went from 50% to 20% of the load current, so the gate on cmc fell to about 115 um2 with the replica and the detector copy. The follower's own transfer from nr to cmc then lags 15 degrees at 111 MHz and has its pole near 450 MHz at typical (scratch AC probe of the `local_loop` deck on commit 2cd9a6d).
+
+**A smaller steered share lowered the CMFB gain.** The gain from the node pair's common mode to the steered current goes as the steered current times the gm/I of the sense devices, and it must overcome the positive common-mode loop through gm2 and gm3. With the replica at the steered loads' current density, the 20% share left too little. Three ways were tried, each with `cmfb_loop` at typical:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | replica at L=1 with a 30 kOhm poly resistor in its source (scratch edit of commit 7abf2af) | node x 52 mV above vcm at typical, margin 52.8 degrees and 6.6 dB |
+| 2 | the same with 15 kOhm and the replica at W=14 (commit 7abf2af) | 64.8 degrees, 11.2 dB at typical, but node x drifted to 25 mV below vcm at 85 C (scratch edit, 7.5 kOhm), because the poly resistor does not track the pfets |
+| 3 | plain replica at L=2, sense devices W=8 L=0.75 in weak inversion, a pbias copy supplying a sixth of the vcm-side current (commit 3283893) | 63.1 to 71.0 degrees and 11.9 to 14.7 dB over the corners, node pairs within 11 mV of vcm |
+
+Fix: attempt 3. A pbias copy supplying a third of the current gave 5 dB more gain but slowed nr, and the margin fell to 53.5 degrees at fast, 0 C (scratch edit of commit 2571fca).
+
+**Longer fixed loads broke the common-mode tracking.** Fixed loads of W=192 L=4 would have cut their offset share by half, but they are mirrored from the L=3 pbias diode. Together with the resistor of attempt 2, node x sat 11 mV below vcm at 27 C and 25 mV below at 85 C (scratch edit of commit 7f5d4e1), and the two causes were not separated. Fix: the fixed loads stay at the diode's length.
+
+**The larger fixed loads lowered the pole.** Their drain capacitance moved the pole to 59.86 Mrad/s at typical (`ac`, commit 7abf2af). Fix: the grounded MIMs shrink by about the added capacitance, to 16.5 um at node x and 13.2 um at the output (63.61 Mrad/s with the L=4 loads on commit 7f5d4e1).
+
+**The phase margin at fast, 0 C was held down by the positive loop.** Below the crossover the loop phase rises from -180 degrees only as the node capacitance takes over from the positive loop through gm2 and gm3, so at fast, 0 C the phase never rose above -116 degrees and the margin read 59.3 degrees. An nr capacitor traded phase margin against gain margin (3x3 um: 59.2 degrees, 11.0 dB; 2.5x2.5 um: 60.1 degrees, 9.4 dB). Fix: two 2x2 um MIMs from the node pair into nr add a lead in the common mode only, 63.1 degrees and 11.9 dB (`cmfb_loop --corner fast --at temp=0`, commit 3283893).
+
+**Breaking at the follower gate read the outer loop as well.** With one follower driving both the replica and the steered loads, the return ratio at its gate held the outer path, which near 120 MHz added about 20 degrees of lag, and the source follower's input turned into a negative conductance at nr as the heavy cmc line lagged. That loop read 30.9 to 35.9 degrees and 7.1 to 8.0 dB, and the least damped common-mode pole pair 0.31 to 0.38 (`local_loop`, `cm_damping` at typical and its temperature ends, commit 2cd9a6d). Fix: the replica has its own follower (xmrf), which sees only about 90 um2 of replica gate. A 20 kOhm and 100 fF damper on nr raised the damping only from 0.41 to 0.45 and cost 10 degrees of outer margin, so it was not kept.
+
+**Start-up.** With a 20% steered share and the replica capped at 2.4 times its balance current, the steered current beyond nominal stays well under one triode current (estimate), so start-up has its own path. The detector fires when the replica runs above 1.7 times its balance current, which the tails cap at 2.4 times. The `latch` bench, started from node x at 0.15 V and the outputs at 1.05 V, returns to balance at every corner (table below). An early threshold of 1.35 times fired at balance at 85 C once the replica left saturation, and a loop gain of 0.0016 was read (`cmfb_loop`, scratch edit of commit 7f5d4e1). Fix: the threshold is 1.7 times, and the replica's drain now sits at nr well above its saturation.
+
+**Offset.** The steered loads' share of the predicted variance falls with their current, from 9.4 to about 3.8 mV^2 at slow, and the fixed loads' share rises from 1.9 to about 3.0 mV^2, so the predicted sigma falls from 4.86 to about 4.4 mV. The regulation amplifier inputs (10.5 mV^2) are untouched. The sense pairs, followers, replica and detector shift only the common mode. The start-up sources are off at balance.
