@@ -960,7 +960,7 @@ The L=1.88 row takes THD and the margin from the supply sweep (commit 1d2845a), 
 
 ## Loads and common-mode control
 
-Each transconductor output now has a fixed load of W=144 L=3 on pbias, which carries 80% of the triode current, and a steered load of W=12 L=2 on the control line, which carries the other 20%. The fixed load is 1.6 times the pbias diode at the diode's own length, so its share tracks over corners, temperature and vtun. The steered gate area on each control line fell from 240 to 96 um2.
+Each transconductor output now has a fixed load of W=144 L=3 on pbias, which carries 80% of the triode current, and a steered load of W=12 L=2 on the control line, which carries the other 20%. The fixed load is 1.6 times the pbias diode at the diode's own length, so its share tracks over corners, temperature and vtun. The steered gate area on each control line fell from 240 to 96 um2. `make layout` draws the transconductor with these loads in a cell of 216.6 x 121.6 um (159.0 x 121.6 um before); DRC and LVS of the new cell have not been run.
 
 Each CMFB senses its node pair with two weak-inversion pairs (W=16 L=0.75, 15 uA tails from pbias) against vcm. The vcm-side current flows into nr, where a replica of the steered loads (xmr, W=14.8 L=2) and a pbias copy (xmpn, 2.5 uA) supply it. Two followers copy nr: xmsf (120 uA) drives the steered loads on cmc, and xmrf (96 uA, same current density) drives only the replica's gate on cmr. Two 2x2 um MIMs carry the common mode of the node pair straight into nr. A start-up detector compares a half copy of the replica with 1.7 times its balance current. Only near the end of the CMFB's range does it pull su low, which turns on a W=7.5 L=0.5 source from vdd into each node of the pair. At balance su sits at vdd, so the start-up sources carry no current and add no offset.
 
