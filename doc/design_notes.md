@@ -984,7 +984,7 @@ The figures below come from `signoff sim signoff/nevlin.toml BENCH --corner typi
 | fast | 62.2 / 17.1 | 97.0 / 19.9 | 0.42 at 78 MHz | 10.4 / -2.1 |
 | fast, 0 C | 58.3 / 15.1 | 93.8 / 18.1 | 0.29 at 109 MHz | |
 
-The outer gain margin now clears 10 dB everywhere, and the phase margin misses 60 degrees only at fast, 0 C, where the lower vcm took it from 63.1 to 58.3 degrees. The least damped common-mode pole pair reads 0.29 to 0.51 against 0.5. It disappears when both CMFBs are opened at AC (scratch copy of the `cm_damping` deck), so it belongs to the common-mode control, and the damper on nr above barely moved it. The replica loop, broken at the gate of xmrf with the outer loop closed, starts at a return ratio of 0.26 to 0.37, because the outer loop holds nr at low frequencies, so `scripts/local_loop.py` stops with "loop gain starts at 0.31, not above 1" at every corner. Read by hand from the same bench at typical, 0 C before the last replica trim (scratch edit of commit 2cd9a6d), it rises to +14 dB near 70 MHz and crosses unity near 185 MHz with about 35 degrees.
+The outer gain margin now clears 10 dB everywhere, and the phase margin misses 60 degrees only at fast, 0 C, where it read 63.1 degrees on commit 3283893, before the second follower, the doubled sense current and the lower vcm. The least damped common-mode pole pair reads 0.29 to 0.51 against 0.5. It disappears when both CMFBs are opened at AC (scratch copy of the `cm_damping` deck), so it belongs to the common-mode control, and the damper on nr described below barely moved it. The replica loop, broken at the gate of xmrf with the outer loop closed, starts at a return ratio of 0.26 to 0.37, because the outer loop holds nr at low frequencies, so `scripts/local_loop.py` stops with "loop gain starts at 0.31, not above 1" at every corner. Read by hand from the same bench at typical, 0 C before the last replica trim (scratch edit of commit 2cd9a6d), it rises to +14 dB near 70 MHz and crosses unity near 185 MHz with about 35 degrees.
 
 At typical on commit 57982d3: pole 62.40 Mrad/s, Q 1.318 and DC gain -0.06 dB (`ac`), THD -62.8 dB at 1 MHz, 300 mVpp (`thd`), supply current 1.567 mA (`idd`), regulation peaking 0.06 dB (`reg_loop`), output common mode +2.6 and -0.5 mV at vtun 0.07 and 0.16 V (`tune`), wake-up 1.23 us with the final output and common mode within 1.6 and 3.7 mV (`wake`), power-up 0.83 us (`powerup`). The THD is 33 dB worse than the -95.6 dB of main's own circuit at the same vcm (scratch snapshot of main at e3bd4dc). Taking out the feedforward MIMs (-62.9 dB) or returning the sense devices to W=4 L=1.5 (-62.8 dB) left it where it was, and without the start-up sources the filter settled off balance (-32.6 dB). The cause is not found.
 
