@@ -966,3 +966,26 @@ The L=1.88 row takes THD and the margin from the supply sweep (commit 1d2845a), 
 | 1.65 | -75.7 | 252 | 60.8 |
 
 The pole reads 62.85 Mrad/s at typical and Q spans 1.256 (ss, 85 C) to 1.388 (ff, 85 C) (`ac --corner typical,slow,fast`). The margin of 0.3 degrees at ff, 0 C is small, and it is the trade that this operating point makes against the load margin at ss, 1.62 V, 85 C.
+
+## Loads and common-mode control
+
+The merged circuit keeps the loads and the common-mode control of commit 04c9a35: fixed loads of W=90 L=3 on pbias and steered loads of W=30 L=2 on cmc in each transconductor, and a CMFB with W=1.2 L=1.5 sense pairs, a replica of the steered loads and one follower driving cmc. A redesign was built and measured on the commits that end at 57982d3, which stand in the history of main but whose circuit was not taken, because it cost 33 dB of THD at typical.
+
+The redesign cut the steered share to 20% of the load current (fixed loads W=144 L=3, steered loads W=12 L=2, 96 um2 of gate on each control line instead of 240 um2). To keep the CMFB gain it sensed with weak-inversion pairs (W=16 L=0.75 on 15 uA tails), let a pbias copy supply a sixth of the vcm-side current, gave the replica its own follower (xmrf, 96 uA) so that the main follower drives only the steered loads, and fed the node pair forward into nr through two 2x2 um MIMs. Start-up moved to its own path: a half copy of the replica against 1.7 times its balance current pulls a line low that turns on W=7.5 L=0.5 sources into each node, off at balance.
+
+Its figures, from `signoff sim signoff/nevlin.toml BENCH --corner typical,slow,fast -j 2` on commit 57982d3 (vcm on the L=1.40 diodes of that time):
+
+| Figure | Redesign | Limit |
+|---|---|---|
+| outer gain margin, node x / output (`cmfb_loop`) | 15.1 to 18.1 / 18.1 to 20.3 dB | at least 10 dB, met |
+| outer phase margin, node x (`cmfb_loop`) | 58.3 deg at fast, 0 C, 60.6 to 67.1 elsewhere | at least 60 deg, missed at fast, 0 C |
+| least damped common-mode pole pair (`cm_damping`) | 0.29 (fast, 0 C) to 0.51 (slow, 85 C), at 72 to 109 MHz | at least 0.5, missed |
+| replica loop, broken at the gate of xmrf (`local_loop`) | return ratio 0.26 to 0.37 at low frequency, so the extractor has no crossing to read; read from the plotted ratio at typical, 0 C, it peaks at +14 dB near 70 MHz and crosses unity near 185 MHz with about 35 deg | 60 deg and 10 dB, missed |
+| start-up from the latched guess (`latch`) | node x within 13.9 mV and output within 3.7 mV of vcm | met |
+| THD at typical, 1 MHz, 300 mVpp (`thd`) | -62.8 dB | -95.6 dB on the kept control at the same vcm |
+| output offset sigma, 50 samples (`mc`) | 4.00 mV at slow (commit 3283893), 4.16 mV at fast (commit c29c125) | at most 4 mV |
+| supply current (`idd`) | 1.567 mA | at most 1.8 mA |
+
+**The redesigned control made a large common-mode ripple at node x.** A copy of the thd bench that also writes the common modes (a scratch deck beside the project, run with `signoff sim` at typical) read 5.13 mV of 2 MHz ripple at node x and a third harmonic 63.5 dB under the fundamental on commit 57982d3, against 0.63 mV and 95.8 dB on the kept control at the same vcm (commit 7ced511). The third harmonic follows the ripple, because gm2 and gm3 mix the common-mode ripple of their inputs with the signal (design notes, Harmonic budget). The ripple stayed at 7.7 mV with the old loads and the new CMFB, and at 5.19 mV with W=4 L=1.5 sense devices, so it is made inside the new CMFB and not by the weak inversion of the sense pairs alone. The common-mode impedance of node x at 2 MHz rose only from 3.8 to 6.0 kOhm (`cm_damping`), which does not account for an eightfold ripple. The source was not found. Sense devices of W=2.4 L=1.5 or W=4 L=3 on the 15 uA tails left too little gain against the positive common-mode loop through gm2 and gm3, and the filter settled off balance (second harmonic -30.6 and -3.5 dB). Fix: none found, so the redesign was not merged, and the rows it was to meet stand in `signoff/pending` with the kept control's figures.
+
+**The kept control on the merged operating point.** On the final circuit the replica and follower loop and the common-mode damping read as the review found them, since the control did not change (section Operating point for the phase margin at ff, 0 C). The figures are in the datasheet.
