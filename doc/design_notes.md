@@ -24,6 +24,7 @@ Each entry is a design failure met while building Nevlin, with its cause and fix
 | Harmonic budget | where the filter's distortion is made, before and after each change |
 | Wake-up hold | the shorts that keep node x from winding up, their release and their cost in normal operation |
 | Operating point | vcm, the knee at the top of the vtun range, and the trade between load margin and knee |
+| Loads and common-mode control | the redesign with a 20% steered share, its figures and why it was not merged |
 
 ## Kit and simulator
 
@@ -973,7 +974,7 @@ The merged circuit keeps the loads and the common-mode control of commit 04c9a35
 
 The redesign cut the steered share to 20% of the load current (fixed loads W=144 L=3, steered loads W=12 L=2, 96 um2 of gate on each control line instead of 240 um2). To keep the CMFB gain it sensed with weak-inversion pairs (W=16 L=0.75 on 15 uA tails), let a pbias copy supply a sixth of the vcm-side current, gave the replica its own follower (xmrf, 96 uA) so that the main follower drives only the steered loads, and fed the node pair forward into nr through two 2x2 um MIMs. Start-up moved to its own path: a half copy of the replica against 1.7 times its balance current pulls a line low that turns on W=7.5 L=0.5 sources into each node, off at balance.
 
-Its figures, from `signoff sim signoff/nevlin.toml BENCH --corner typical,slow,fast -j 2` on commit 57982d3 (vcm on the L=1.40 diodes of that time):
+Its figures, from `signoff sim signoff/nevlin.toml BENCH --corner typical,slow,fast -j 2` on commit 57982d3 (vcm on the L=1.50 diodes of that time):
 
 | Figure | Redesign | Limit |
 |---|---|---|
