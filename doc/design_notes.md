@@ -957,7 +957,7 @@ Every pole at the top of the range stays at or above 63.0 Mrad/s (67.9 Mrad/s at
 
 The L=1.88 row takes THD and the margin from the supply sweep (commit 1d2845a), the phase margins from the README (commit f447fcd), the retuned Gm deviation from commit 5fffb9f and the offset from commit f447fcd. L=1.40 is kept because the offset has the priority, and it gives the lowest sigma of the three. L=1.50 costs 0.16 mV of sigma, meets -75 dB with 4.9 dB to spare, keeps the retuned Gm deviation at ff, 0 C under 1.5% and keeps the CMFB phase margin at slow and tt, 0 C, so it is the length to take if the common-mode control cannot recover the margin at L=1.40. Neither length brings the sigma under 4 mV.
 
-**L=1.50 was taken next.** Its knee miss at ff, 0 C is smaller than that of L=1.40, which shows as 1.68% of Gm deviation at the retuned vtun, and the 0.16 mV of sigma that L=1.40 saves was to come from a smaller steered share of the loads (section Loads and common-mode control). With L=1.50 the tune bench at ff, 1.98 V, 0 C (`signoff sim signoff/nevlin.toml tune --corner fast --at temp=0` on commit 7ced511) reads an overdrive of 0.358 V and poles of 57.7 and 130.9 Mrad/s at 0.07 and 0.16 V, so 63.0 Mrad/s needs vtun of about 0.0765 V and the knee rule holds there by 8 mV.
+**L=1.50 was taken next.** It keeps the knee rule at ff, 0 C, where the miss of L=1.40 shows as 1.68% of Gm deviation at the retuned vtun, and the 0.16 mV of sigma that L=1.40 saves was to come from a smaller steered share of the loads (section Loads and common-mode control). With L=1.50 the tune bench at ff, 1.98 V, 0 C (`signoff sim signoff/nevlin.toml tune --corner fast --at temp=0` on commit 7ced511) reads an overdrive of 0.358 V and poles of 57.7 and 130.9 Mrad/s at 0.07 and 0.16 V, so 63.0 Mrad/s needs vtun of about 0.0765 V and the knee rule holds there by 8 mV.
 
 **L=1.60 with more grounded capacitance at node x is the merged operating point.** With L=1.50 and the common-mode control unchanged, the node x loop read 58.9 degrees at ff, 1.98 V, 0 C (`signoff sim signoff/nevlin.toml cmfb_loop --corner fast --at temp=0` on commit 7ced511), under the 60 degrees of its row at the temperature ends. Widening xcgxp and xcgxn from 18 to 19.5 um gave only 0.3 degrees, so the diodes went back to L=1.60, which gives up some of the load margin. On the final circuit (L=1.60, xcgxp and xcgxn at 19.5 um, C1 halves at 10.05 um and C2 halves at 11.52 um to restore the pole and centre Q), the same benches on a copy of the working tree read as follows.
 
