@@ -108,7 +108,7 @@ retune:
 # for the datasheet table and curves; the folder starts empty, so the table
 # reads only these runs, and a run that fails to simulate fails the target
 SHEET_RUNS := $(foreach bench,gm_sweep ac thd wake powerup cmfb_loop local_loop cm_damping latch reg_loop tune,\
-	$(foreach corner,$(CORNERS),$(bench):$(corner))) idd:typical idd:fast hold_switch:typical mc:slow mc:fast
+	$(foreach corner,$(CORNERS),$(bench):$(corner))) idd:typical idd:fast mc:slow mc:fast
 SHEET_PARALLEL ?= 3
 
 # every bench at the corners of its rows, SHEET_PARALLEL runs at a time, each
