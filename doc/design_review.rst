@@ -345,8 +345,114 @@ stands in ``signoff/pending`` with its figure.
      - Margin with no meaning
      - The outer gain margin is read at the -180 degree crossing of the
        loop phase. A bench that broke the local loop at the follower gate
-       read 5.9 to 12.1 degrees and 2.1 to 4.9 dB, but it needed the
-       CMFBs outside the biquad core, and that restructure was taken out,
-       so the local loop has no bench and its rows are not built.
-     - ``cmfb_gain_margin`` rows; ``cmfb_local_loop_rows`` in
+       read 5.9 to 12.1 degrees and 2.1 to 4.9 dB. The ``local_loop``
+       bench now breaks it inside a copy of the CMFB at the follower gate,
+       with a voltage and a current injection so that the gate's load is
+       kept, and its rows stand in ``signoff/pending`` (R31).
+     - ``cmfb_gain_margin`` and ``cmfb_inner_*`` rows, in
        ``signoff/pending``
+
+Review of the loads and their common-mode control
+-------------------------------------------------
+
+The landed budget and layout were read against the loads and the common-mode
+control that steers them (R31 to R33), and the plan that answered them was
+read again (R34 to R38). Figures named "sheet" come from ``make sheet`` on
+commit 46663ae, whose circuit is the present one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The common-mode loops ring near 120 MHz with a damping ratio of
+       0.06 to 0.15, because the follower drives 240 um2 of steered gate
+       and the control line's pole sits within a factor of two of the
+       replica and follower loop's crossover.
+     - Blocks the loop rows
+     - Open. A redesign with a 20% steered share and a replica with a
+       follower of its own met the outer gain margin (15 to 18 dB) but
+       left the damping at 0.29 to 0.51 and cost 33 dB of THD at typical
+       through a common-mode ripple at node x whose source was not found,
+       so it was not merged (design notes, Loads and common-mode control).
+       On the present circuit the sheet reads a least damped pair of 0.08
+       to 0.11, an inner loop of 7.6 to 9.8 degrees and 2.7 to 3.7 dB,
+       and an outer gain margin of 4.4 to 4.9 dB.
+     - ``cm_damping``, ``local_loop`` and ``cmfb_loop`` rows at every
+       corner and temperature end, in ``signoff/pending``;
+       ``tests/test_damping.py``, ``tests/test_loopbreak.py``
+   * - R32
+     - The Monte Carlo row at slow passes with no margin (47 of 50,
+       sigma 5.02 mV), and fast gives 45 of 50.
+     - Yield at risk
+     - The lower vcm lowers the regulation amplifiers' offset gain
+       (design notes, Operating point). The smaller steered share of the
+       redesign read 4.00 and 4.16 mV at slow and fast but was not merged.
+       The sheet reads 4.61 mV and 48 of 50 at slow and 4.82 mV and 48
+       of 50 at fast, so the yield rows hold with one sample to spare and
+       the sigma rows stand in ``signoff/pending``.
+     - ``offset_sigma``, ``monte_carlo_yield_fast`` and
+       ``offset_sigma_fast`` (``mc`` at slow and fast)
+   * - R33
+     - The budget and the model carry 30% less common-mode ripple at node
+       x than the transistors.
+     - Blocks the model row
+     - Not taken in this change. It belongs with the model row, on the
+       circuit that the control work leaves.
+     - ``model_thd_agreement`` in ``signoff/pending``; ``make budget``
+   * - R34
+     - Each lever on the control line moves another row: mirrors cost
+       offset, and a smaller steered share weakens the start-up helper of
+       R9.
+     - Latch at start-up
+     - The ``latch`` bench solves the operating point from the latched
+       guess (node x 0.15 V, outputs 1.05 V) and releases it in a
+       transient. The present circuit keeps the helper of R9 and returns
+       within 8.8 mV of vcm at node x at every corner (sheet). The
+       redesign moved start-up to its own path, off at balance, and also
+       returned from the latched guess.
+     - ``latch_*`` rows at every corner; ``latch`` in ``make crossings``
+   * - R35
+     - The operating point must be settled before the control is sized:
+       at ss, 1.62 V, 85 C only about 55 mV more across the loads reaches
+       -75 dB, and a lower vcm presses the knee rule and the offset gain.
+     - Distortion at the low supply
+     - The vcm diodes went from L=1.88 to L=1.60, the grounded MIMs at
+       node x from 18 to 19.5 um, and C1 and C2 were trimmed again. THD at
+       ss, 1.62 V, 85 C is -77.4 dB with 263 mV of load margin (sheet),
+       the knee rule holds at the retuned vtun, and the node x loop keeps
+       60.3 degrees at ff, 0 C (design notes, Operating point).
+     - ``thd_1mhz_temperature_ends``; ``tune`` (knee figures);
+       ``cmfb_phase_margin_temperature_ends``
+   * - R36
+     - A release that waits on cmc never fires, since cmc settles only
+       once the held pairs are free.
+     - Wake-up windup
+     - Each pair is shorted differentially with its CMFB closed, and a
+       detector that draws nothing in power-down releases the shorts once
+       both common modes are up. The wake-up peak fell from 3.2 to at most
+       1.25 times the final value (sheet).
+     - ``wake_peak_ratio`` and ``wake_dip`` with their temperature ends;
+       ``hold_switch``; ``wake`` and ``powerup`` at every corner
+   * - R37
+     - A signed peak ratio passes an output that dips below zero, and a
+       damped sine fitted to a step cannot give the damping of coupled or
+       overdamped modes.
+     - Rows that cannot fail
+     - The peak ratio is the largest magnitude over the final value, with
+       its own dip row, and the damping comes from a vector fit of each
+       pair's common-mode impedance, tested at damping 0.1, 0.5 and 1.5
+       and with two modes in both orders.
+     - ``tests/test_settle_post.py``, ``tests/test_excursion.py``,
+       ``tests/test_damping.py``
+   * - R38
+     - A table of currents at node x closes by Kirchhoff's law whatever
+       is missing.
+     - Check that cannot fail
+     - Not taken in this change, as R33.
+     - ``model_thd_agreement`` in ``signoff/pending``

@@ -17,41 +17,46 @@ Nevlin is a hard macro for the analog front end of a disk and optical-storage re
 
 ## Results
 
-Every filter figure below simulates the four transconductors from their extracted layout (capacitance only), with the bias block, the two CMFBs and the biquad level as hand-written schematic netlists; the Netlist column says so for each row. The figures come from the runs of `make sheet` on commit f447fcd: one `signoff sim signoff/nevlin.toml BENCH --corner CORNER -j 2` run for each bench at each corner its rows are judged at, the first seven by the target's own loop and the rest started as the same commands in three parallel lists, and the table printed by `scripts/sheet_table.py` from their folders. They are not a sign-off run; the sign-off is `signoff run`, which CI runs. Typical is tt, 1.8 V, 27 C; the worst column covers typical, slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low), and for the rows marked "0 and 85 C" each corner at both temperature ends.
+Every filter figure below simulates the four transconductors from their extracted layout (capacitance only), with the bias block, the two CMFBs and the biquad level as hand-written schematic netlists; the Netlist column says so for each row. The figures come from `make sheet` on commit 46663ae: one `signoff sim signoff/nevlin.toml BENCH --corner CORNER -j 2` run for each bench at each corner its rows are judged at, three runs at a time, and the table printed by `scripts/sheet_table.py` from their folders. They are not a sign-off run; the sign-off is `signoff run`, which CI runs. Typical is tt, 1.8 V, 27 C; the worst column covers typical, slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low), and for the rows marked "0 and 85 C" each corner at both temperature ends.
 
 | Row | Limit | Typical | Worst (where) | Netlist |
 |---|---|---|---|---|
-| Gm deviation over +-300 mV | at most 1.5% | 0.11% (Gm 90.0 uS) | 0.79% (fast) | extracted transconductor |
-| THD, 1 MHz, 300 mVpp differential | at most -50 dB (stretch -58 dB at typical) | -93.0 dB | -78.0 dB (slow) | extracted transconductors |
-| THD, 1 MHz, 300 mVpp, at 0 and 85 C | at most -50 dB | -89.6 dB (0 C), -98.8 dB (85 C) | -68.8 dB (slow, 85 C) | extracted transconductors |
-| THD of a 3 mVpp input below the full-swing figure | at least 30 dB | 71.5 dB | 70.8 dB (fast) | extracted transconductors |
-| Q | 1.216 to 1.428 | 1.345 | 1.407 (fast) | extracted transconductors |
-| Q at 0 and 85 C | 1.216 to 1.428 | 1.340 to 1.343 | 1.250 (slow, 85 C), 1.407 (fast, 85 C) | extracted transconductors |
-| DC gain | -0.5 to 0.5 dB | -0.10 dB | -0.17 dB (slow) | extracted transconductors |
-| DC gain at 0 and 85 C | -0.5 to 0.5 dB | | -0.28 dB (slow, 85 C) | extracted transconductors |
-| Pole frequency at vtun 0.10 V | 61.11 to 64.89 Mrad/s, typical only | 63.80 Mrad/s | | extracted transconductors |
-| Pole at vtun 0.16 V, reachable | at least 63.0 Mrad/s | 102.1 Mrad/s | 84.5 (fast); 67.6 (slow, 85 C) | extracted transconductors |
-| Pole at vtun 0.07 V, reachable | at most 63.0 Mrad/s | 45.1 Mrad/s | 47.2 (slow); 58.9 (fast, 0 C) | extracted transconductors |
-| Wake-up | at most 2 us | 0.87 us | 0.90 us (fast) | extracted transconductors |
-| Final output and common mode after wake-up and power-up | within 10 mV of +150 mV and of vcm | -1.7, +3.0 mV | -2.9 mV (slow), +4.7 mV (fast) | extracted transconductors |
-| Settling after a 1 us supply ramp | at most 5 us | 0.45 us | 0.52 us (slow) | extracted transconductors |
-| CMFB phase margin, lower loop | at least 60 deg | 65.8 deg | 64.6 deg (slow); 62.5 deg (fast, 0 C) | extracted transconductors |
-| CMFB gain margin, lower loop | at least 10 dB | 3.7 dB | 3.5 dB (fast); 2.9 dB (fast, 0 C), missed | extracted transconductors |
-| Peaking, vtun to regulated drain | at most 1 dB | 0.11 dB | 0.11 dB (typical) | extracted transconductors |
-| Output common mode at vtun 0.07 and 0.16 V | within 10 mV of vcm | +3.9, +0.7 mV | +3.9 mV (typical) | extracted transconductors |
-| Monte Carlo yield, 50 seeds | at least 0.94, slow only | | 0.94 (slow) | extracted transconductors |
-| Output offset sigma, 50 seeds | at most 4 mV, slow only | | 5.02 mV (slow), missed | extracted transconductors |
-| Active supply current | at most 1.8 mA, typical only | 1.404 mA | | extracted transconductors |
-| Power-down current, vdd pin | at most 2 uA, fast only | | 3.7 nA (fast) | extracted transconductors |
-| Tuning up, stretch | at least 1.25 | 1.62 | 1.34 (fast) | extracted transconductors |
-| Tuning down, stretch | at most 0.75 | 0.72 | 0.7496 (slow) | extracted transconductors |
-| Model THD against transistors, 1 MHz, 300 mVpp | at most 3 dB | 12.6 dB (model -105.6, transistors -93.0 dB) | 12.6 dB (typical), missed | extracted transconductors |
+| Gm deviation over +-300 mV | at most 1.5% | 0.08% (Gm 91.3 uS) | 0.54% (fast) | extracted transconductor |
+| THD, 1 MHz, 300 mVpp differential | at most -50 dB (stretch -58 dB at typical) | -96.6 dB | -83.0 dB (slow) | extracted transconductors |
+| THD, 1 MHz, 300 mVpp, at 0 and 85 C | at most -50 dB | | -77.4 dB (slow, 85 C) | extracted transconductors |
+| THD of a 3 mVpp input below the full-swing figure | at least 30 dB | 65.4 dB | 65.4 dB (typical) | extracted transconductors |
+| Q | 1.216 to 1.428 | 1.326 | 1.388 (fast) | extracted transconductors |
+| Q at 0 and 85 C | 1.216 to 1.428 | | 1.256 (slow, 85 C), 1.388 (fast, 85 C) | extracted transconductors |
+| DC gain | -0.5 to 0.5 dB | -0.07 dB | -0.12 dB (slow) | extracted transconductors |
+| DC gain at 0 and 85 C | -0.5 to 0.5 dB | | -0.19 dB (slow, 85 C) | extracted transconductors |
+| Pole frequency at vtun 0.10 V | 61.11 to 64.89 Mrad/s, typical only | 62.85 Mrad/s | | extracted transconductors |
+| Pole at vtun 0.16 V, reachable | at least 63.0 Mrad/s | 100.7 Mrad/s | 83.9 (fast); 66.9 (slow, 85 C) | extracted transconductors |
+| Pole at vtun 0.07 V, reachable | at most 63.0 Mrad/s | 44.4 Mrad/s | 46.4 (slow); 58.0 (fast, 0 C) | extracted transconductors |
+| Wake-up | at most 2 us | 0.83 us | 0.91 us (fast) | extracted transconductors |
+| Wake-up peak over final output | at most 1.4 | 1.22 | 1.25 (fast, 0 C) | extracted transconductors |
+| Wake-up dip below zero | at least -15 mV | -0.15 mV | -0.33 mV (slow, 85 C) | extracted transconductors |
+| Final output and common mode after wake-up and power-up | within 10 mV of +150 mV and of vcm | -1.5, +2.5 mV | -2.3 mV (slow), +4.0 mV (fast) | extracted transconductors |
+| Settling after a 1 us supply ramp | at most 5 us | 0.44 us | 0.47 us (slow) | extracted transconductors |
+| Start-up from the latched state, node x and output common mode | within 20 and 10 mV of vcm | +5.9, +2.5 mV | +8.8, +4.0 mV (fast) | extracted transconductors |
+| CMFB phase margin, lower loop | at least 60 deg | 64.0 deg | 62.6 deg (slow); 60.3 deg (fast, 0 C) | extracted transconductors |
+| CMFB gain margin, lower loop | at least 10 dB | 4.9 dB | 4.7 dB (fast); 4.4 dB (fast, 0 C), missed | extracted transconductors |
+| CMFB inner loop, phase and gain margin | at least 60 deg and 10 dB | 9.8 deg, 3.7 dB | 7.6 deg, 2.7 dB (fast, 0 C), missed | extracted transconductors |
+| Damping of the common-mode pole pair, node x and output | at least 0.5 | 0.105 at 120 MHz | 0.080 (fast, 0 C), missed | extracted transconductors |
+| Peaking, vtun to regulated drain | at most 1 dB | 0.10 dB | 0.10 dB (typical) | extracted transconductors |
+| Output common mode at vtun 0.07 and 0.16 V | within 10 mV of vcm | +3.4, +0.2 mV | -4.3 mV (slow, 85 C) | extracted transconductors |
+| Monte Carlo yield, 50 seeds | at least 0.94 at slow and at fast | | 0.96 (slow and fast) | extracted transconductors |
+| Output offset sigma, 50 seeds | at most 4 mV at slow and at fast | | 4.61 mV (slow), 4.82 mV (fast), missed | extracted transconductors |
+| Active supply current | at most 1.8 mA, typical only | 1.341 mA | | extracted transconductors |
+| Power-down current, vdd pin | at most 2 uA, fast only | | 4.0 nA (fast) | extracted transconductors |
+| Tuning up, stretch | at least 1.25 | 1.60 | 1.33 (fast) | extracted transconductors |
+| Tuning down, stretch | at most 0.75 | 0.71 | 0.737 (slow) | extracted transconductors |
+| Model THD against transistors, 1 MHz, 300 mVpp | at most 3 dB | 12.6 dB on commit f447fcd, not rerun | missed | extracted transconductors |
 
-The Gm phase at 10.03 MHz is -1.12 degrees at typical, -0.84 at slow and -1.74 at fast (`gm_sweep`); the Q spread above absorbs it through C2/C1. The model row comes from the model bench on commit f447fcd (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3`), which reads 12.6, 0.7 and 5.6 dB at typical, slow and fast. Tuning down at slow meets its stretch limit by 0.0004.
+The Gm phase at 10.03 MHz is -1.21 degrees at typical, -0.94 at slow and -1.84 at fast (`gm_sweep`); the Q spread above absorbs it through C2/C1. The model row was not run on this circuit; on commit f447fcd the model bench read 12.6, 0.7 and 5.6 dB at typical, slow and fast.
 
-Beside the rows, the thd bench prints the headroom of the output cells' PMOS loads: the source-drain voltage above saturation at the highest instantaneous output of the full-swing run, 475 mV at typical and 201 mV at ss, 1.62 V, 85 C, where THD is -68.8 dB. A supply sweep at ss, 85 C gives about 11 dB of THD for each 100 mV of that margin (design notes, Load headroom at the low supply). The wake bench prints the largest differential output after power-down is released with +150 mV held at the input: 476, 467 and 478 mV at typical, slow and fast, about 3.2 times the final value, because node x winds up while the second integrator is still off (design notes, Wake-up overshoot). At 5 MHz and 300 mVpp the second harmonic of the filter is -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trim, design notes, Layout).
+Beside the rows, the thd bench prints the headroom of the output cells' PMOS loads: the source-drain voltage above saturation at the highest instantaneous output of the full-swing run, 523 mV at typical and 263 mV at ss, 1.62 V, 85 C, where THD is -77.4 dB. The vcm diodes set it (design notes, Operating point). The wake bench holds each node pair shorted until both common modes are up, so the differential output peaks at 1.17 to 1.25 times its final value over the corners and temperature ends, against 3.2 times before the hold (design notes, Wake-up hold). At 5 MHz and 300 mVpp the second harmonic of the filter was -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trim, design notes, Layout), and it was not run again.
 
-These items stand in `signoff/pending`, each with its reason, and CI prints the list: the output offset sigma; the model's THD agreement, after three attempts on the final circuit and a harmonic budget of the filter's own run that adds up to the transistor THD within 0.1 dB at typical, slow, fast and ss, 1.62 V, 85 C (design notes, sections Python model and Harmonic budget); the two CMFB gain-margin rows; the bench of the CMFB's local loop, which is not built; and the planted halved ptail mirror, which is caught by less than twice the row's margin at slow. The datasheet (`doc/datasheet.md`) gives every figure with its run. `make crossings` carries the same rows to the crossings of supply, temperature and passives that the three corners do not reach (on commit 05b361d, whose circuit is that of f447fcd); only pole_frequency, which the tuning loop restores, and the CMFB gain margin miss there (datasheet, Performance).
+These items stand in `signoff/pending`, each with its reason, and CI prints the list: the output offset rows; the model's THD agreement; the CMFB gain margin, the inner loops and the damping of the common-mode pole pair, which need the redesigned control that was built but not merged (design notes, Loads and common-mode control); and the planted halved ptail mirror, which is caught by less than twice the row's margin at slow. The datasheet (`doc/datasheet.md`) gives every figure with its run. `make crossings` carries the same rows to the crossings of supply, temperature and passives that the three corners do not reach (commands of the target run on commit 46663ae); there the CMFB gain margin misses as at the corners, pole_frequency misses where the tuning loop has not yet acted, and the node x loop reads 58.8 and 59.0 degrees at ff, 1.62 V, 0 C with passives nominal and high, under the 60 degrees of its temperature-end row, which is judged at the corners only (datasheet, Performance).
 
 ![Filter response](doc/ac_response.png)
 

@@ -54,19 +54,19 @@ Every figure below names the run that made it. Most come from these runs.
 
 | Run | What it ran |
 |---|---|
-| `make sheet` on commit f447fcd | `signoff sim signoff/nevlin.toml BENCH --corner CORNER -j 2` for every filter bench at typical, slow and fast (with the temperature ends of the rows that ask for them), `idd` at typical and fast, and `mc` at slow; the first seven runs by the target's own loop, the rest as the same commands in three parallel lists |
-| `make crossings` on commit 05b361d | `gm_sweep`, `ac`, `wake`, `cmfb_loop` and `reg_loop` at the seven crossings, with the temperature ends of the rows that ask for them |
+| `make sheet` on commit 46663ae | `signoff sim signoff/nevlin.toml BENCH --corner CORNER -j 2` for every filter bench at typical, slow and fast (with the temperature ends of the rows that ask for them), `idd` at typical and fast, and `mc` at slow and fast, three runs at a time |
+| `make crossings` on commit 46663ae | `gm_sweep`, `ac`, `wake`, `cmfb_loop`, `reg_loop` and `latch` at the seven crossings, with the temperature ends of the rows that ask for them (the target's commands, started by hand while the sheet ran) |
 | `make retune` on commit 5fffb9f | the vtun that restores 63.0 Mrad/s at the nine conditions of the retune table below, with `gm_sweep` and `thd` there, as recorded in the Design notes (section Crossings and retuning on the drawn transconductor) |
 
-The circuit netlists, benches, post scripts and layout script are identical on commits f447fcd and 05b361d, which differ only in the Python model. `make retune` was not run again after the mirror redraw of the transconductor, the removal of its unused port and the C2 trim, so its table describes the circuit before them. In every filter run the four transconductors are simulated from their extracted layout (capacitance only), while the bias block, the two CMFBs and the biquad level are schematic netlists. The table calls this source "extracted transconductors". The `gm_sweep` bench simulates one extracted transconductor with the schematic bias block.
+`make retune` was not run again after the mirror redraw of the transconductor, the removal of its unused port, the C2 trims and the lower vcm, so its table describes an earlier circuit. In every filter run the four transconductors are simulated from their extracted layout (capacitance only), while the bias block, the two CMFBs and the biquad level are schematic netlists. The table calls this source "extracted transconductors". The `gm_sweep` bench simulates one extracted transconductor with the schematic bias block.
 
 ## Tuning
 
-You set the pole frequency with vtun, because Gm is proportional to the regulated drain voltage. At vtun 0.10 V the pole is 63.80 Mrad/s at typical, but it moves from 42.8 to 83.5 Mrad/s over the corners and crossings, so your system's tuning loop must set vtun. The range of 0.07 to 0.16 V reaches 63.0 Mrad/s at every condition where `tune` or `make retune` ran.
+You set the pole frequency with vtun, because Gm is proportional to the regulated drain voltage. At vtun 0.10 V the pole is 62.85 Mrad/s at typical, but it moves from 42.5 to 82.0 Mrad/s over the corners and their temperature ends (`ac` in `make sheet` on commit 46663ae), so your system's tuning loop must set vtun. The range of 0.07 to 0.16 V reaches 63.0 Mrad/s at every condition where `tune` or `make retune` ran.
 
 ![Pole frequency against vtun](pole_vtun.png)
 
-The curves join the pole at 0.07 V and 0.16 V (`tune`) and at 0.10 V (`ac`), the three points that each run prints, from `make sheet` on commit f447fcd. The vtun that restores 63.0 Mrad/s within 0.2% is given below (`make retune` on commit 5fffb9f, extracted transconductors, before the mirror redraw and the C2 trim), with the Gm deviation and the THD at 1 MHz and 300 mVpp at that vtun.
+The curves join the pole at 0.07 V and 0.16 V (`tune`) and at 0.10 V (`ac`), the three points that each run prints, from `make sheet` on commit 46663ae. The vtun that restores 63.0 Mrad/s within 0.2% is given below (`make retune` on commit 5fffb9f, extracted transconductors, before the mirror redraw, the C2 trims and the lower vcm), with the Gm deviation and the THD at 1 MHz and 300 mVpp at that vtun.
 
 | Condition | vtun (V) | Pole (Mrad/s) | Gm deviation (%) | THD (dB) |
 |---|---|---|---|---|
@@ -88,79 +88,87 @@ Min and Max are taken over every condition in which the figure was run, and the 
 
 | Figure | Min | Typical | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Gm at zero input (uS) | 64.8 (slow at 85 C) | 90.0 | 109.1 (fast at 0 C) | | extracted transconductor | `make sheet` on f447fcd, `make crossings` on 05b361d |
-| Gm deviation over +-300 mV differential DC (%) | 0.11 (typical) | 0.11 | 0.79 (fast) | at most 1.5 | extracted transconductor | `make sheet` on f447fcd, `make crossings` on 05b361d |
-| Gm phase at 10.03 MHz (deg) | -1.80 (fast at 1.62 V) | -1.12 | -0.79 (slow at 1.98 V) | | extracted transconductor | `make sheet` on f447fcd, `make crossings` on 05b361d |
-| Pole frequency at vtun 0.10 V (Mrad/s) | 42.8 (slow at 1.98 V and 85 C) | 63.80 | 83.5 (fast at 1.62 V and 0 C) | 61.11 to 64.89 at typical only | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
-| Q | 1.250 (slow at 85 C) | 1.345 | 1.407 (fast) | 1.216 to 1.428 | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
-| DC gain (dB) | -0.28 (slow at 85 C) | -0.10 | -0.05 (fast at 0 C) | -0.5 to 0.5 | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
-| THD at 1 MHz, 300 mVpp, vtun 0.10 V (dB) | -98.8 (typical at 85 C) | -93.0 | -68.8 (slow at 85 C) | at most -50, stretch -58 at typical | extracted transconductors | `make sheet` on f447fcd |
-| THD at 1 MHz, 300 mVpp, retuned vtun (dB) | -99.6 (fast, passives high) | -90.7 | -65.7 (slow at 85 C) | at most -50 | extracted transconductors | `make retune` on 5fffb9f |
-| THD of a 3 mVpp input below the 300 mVpp figure (dB) | 61.8 (typical at 85 C) | 71.5 | 80.1 (slow at 85 C) | at least 30 | extracted transconductors | `make sheet` on f447fcd |
-| Headroom of the output cells' loads at the top of the 300 mVpp swing (mV) | 201 (slow at 85 C) | 475 | 722 (fast at 0 C) | | extracted transconductors | `make sheet` on f447fcd |
-| Pole frequency at vtun 0.16 V (Mrad/s) | 67.6 (slow at 85 C) | 102.1 | 133.8 (fast at 0 C) | at least 63.0 | extracted transconductors | `make sheet` on f447fcd |
-| Pole frequency at vtun 0.07 V (Mrad/s) | 31.5 (slow at 85 C) | 45.1 | 58.9 (fast at 0 C) | at most 63.0 | extracted transconductors | `make sheet` on f447fcd |
-| Tuning up, pole at 0.16 V over 63.0 Mrad/s | 1.07 (slow at 85 C) | 1.62 | 2.12 (fast at 0 C) | stretch, at least 1.25 at the three corners (least 1.34, fast) | extracted transconductors | `make sheet` on f447fcd |
-| Tuning down, pole at 0.07 V over 63.0 Mrad/s | 0.50 (slow at 85 C) | 0.72 | 0.94 (fast at 0 C) | stretch, at most 0.75 at the three corners (greatest 0.7496, slow) | extracted transconductors | `make sheet` on f447fcd |
-| Output common mode at vtun 0.07 V, against vcm (mV) | -4.8 (slow at 85 C) | +3.9 | +4.0 (fast at 0 C) | -10 to 10 | extracted transconductors | `make sheet` on f447fcd |
-| Output common mode at vtun 0.16 V, against vcm (mV) | -1.1 (slow) | +0.7 | +3.4 (fast) | -10 to 10 | extracted transconductors | `make sheet` on f447fcd |
-| Wake-up time (us) | 0.79 (slow at 1.98 V) | 0.87 | 0.96 (fast, passives high, 1.62 V) | at most 2 | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
-| Largest differential output after wake-up (mV) | 410 (fast at 0 C) | 476 | 493 (slow at 1.98 V) | | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
-| Final output after wake-up, against +150 mV (mV) | -4.9 (slow at 85 C) | -1.7 | -1.1 (fast at 0 C) | -10 to 10 | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
-| Final common mode after wake-up, against vcm (mV) | +0.7 (slow) | +3.0 | +4.7 (fast) | -10 to 10 | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
-| Settling after a 1 us supply ramp (us) | 0.41 (fast) | 0.45 | 0.52 (slow) | at most 5 | extracted transconductors | `make sheet` on f447fcd |
-| Largest differential output after the supply ramp (mV) | 464 (slow) | 475 | 478 (fast) | | extracted transconductors | `make sheet` on f447fcd |
-| Final output after the supply ramp, against +150 mV (mV) | -2.9 (slow) | -1.7 | -1.4 (fast) | -10 to 10 | extracted transconductors | `make sheet` on f447fcd |
-| Final common mode after the supply ramp, against vcm (mV) | +0.7 (slow) | +3.0 | +4.7 (fast) | -10 to 10 | extracted transconductors | `make sheet` on f447fcd |
-| CMFB phase margin, node x loop (deg) | 61.2 (fast at 1.62 V and 0 C) | 65.8 | 69.6 (slow at 85 C) | at least 60 | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
-| CMFB gain margin, node x loop (dB) | 2.9 (fast at 0 C) | 3.7 | 5.4 (fast, passives high, 1.62 V and 0 C) | at least 10, missed | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
-| CMFB phase margin, output loop (deg) | 92.3 (fast at 1.62 V and 0 C) | 94.0 | 94.7 (fast, passives high, 1.62 V) | | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
-| CMFB gain margin, output loop (dB) | 4.2 (fast at 0 C) | 5.6 | 7.2 (fast, passives high, 1.62 V) | | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
-| Peaking from vtun to the regulated drain (dB) | 0.00 (slow at 85 C) | 0.11 | 0.28 (slow, passives low) | at most 1 | extracted transconductors | `make sheet` on f447fcd, `make crossings` on 05b361d |
-| Active supply current (mA) | 1.302 (fast) | 1.404 | 1.404 (typical) | at most 1.8 at typical | extracted transconductors | `make sheet` on f447fcd |
-| Power-down current, vdd pin (nA) | 3.4 (typical) | 3.4 | 3.7 (fast) | at most 2000 (2 uA) at fast | extracted transconductors | `make sheet` on f447fcd |
+| Gm at zero input (uS) | 66.3 (slow at 85 C) | 91.3 | 110.1 (fast at 0 C) |  | extracted transconductor | `make sheet` and `make crossings` on 46663ae |
+| Gm deviation over +-300 mV differential DC (%) | 0.08 (typical) | 0.08 | 1.31 (fast at 0 C) | at most 1.5 | extracted transconductor | `make sheet` and `make crossings` on 46663ae |
+| Gm phase at 10.03 MHz (deg) | -1.91 (fast at 1.62 V) | -1.21 | -0.89 (slow at 1.98 V) |  | extracted transconductor | `make sheet` and `make crossings` on 46663ae |
+| Pole frequency at vtun 0.10 V (Mrad/s) | 42.43 (slow temp=85 vdd=1.98) | 62.85 | 81.99 (fast temp=0 vdd=1.62) | 61.11 to 64.89 at typical only | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| Q | 1.256 (slow at 85 C) | 1.326 | 1.388 (fast) | 1.216 to 1.428 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| DC gain (dB) | -0.19 (slow at 85 C) | -0.07 | -0.04 (fast at 0 C) | -0.5 to 0.5 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| THD at 1 MHz, 300 mVpp, vtun 0.10 V (dB) | -96.6 (typical) | -96.6 | -77.4 (slow at 85 C) | at most -50, stretch -58 at typical | extracted transconductors | `make sheet` on 46663ae |
+| THD of a 3 mVpp input below the 300 mVpp figure (dB) | 65.4 (typical) | 65.4 | 78.9 (slow) | at least 30 | extracted transconductors | `make sheet` on 46663ae |
+| Headroom of the output cells' loads at the top of the 300 mVpp swing (mV) | 263 (slow at 85 C) | 523 | 763 (fast at 0 C) |  | extracted transconductors | `make sheet` on 46663ae |
+| Pole frequency at vtun 0.16 V (Mrad/s) | 66.9 (slow at 85 C) | 100.7 | 131.5 (fast at 0 C) | at least 63.0 | extracted transconductors | `make sheet` on 46663ae |
+| Pole frequency at vtun 0.07 V (Mrad/s) | 31.2 (slow at 85 C) | 44.4 | 58.0 (fast at 0 C) | at most 63.0 | extracted transconductors | `make sheet` on 46663ae |
+| Tuning up, pole at 0.16 V over 63.0 Mrad/s | 1.06 (slow at 85 C) | 1.60 | 2.09 (fast at 0 C) | stretch, at least 1.25 at the three corners | extracted transconductors | `make sheet` on 46663ae |
+| Tuning down, pole at 0.07 V over 63.0 Mrad/s | 0.495 (slow at 85 C) | 0.705 | 0.920 (fast at 0 C) | stretch, at most 0.75 at the three corners | extracted transconductors | `make sheet` on 46663ae |
+| Triode overdrive at vcm, vtun 0.16 V (V) | 0.369 (fast at 0 C) | 0.428 | 0.536 (slow at 85 C) |  | extracted transconductors | `make sheet` on 46663ae |
+| Output common mode at vtun 0.07 V, against vcm (mV) | -4.3 (slow at 85 C) | 3.4 | 3.5 (fast at 0 C) | -10 to 10 | extracted transconductors | `make sheet` on 46663ae |
+| Output common mode at vtun 0.16 V, against vcm (mV) | -1.1 (slow) | 0.2 | 2.4 (fast) | -10 to 10 | extracted transconductors | `make sheet` on 46663ae |
+| Wake-up time (us) | 0.77 (slow) | 0.83 | 0.95 (fast, passives high) | at most 2 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| Largest differential output after wake-up over its final value | 1.17 (slow) | 1.22 | 1.25 (fast at 0 C) | at most 1.4 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| Lowest differential output after wake-up (mV) | -0.33 (slow at 85 C) | -0.15 | -0.10 (fast, passives high) | at least -15 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| Final output after wake-up, against +150 mV (mV) | -3.5 (slow at 85 C) | -1.5 | -1.0 (fast at 0 C) | -10 to 10 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| Final common mode after wake-up, against vcm (mV) | 0.4 (slow) | 2.5 | 4.0 (fast) | -10 to 10 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| Settling after a 1 us supply ramp (us) | 0.42 (fast) | 0.44 | 0.47 (slow) | at most 5 | extracted transconductors | `make sheet` on 46663ae |
+| Largest differential output after the supply ramp over its final value | 1.17 (slow) | 1.22 | 1.25 (fast) |  | extracted transconductors | `make sheet` on 46663ae |
+| Start-up from the latched state, node x common mode against vcm (mV) | 1.1 (slow) | 5.9 | 8.8 (fast) | -20 to 20 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| Start-up from the latched state, output common mode against vcm (mV) | 0.4 (slow) | 2.5 | 4.0 (fast) | -10 to 10 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| Recovery from the latched state (us) | 0.24 (slow) | 0.29 | 0.37 (fast, passives high) | at most 2 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| CMFB phase margin, node x loop (deg) | 58.8 (fast temp=0 vdd=1.62) | 64.0 | 68.5 (slow temp=85 vdd=1.98) | at least 60 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| CMFB gain margin, node x loop (dB) | 4.4 (fast at 0 C) | 4.9 | 6.7 (fast, passives high, 1.62 V) | at least 10, missed | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| CMFB phase margin, output loop (deg) | 91.7 (fast temp=0 vdd=1.62) | 94.4 | 95.4 (fast, passives high, 1.62 V) | at least 60 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| CMFB gain margin, output loop (dB) | 5.3 (fast at 0 C) | 6.3 | 7.9 (fast, passives high, 1.62 V) | at least 10, missed | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| Inner CMFB loop, phase margin, lower of the two (deg) | 7.6 (fast at 0 C) | 9.8 | 14.3 (slow at 85 C) | at least 60, missed | extracted transconductors | `make sheet` on 46663ae |
+| Inner CMFB loop, gain margin, lower of the two (dB) | 2.7 (fast at 0 C) | 3.7 | 5.4 (slow at 85 C) | at least 10, missed | extracted transconductors | `make sheet` on 46663ae |
+| Damping of the least damped common-mode pole pair | 0.080 (fast at 0 C) | 0.105 | 0.146 (slow at 85 C) | at least 0.5, missed | extracted transconductors | `make sheet` on 46663ae |
+| Frequency of that pole pair (MHz) | 103 (slow at 85 C) | 120 | 128 (typical at 0 C) |  | extracted transconductors | `make sheet` on 46663ae |
+| Peaking from vtun to the regulated drain (dB) | 0.00 (slow at 85 C) | 0.10 | 0.25 (slow, passives low) | at most 1 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
+| Active supply current (mA) | 1.251 (fast) | 1.341 | 1.341 (typical) | at most 1.8 at typical | extracted transconductors | `make sheet` on 46663ae |
+| Power-down current, vdd pin (nA) | 3.6 (typical) | 3.6 | 4.0 (fast) | at most 2000 (2 uA) at fast | extracted transconductors | `make sheet` on 46663ae |
 
-The THD at the crossings was run only at the retuned vtun and before the last changes, and the supply current was not run at slow. The THD rows come from a transient of 8 periods after 1 us of settling, and the 3 mVpp row shows that the 300 mVpp figure stands well above the simulator's floor. The worst THD, -68.8 dB at slow and 85 C, comes from the PMOS loads running short of headroom at 1.62 V: their margin above saturation at the top of the swing is 201 mV there, against 475 mV at typical, and THD falls by about 11 dB for each 100 mV of it (Design notes, section Load headroom at the low supply). Keep the swing at or below 300 mVpp where the supply can fall to 1.62 V at high temperature. The node x loop of the CMFB keeps its phase margin but only 2.9 to 5.4 dB of gain margin at the resonance of its replica loads and cmc follower, against the 10 dB that the project asks (Design notes, section CMFB loop margins). At 5 MHz and 300 mVpp the second harmonic is -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trim, Design notes, section Layout).
+The THD and the tuning figures were run at the three corners and their temperature ends only, and the supply current was not run at slow. The THD rows come from a transient of 8 periods after 1 us of settling, and the 3 mVpp row shows that the 300 mVpp figure stands well above the simulator's floor. The worst THD, -77.4 dB at slow and 85 C, comes from the PMOS loads running short of headroom at 1.62 V: their margin above saturation at the top of the swing is 263 mV there, against 523 mV at typical (Design notes, sections Load headroom at the low supply and Operating point). Keep the swing at or below 300 mVpp where the supply can fall to 1.62 V at high temperature. The node x loop of the CMFB keeps 60 degrees of phase margin at the corners and their temperature ends, but reads 58.8 degrees at fast, 1.62 V, 0 C and 59.0 degrees with passives high at the same supply and temperature (`make crossings`), and its gain margin is 4.4 to 6.7 dB against 10 dB, set by the resonance of the replica loads and the cmc follower near 120 MHz, where the common-mode pole pair has a damping of only 0.08 to 0.15 (Design notes, sections CMFB loop margins and Loads and common-mode control). At 5 MHz and 300 mVpp the second harmonic was -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trims and the lower vcm, Design notes, section Layout), and it was not run again.
 
 ![Filter response](ac_response.png)
 
 ![Gm deviation](gm_deviation.png)
 
-Both curves are drawn by `make plots` from the `ac` and `gm_sweep` runs of `make sheet` on commit f447fcd. The dotted lines of the Gm plot mark the 1.5% limit.
+Both curves are drawn by `make plots` from the `ac` and `gm_sweep` runs of `make sheet` on commit 46663ae. The dotted lines of the Gm plot mark the 1.5% limit.
 
 ## Untrimmed offset
 
-The block has no offset trim. Its output offset was taken from 50 Monte Carlo samples with the kit's mismatch models at slow (`signoff sim signoff/nevlin.toml mc --corner slow -j 2` within `make sheet` on commit f447fcd, extracted transconductors). Each sample lets the filter settle for 4 us with its input at vcm and takes the differential output over the last 100 ns.
+The block has no offset trim. Its output offset was taken from 50 Monte Carlo samples with the kit's mismatch models at slow and at fast (`signoff sim signoff/nevlin.toml mc --corner CORNER -j 2` within `make sheet` on commit 46663ae, extracted transconductors). Each sample lets the filter settle for 4 us with its input at vcm and takes the differential output over the last 100 ns.
 
-| Figure | Value | Limit |
-|---|---|---|
-| Output offset, mean (mV) | +0.35 | |
-| Output offset, sigma (mV) | 5.02 | at most 4, missed |
-| Largest offsets (mV) | -9.14 and +13.22 | |
-| Samples with Gm deviation within 2% and offset below 10 mV | 47 of 50 (yield 0.94) | yield at least 0.94 |
-| Gm deviation of the transconductor over the samples (%) | 0.30 to 0.34 | |
+| Figure | slow | fast | Limit |
+|---|---|---|---|
+| Output offset, mean (mV) | +0.32 | +0.39 | |
+| Output offset, sigma (mV) | 4.61 | 4.82 | at most 4, missed |
+| Largest offsets (mV) | -8.19 and +12.39 | -9.01 and +13.06 | |
+| Samples with Gm deviation within 2% and offset below 10 mV | 48 of 50 (yield 0.96) | 48 of 50 (yield 0.96) | yield at least 0.94 |
+| Gm deviation of the transconductor over the samples (%) | 0.35 to 0.48 | 0.43 to 0.67 | |
 
-The three failing samples miss on their offsets alone (+10.21, +10.98 and +13.22 mV), and the yield meets its limit with no sample to spare. The same command on commit 5fffb9f, before the mirror redraw of the transconductor, the C2 trim and the removal of its unused port, read a sigma of 4.22 mV and a yield of 0.98 (Design notes, section Crossings and retuning on the drawn transconductor). Another draw of the same circuit (`--seed 2`) read 4.42 mV with every sample passing, so the sigma lies near 4.7 mV (Design notes, section Offset with the sensing start-up). Plan for an offset of up to about 15 mV at the output, or trim it in the next stage.
+The failing samples miss on their offsets alone (+10.22 and +12.39 mV at slow, +10.94 and +13.06 mV at fast). The regulation amplifier inputs and the steered loads set most of the spread (Design notes, sections Offset with the sensing start-up and Operating point). A smaller steered share of the loads read 4.00 and 4.16 mV but was not merged (Design notes, section Loads and common-mode control). Plan for an offset of up to about 15 mV at the output, or trim it in the next stage.
 
 ## Power-down and wake-up
 
-When you assert pd, the bias block clamps nbias to vss and ptail to vdd, pulls vcm to vss and holds the steered loads off. Switches in each transconductor pull node x and both outputs to vss. The vdd pin then draws 3.4 nA at typical and 3.7 nA at fast (`idd` in `make sheet` on commit f447fcd). The 10 uA into ibias keeps flowing into the reference diode, which lets ptail start the moment pd falls.
+When you assert pd, the bias block clamps nbias to vss and ptail to vdd, pulls vcm to vss and holds the steered loads off. Switches in each transconductor pull node x and both outputs to vss. The vdd pin then draws 3.6 nA at typical and 4.0 nA at fast (`idd` in `make sheet` on commit 46663ae). The 10 uA into ibias keeps flowing into the reference diode, which lets ptail start the moment pd falls.
+
+On release, a transmission gate across each node pair holds it shorted while both CMFBs bring the common modes up, so node x cannot wind up while the second integrator is still off. A detector that draws nothing in power-down opens the shorts about 0.12 us after both common modes are up (Design notes, section Wake-up hold). Each open short leaks at most 0.83 pA from its node at 85 C and adds 7.2 to 8.2 fF to it (`hold_switch` on commit fbe9432).
 
 ![Wake-up](wake_up.png)
 
-The curves show the differential output and its common mode against vcm when pd falls at 0.2 us with +150 mV held at the input (`wake` in `make sheet` on commit f447fcd). The dotted lines mark the end of the wake-up time, when the output stays within 1% of its final value and the common mode within 10 mV. The block wakes in 0.79 to 0.96 us over the corners and the crossings (`make crossings` on commit 05b361d). On the way the differential output swings to 476 mV at typical and to between 410 and 493 mV over the corners and crossings, about three times its final value, because node x winds up while the second integrator is still off (Design notes, section Wake-up overshoot). Your next stage must tolerate that excursion within the first microsecond after release. After a 1 us supply ramp with pd low, the block settles in 0.41 to 0.52 us and peaks at 464 to 478 mV (`powerup` in `make sheet` on commit f447fcd).
+The curves show the differential output and its common mode against vcm when pd falls at 0.2 us with +150 mV held at the input (`wake` in `make sheet` on commit 46663ae). The dotted lines mark the end of the wake-up time, when the output stays within 1% of its final value and the common mode within 10 mV. The block wakes in 0.77 to 0.92 us over the corners and their temperature ends, and the differential output peaks at 1.17 to 1.25 times its final value, the overshoot of a step at this Q, and never falls more than 0.33 mV below zero. After a 1 us supply ramp with pd low, the block settles in 0.42 to 0.47 us and peaks at 1.17 to 1.25 times its final value (`powerup` in `make sheet` on commit 46663ae).
 
 ## Supply current
 
-The block draws 1.404 mA from vdd at typical and 1.302 mA at fast with +150 mV held at the input and vtun at 0.10 V (`idd` in `make sheet` on commit f447fcd). The benches feed the next section from its own supply, so these figures are the block's own current. The current at slow was not run.
+The block draws 1.341 mA from vdd at typical and 1.251 mA at fast with +150 mV held at the input and vtun at 0.10 V (`idd` in `make sheet` on commit 46663ae). The benches feed the next section from its own supply, so these figures are the block's own current. The current at slow was not run.
 
 ## Area
 
-One transconductor (nevlin_ota) is drawn, and its cell measures 159.0 x 121.6 um (19329 um2) from `make layout` on commit f447fcd. Its p and n halves are mirror images about one vertical axis, and every paired wiring capacitance of its extraction agrees with its partner within 1 fF or 2% (`make symmetry`, Design notes, section Layout). The sign-off run of `signoff/nevlin_ota.toml` in CI on commit 2f72c89 passed Magic DRC with the full rules, the kit's KLayout deck and netgen LVS, and ended in SIGNOFF PASS; density and antenna rules were not run. The CMFBs, the bias block, C1, C2 and the biquad level are not drawn yet, so the area of the whole block is not known.
+One transconductor (nevlin_ota) is drawn, and its cell measures 159.0 x 121.6 um (19329 um2) from `make layout` on commit 46663ae. Its p and n halves are mirror images about one vertical axis, and every paired wiring capacitance of its extraction agrees with its partner within 1 fF or 2% (`make symmetry`, Design notes, section Layout). The sign-off run of `signoff/nevlin_ota.toml` in CI on commit 2f72c89 passed Magic DRC with the full rules, the kit's KLayout deck and netgen LVS, and ended in SIGNOFF PASS; density and antenna rules were not run. The CMFBs, the bias block, C1, C2 and the biquad level are not drawn yet, so the area of the whole block is not known.
 
 ## Model figures
 
-A Python model of the biquad (`nevlin/model.py`) integrates its two node equations in time, with every part taken from a block simulation at the same corner (Design notes, section Python model). Its pole frequency and Q agree with the transistor filter within 1.1%, but its THD does not meet the 3 dB agreement that the specification asks for, so use the transistor figures above for distortion. The figures below come from the model bench on commit f447fcd (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3`), extracted transconductors.
+A Python model of the biquad (`nevlin/model.py`) integrates its two node equations in time, with every part taken from a block simulation at the same corner (Design notes, section Python model). Its pole frequency and Q agree with the transistor filter within 1.1%, but its THD does not meet the 3 dB agreement that the specification asks for, so use the transistor figures above for distortion. The figures below come from the model bench on commit f447fcd (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3`), extracted transconductors, and were not run again on the present circuit, whose vcm, C1, C2 and wake-up hold differ.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -187,8 +195,11 @@ The pending list of the sign-off configuration (`signoff/pending`) holds these o
 
 | Item | Reason |
 |---|---|
-| offset_sigma | The output offset sigma at slow is 5.02 mV over the 50 samples on the extracted transconductors (`mc` in `make sheet` on commit f447fcd) against the 4 mV budget. Six attempts (4 to 9) did not close the gap. Larger regulation-amplifier inputs raise Q at fast and 0 C or cost regulation or CMFB margin, and a smaller steered share of the load cost CMFB margin (Design notes, section Offset with the sensing start-up). |
-| model_thd_agreement | The model's THD at 1 MHz and 300 mVpp misses the transistors by 12.6, 0.7 and 5.6 dB at typical, slow and fast against 3 dB after three attempts on the final circuit; the best worst-corner figure was 5.7 dB. The harmonic budget of the filter's own run shows the model's cells within 15% of each transconductor's third-harmonic current on the transistors' voltages, so the miss lies in the model's own node voltages, where the distortion of gm1 and gm2 nearly cancels (Design notes, sections Python model and Harmonic budget). |
-| cmfb_gain_margin, cmfb_gain_margin_temperature_ends | The node x CMFB loop keeps 3.5 to 4.9 dB of gain margin at the three corners and 2.9 dB at fast, 0 C against 10 dB, at the resonance of the replica loads and the cmc follower (Design notes, section CMFB loop margins). Its phase margin meets 60 degrees everywhere. |
-| cmfb_local_loop_rows | The replica and follower loop inside each CMFB has no bench in the project; a bench on an earlier structure read 5.9 to 12.1 degrees and 2.1 to 4.9 dB. |
-| halved_ptail_mirror_margin | The planted bias-block fault that halves the ptail mirror is caught, but at slow it moves Q by only 1.1 times the row's margin against the two times asked (Design notes, section Planted circuit faults). |
+| offset_sigma, offset_sigma_fast | The output offset sigma is 4.61 mV at slow and 4.82 mV at fast over the 50 samples (`mc` in `make sheet` on commit 46663ae) against 4 mV. The yield rows hold at 48 of 50. |
+| model_thd_agreement | The model's THD at 1 MHz and 300 mVpp missed the transistors by 12.6, 0.7 and 5.6 dB at typical, slow and fast on commit f447fcd, after three attempts; it was not run on the present circuit (Design notes, sections Python model and Harmonic budget). |
+| cmfb_gain_margin and its temperature ends | The node x loop keeps 4.4 to 6.3 dB of gain margin against 10 dB, at the resonance of the replica loads and the cmc follower near 120 MHz. |
+| cmfb_inner_phase_margin, cmfb_inner_gain_margin and their temperature ends | The replica and follower loop, broken at the follower gate, reads 7.6 to 14.3 degrees and 2.7 to 5.4 dB against 60 degrees and 10 dB. |
+| common_mode_damping_x, common_mode_damping_output and their temperature ends | The least damped common-mode pole pair, near 103 to 128 MHz, has a damping of 0.080 to 0.146 against 0.5. |
+| halved_ptail_mirror_margin | The planted bias-block fault that halves the ptail mirror is caught, but at slow it moved Q by only 1.1 times the row's margin against the two times asked on commit f447fcd, and it was not run again (Design notes, section Planted circuit faults). |
+
+The loop and damping items wait for a redesigned common-mode control. One was built with a 20% steered share and met the outer gain margin, but it cost 33 dB of THD at typical and was not merged (Design notes, section Loads and common-mode control).
