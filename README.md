@@ -105,7 +105,7 @@ A positive differential input drives current into outp. In power-down the vdd cu
 | `nevlin_ota` | 4 | triode pair of four fingers a side with neutralizing MOS capacitors, two PMOS-input regulation amplifiers driving NMOS cascodes, feed-forward capacitors to the cascode gates, source followers into a PMOS subthreshold pair, fixed loads on pbias and steered loads on cmc, power-down switches; drawn by `layout/nevlin_ota.py` |
 | `nevlin_cmfb` | 2 | differential-difference amplifier against vcm, a replica of the steered loads and a follower driving cmc, and a start-up helper that senses cmc and adds only the excess of a copied steered current over a threshold |
 | `nevlin_bias` | 1 | reference diode, ptail and nbias mirrors, vcm replica, pbias from a replica triode branch of the same fingers regulated at vtun, pd inverter and clamps |
-| `nevlin_biquad` | 1 | four transconductors, two CMFBs, the bias block, C1 and C2 as antiparallel MIM halves, grounded MIMs for the CMFB loops |
+| `nevlin_biquad` | 1 | four transconductors, two CMFBs, the bias block, C1 and C2 as antiparallel MIM halves, grounded MIMs for the CMFB loops, and the wake-up hold (`nevlin_hold`): a transmission gate across each node pair and a common-mode detector that releases them |
 
 Internal bias lines:
 

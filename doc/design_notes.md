@@ -696,7 +696,7 @@ After pd is released with +150 mV held at the input, the differential output ris
 3. gm1 pulls node x to vss while the loads of node x are off. The output pair, whose cells have their inputs low, rises first (0.55 us), and node x follows only at 0.7 to 0.8 us.
 4. While node x sits near vss, gm3 is off and the loop is open, so gm1 integrates the held input into C1 (about 13.5 uA into 1.26 pF) and node x winds up to 380 mV. When gm3 wakes, the output follows that windup.
 
-A detector on pbias driving a W=10 L=0.5 pull-down (scratch deck, with a clamp on pd) brought pbias in by 0.30 us and the settling to 0.70 us, but the peak stayed at 469 mV, now at 0.52 us. Node x still fell to 0.1 V between 0.35 and 0.45 us while cmcx came down, and wound up to 850 mV. The pull-down was not kept. The wake bench prints the peak (`peak_mv`, `peak_us` and `peak_ratio`, also for powerup) at every corner. Removing the windup needs node x held at its common mode from the moment the triode pairs conduct, for example by releasing the node pull-downs only after pbias and cmc have settled, which takes a sequenced release in the transconductor and is not done.
+A detector on pbias driving a W=10 L=0.5 pull-down (scratch deck, with a clamp on pd) brought pbias in by 0.30 us and the settling to 0.70 us, but the peak stayed at 469 mV, now at 0.52 us. Node x still fell to 0.1 V between 0.35 and 0.45 us while cmcx came down, and wound up to 850 mV. The pull-down was not kept. The wake bench prints the peak (`peak_mv`, `peak_us` and `peak_ratio`, also for powerup) at every corner. Removing the windup needs node x held at its common mode from the moment the triode pairs conduct, for example by releasing the node pull-downs only after pbias and cmc have settled, which takes a sequenced release in the transconductor and is not done. The hold of section Wake-up hold now does this with shorts across each node pair, and the peak ratio is 1.17 to 1.25.
 
 ## Harmonic budget
 
@@ -966,7 +966,7 @@ The L=1.88 row takes THD and the margin from the supply sweep (commit 1d2845a), 
 | 1.60 | -77.2 | 263 | 60.3 |
 | 1.65 | -75.7 | 252 | 60.8 |
 
-The pole reads 62.85 Mrad/s at typical and Q spans 1.256 (ss, 85 C) to 1.388 (ff, 85 C) (`ac --corner typical,slow,fast`). The margin of 0.3 degrees at ff, 0 C is small, and it is the trade that this operating point makes against the load margin at ss, 1.62 V, 85 C.
+The pole reads 62.85 Mrad/s at typical and Q spans 1.256 (ss, 85 C) to 1.388 (ff, 85 C) (`ac --corner typical,slow,fast`). The margin of 0.3 degrees at ff, 0 C is small, and it is the trade that this operating point makes against the load margin at ss, 1.62 V, 85 C. At the crossings, which sign-off does not judge, the node x loop reads 58.8 degrees at ff, 1.62 V, 0 C and 59.0 degrees with passives high at the same supply and temperature (`make crossings` on commit 46663ae), so the row's temperature ends are missed there by up to 1.2 degrees. This stands as a known miss of the operating point until the common-mode control is redesigned.
 
 ## Loads and common-mode control
 
