@@ -154,3 +154,11 @@ def settling_time(time, value, target, tolerance, start):
     if last == len(time) - 1:
         raise ExtractError("waveform has not settled by the end of the record")
     return float(time[last + 1] - start)
+
+
+def final_values(time, window, *records):
+    """Mean of each record over the last window of the run."""
+    tail = np.asarray(time) >= time[-1] - window
+    if np.count_nonzero(tail) < 3:
+        raise ExtractError("too few points in the final window")
+    return [float(np.mean(np.asarray(record)[tail])) for record in records]

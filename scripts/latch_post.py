@@ -7,10 +7,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-import numpy as np
 
 from nevlin.cli import load, main, report
-from nevlin.measures import settling_time
+from nevlin.measures import final_values, settling_time
 from nevlin.table import ExtractError, column
 
 HELD_INPUT_V = 0.150
@@ -52,13 +51,8 @@ def run():
                                f"{latched:.4f} V, so the .ic lines did not hold")
 
     # take final values over the last 100 ns
-    tail = time >= time[-1] - FINAL_WINDOW_S
-    if np.count_nonzero(tail) < 3:
-        raise ExtractError("too few points in the final window")
-    final_diff = float(np.mean(diff[tail]))
-    final_out = float(np.mean(common_out[tail]))
-    final_x = float(np.mean(common_x[tail]))
-    final_reference = float(np.mean(reference[tail]))
+    final_diff, final_out, final_x, final_reference = final_values(
+        time, FINAL_WINDOW_S, diff, common_out, common_x, reference)
 
     # settle each record to its own final value
     times = [settling_time(time, diff, final_diff, max(DIFF_BAND * abs(final_diff), 1e-3), 0.0),

@@ -7,11 +7,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-import numpy as np
 
 from nevlin.cli import load, main, report
 from nevlin.excursion import dip, magnitude_ratio, peak_excursion
-from nevlin.measures import settling_time
+from nevlin.measures import final_values, settling_time
 from nevlin.table import ExtractError, column
 
 # Held input and settling bands
@@ -30,12 +29,7 @@ def run():
     diff, common, reference = column(table, "vdiff"), column(table, "vcmout"), column(table, "vcmref")
 
     # take final values over the last 100 ns
-    tail = time >= time[-1] - FINAL_WINDOW_S
-    if np.count_nonzero(tail) < 3:
-        raise ExtractError("too few points in the final window")
-    final_diff = float(np.mean(diff[tail]))
-    final_common = float(np.mean(common[tail]))
-    final_reference = float(np.mean(reference[tail]))
+    final_diff, final_common, final_reference = final_values(time, FINAL_WINDOW_S, diff, common, reference)
 
     # settle each to its own final value, then compare the finals with the input and vcm
     diff_time = settling_time(time, diff, final_diff, DIFF_BAND * abs(final_diff), start)
