@@ -50,9 +50,9 @@ Every filter figure below simulates the four transconductors from their extracte
 | Power-down current, vdd pin | at most 2 uA, fast only | | 4.0 nA (fast) | extracted transconductors |
 | Tuning up, stretch | at least 1.25 | 1.60 | 1.33 (fast) | extracted transconductors |
 | Tuning down, stretch | at most 0.75 | 0.71 | 0.737 (slow) | extracted transconductors |
-| Model THD against transistors, 1 MHz, 300 mVpp | at most 3 dB | 12.6 dB on commit f447fcd, not rerun | missed | extracted transconductors |
+| Model THD against transistors, 1 MHz, 300 mVpp | at most 3 dB | 4.7 dB (model -101.4, transistors -96.6 dB) | 10.6 dB (fast), missed | extracted transconductors |
 
-The Gm phase at 10.03 MHz is -1.21 degrees at typical, -0.94 at slow and -1.84 at fast (`gm_sweep`); the Q spread above absorbs it through C2/C1. The model row was not run on this circuit; on commit f447fcd the model bench read 12.6, 0.7 and 5.6 dB at typical, slow and fast.
+The Gm phase at 10.03 MHz is -1.21 degrees at typical, -0.94 at slow and -1.84 at fast (`gm_sweep`); the Q spread above absorbs it through C2/C1. The model row comes from the model bench in the sign-off run of CI on commit 8b751a8, whose circuit is that of 46663ae: 4.7, 1.1 and 10.6 dB at typical, slow and fast.
 
 Beside the rows, the thd bench prints the headroom of the output cells' PMOS loads: the source-drain voltage above saturation at the highest instantaneous output of the full-swing run, 523 mV at typical and 263 mV at ss, 1.62 V, 85 C, where THD is -77.4 dB. The vcm diodes set it (design notes, Operating point). The wake bench holds each node pair shorted until both common modes are up, so the differential output peaks at 1.17 to 1.25 times its final value over the corners and temperature ends, against 3.2 times before the hold (design notes, Wake-up hold). At 5 MHz and 300 mVpp the second harmonic of the filter was -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trim, design notes, Layout), and it was not run again.
 

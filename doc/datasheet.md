@@ -168,7 +168,7 @@ One transconductor (nevlin_ota) is drawn, and its cell measures 159.0 x 121.6 um
 
 ## Model figures
 
-A Python model of the biquad (`nevlin/model.py`) integrates its two node equations in time, with every part taken from a block simulation at the same corner (Design notes, section Python model). Its pole frequency and Q agree with the transistor filter within 1.1%, but its THD does not meet the 3 dB agreement that the specification asks for, so use the transistor figures above for distortion. The figures below come from the model bench on commit f447fcd (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3`), extracted transconductors, and were not run again on the present circuit, whose vcm, C1, C2 and wake-up hold differ.
+A Python model of the biquad (`nevlin/model.py`) integrates its two node equations in time, with every part taken from a block simulation at the same corner (Design notes, section Python model). Its pole frequency and Q agree with the transistor filter within 1.1%, but its THD does not meet the 3 dB agreement that the specification asks for, so use the transistor figures above for distortion. The figures below come from the model bench on commit f447fcd (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3`), extracted transconductors, and were not run again on the present circuit, whose vcm, C1, C2 and wake-up hold differ, except the THD agreement: the sign-off run of CI on commit 8b751a8 (circuit of commit 46663ae) reads a model THD of -101.4, -84.1 and -85.2 dB against -96.6, -83.0 and -95.8 dB for the transistors at typical, slow and fast.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -196,7 +196,7 @@ The pending list of the sign-off configuration (`signoff/pending`) holds these o
 | Item | Reason |
 |---|---|
 | offset_sigma, offset_sigma_fast | The output offset sigma is 4.61 mV at slow and 4.82 mV at fast over the 50 samples (`mc` in `make sheet` on commit 46663ae) against 4 mV. The yield rows hold at 48 of 50. |
-| model_thd_agreement | The model's THD at 1 MHz and 300 mVpp missed the transistors by 12.6, 0.7 and 5.6 dB at typical, slow and fast on commit f447fcd, after three attempts; it was not run on the present circuit (Design notes, sections Python model and Harmonic budget). |
+| model_thd_agreement | The model's THD at 1 MHz and 300 mVpp misses the transistors by 4.7, 1.1 and 10.6 dB at typical, slow and fast against 3 dB (model bench in the sign-off run of CI on commit 8b751a8, circuit of commit 46663ae). Three attempts on commit f447fcd did not meet it either (Design notes, sections Python model and Harmonic budget). |
 | cmfb_gain_margin and its temperature ends | The node x loop keeps 4.4 to 6.3 dB of gain margin against 10 dB, at the resonance of the replica loads and the cmc follower near 120 MHz. |
 | cmfb_inner_phase_margin, cmfb_inner_gain_margin and their temperature ends | The replica and follower loop, broken at the follower gate, reads 7.6 to 14.3 degrees and 2.7 to 5.4 dB against 60 degrees and 10 dB. |
 | common_mode_damping_x, common_mode_damping_output and their temperature ends | The least damped common-mode pole pair, near 103 to 128 MHz, has a damping of 0.080 to 0.146 against 0.5. |
