@@ -375,14 +375,22 @@ commit 46663ae, whose circuit is the present one.
        and the control line's pole sits within a factor of two of the
        replica and follower loop's crossover.
      - Blocks the loop rows
-     - Open. A redesign with a 20% steered share and a replica with a
-       follower of its own met the outer gain margin (15 to 18 dB) but
-       left the damping at 0.29 to 0.51 and cost 33 dB of THD at typical
-       through a common-mode ripple at node x whose source was not found,
-       so it was not merged (design notes, Loads and common-mode control).
-       On the present circuit the sheet reads a least damped pair of 0.08
-       to 0.11, an inner loop of 7.6 to 9.8 degrees and 2.7 to 3.7 dB,
-       and an outer gain margin of 4.4 to 4.9 dB.
+     - Open. Two parts ring near 100 to 130 MHz: the replica and follower
+       loop of the kept control, and the transconductor's drain regulation
+       loop, which keeps a damping of about 0.3 even under a behavioural
+       CMFB and shows in the differential impedance too. A first redesign
+       (20% steered share, weak-inversion sense pairs) met the outer gain
+       margin but lost 33 dB of THD to a 2f common-mode ripple, now traced
+       to the sense pairs' gain modulation times the static common-mode
+       error. A second redesign (folded sense pairs at 0.25 V of
+       overdrive, 10 um gate capacitors in the regulation loop) met the
+       damping rows (0.56 to 0.78), the outer gain margin where the loop
+       bench measured it (13.2 to 15.1 dB) and THD of -80.7 dB at ss,
+       1.62 V, 85 C, but it has a stable latched state with node x high
+       at fast, so it was not merged (design notes, Loads and common-mode
+       control). On the present circuit the sheet reads a least damped
+       pair of 0.08 to 0.11, an inner loop of 7.6 to 9.8 degrees and 2.7
+       to 3.7 dB, and an outer gain margin of 4.4 to 4.9 dB.
      - ``cm_damping``, ``local_loop`` and ``cmfb_loop`` rows at every
        corner and temperature end, in ``signoff/pending``;
        ``tests/test_damping.py``, ``tests/test_loopbreak.py``
@@ -413,9 +421,13 @@ commit 46663ae, whose circuit is the present one.
      - The ``latch`` bench solves the operating point from the latched
        guess (node x 0.15 V, outputs 1.05 V) and releases it in a
        transient. The present circuit keeps the helper of R9 and returns
-       within 8.8 mV of vcm at node x at every corner (sheet). The
-       redesign moved start-up to its own path, off at balance, and also
-       returned from the latched guess.
+       within 8.8 mV of vcm at node x at every corner (sheet). Both
+       redesigns moved start-up to its own path, off at balance, and
+       returned from that guess, but the positive common-mode loop also
+       has the mirror state, node x high and the output low, and the
+       second redesign stayed in it at fast when released from it (design
+       notes, Loads and common-mode control). The bench starts only from
+       the state with node x low.
      - ``latch_*`` rows at every corner; ``latch`` in ``make crossings``
    * - R35
      - The operating point must be settled before the control is sized:

@@ -56,7 +56,7 @@ The Gm phase at 10.03 MHz is -1.21 degrees at typical, -0.94 at slow and -1.84 a
 
 Beside the rows, the thd bench prints the headroom of the output cells' PMOS loads: the source-drain voltage above saturation at the highest instantaneous output of the full-swing run, 523 mV at typical and 263 mV at ss, 1.62 V, 85 C, where THD is -77.4 dB. The vcm diodes set it (design notes, Operating point). The wake bench holds each node pair shorted until both common modes are up, so the differential output peaks at 1.17 to 1.25 times its final value over the corners and temperature ends, against 3.2 times before the hold (design notes, Wake-up hold). At 5 MHz and 300 mVpp the second harmonic of the filter was -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trim, design notes, Layout), and it was not run again.
 
-These items stand in `signoff/pending`, each with its reason, and CI prints the list: the output offset rows; the model's THD agreement; the CMFB gain margin, the inner loops and the damping of the common-mode pole pair, which need the redesigned control that was built but not merged (design notes, Loads and common-mode control); and the planted halved ptail mirror, which is caught by less than twice the row's margin at slow. The datasheet (`doc/datasheet.md`) gives every figure with its run. `make crossings` carries the same rows to the crossings of supply, temperature and passives that the three corners do not reach (commands of the target run on commit 46663ae); there the CMFB gain margin misses as at the corners, pole_frequency misses where the tuning loop has not yet acted, and the node x loop reads 58.8 and 59.0 degrees at ff, 1.62 V, 0 C with passives nominal and high, under the 60 degrees of its temperature-end row, which is judged at the corners only (datasheet, Performance).
+These items stand in `signoff/pending`, each with its reason, and CI prints the list: the output offset rows; the model's THD agreement; the CMFB gain margin, the inner loops and the damping of the common-mode pole pair, which need a redesigned control: two were built and neither was merged, the second because it has a stable latched state at fast (design notes, Loads and common-mode control); and the planted halved ptail mirror, which is caught at typical and fast but moves Q by less than twice the row's margin at typical and slow. The datasheet (`doc/datasheet.md`) gives every figure with its run. `make crossings` carries the same rows to the crossings of supply, temperature and passives that the three corners do not reach (commands of the target run on commit 46663ae); there the CMFB gain margin misses as at the corners, pole_frequency misses where the tuning loop has not yet acted, and the node x loop reads 58.8 and 59.0 degrees at ff, 1.62 V, 0 C with passives nominal and high, under the 60 degrees of its temperature-end row, which is judged at the corners only (datasheet, Performance).
 
 ![Filter response](doc/ac_response.png)
 
@@ -139,7 +139,7 @@ With the fitted theta of the first circuit (0.210 /V at vtun 0.11 V and a single
 
 `layout/nevlin_ota.py` draws one transconductor with the klayout module. It reads each device's nets, W and L from `spice/nevlin_ota.spice` and places it by its instance name, so a size changed in the netlist is drawn at the next `make layout`; a device with no place, a size it cannot read, a port that reaches no device or a missing file stops it with an error. The p and n halves are mirror images about one vertical axis: each p device and its n partner form a common centroid across the axis (ABBA on the left, BAAB on the right), and each p net runs on the same track heights as its partner, with the same neighbours. Only a 1.7 um met3 bridge and a 0.34 um jog at the axis are not mirrored. The cell is 159.0 x 121.6 um (19329 um2). `make symmetry`, which CI runs after the sign-off runs, finds all 76 paired capacitances of the extraction within 1 fF or 2%, the largest difference being 0.12 fF (design notes, Layout).
 
-The sign-off run of `signoff/nevlin_ota.toml` in CI runs Magic DRC with the full rules and the kit's KLayout deck and netgen LVS on the drawn cell, and passed them on commit 2f72c89; density and antenna rules are not run. On the extracted netlist (capacitance only) the Gm deviation is 0.11, 0.31 and 0.79% with Gm 90.0, 101.7 and 70.6 uS at typical, slow and fast, and the Gm phase at 10.03 MHz is -1.12, -0.84 and -1.74 degrees (`gm_sweep` in `make sheet` on commit f447fcd). Every filter bench simulates the four transconductors from this extraction; the bias block, the CMFBs and the biquad level stay schematic. The planted layout fault (`tests/faults/crossed_centroid_drains.patch`) crosses the drains of the second finger pair of every ABBA sequence on the left half of the layout script and is caught by LVS; the circuit fault (`tests/faults/swapped_replica_inputs.patch`) swaps the inputs of the bias block's replica amplifier and fails the regulation peaking row. The second circuit fault (`tests/faults/halved_ptail_mirror.patch`) draws the bias block's ptail diodes at twice their width, which leaves every ptail copy about half its current and raises Q to 1.537 at typical, 1.447 at slow and 1.671 at fast, so it fails the q_factor row; at slow that is only 1.1 times the row's margin, which stands in `signoff/pending` (design notes, section Planted circuit faults).
+The sign-off run of `signoff/nevlin_ota.toml` in CI runs Magic DRC with the full rules and the kit's KLayout deck and netgen LVS on the drawn cell, and passed them on commit 2f72c89; density and antenna rules are not run. On the extracted netlist (capacitance only) the Gm deviation is 0.11, 0.31 and 0.79% with Gm 90.0, 101.7 and 70.6 uS at typical, slow and fast, and the Gm phase at 10.03 MHz is -1.12, -0.84 and -1.74 degrees (`gm_sweep` in `make sheet` on commit f447fcd). Every filter bench simulates the four transconductors from this extraction; the bias block, the CMFBs and the biquad level stay schematic. The planted layout fault (`tests/faults/crossed_centroid_drains.patch`) crosses the drains of the second finger pair of every ABBA sequence on the left half of the layout script and is caught by LVS; the circuit fault (`tests/faults/swapped_replica_inputs.patch`) swaps the inputs of the bias block's replica amplifier and fails the regulation peaking row. The second circuit fault (`tests/faults/halved_ptail_mirror.patch`) draws the bias block's ptail diodes at twice their width, which leaves every ptail copy about half its current and raises Q to 1.505 at typical, 1.422 at slow and 1.637 at fast (`signoff sim signoff/nevlin.toml ac` on a patched copy of commit b81db95), so it fails the q_factor row at typical and fast; at slow Q stays inside the row and at typical it moves by 1.76 times the row's margin, which stands in `signoff/pending` (design notes, section Planted circuit faults).
 
 ## Documents
 
