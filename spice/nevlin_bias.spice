@@ -54,10 +54,10 @@ xvcm_source1 vcm ptail vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 p
 xvcm_source2 vcm ptail vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ptail copy, 5 uA each
 xvcm_source3 vcm ptail vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ptail copy, 5 uA each
 xvcm_source4 vcm ptail vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ptail copy, 5 uA each
-xvcm_diode1 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.60 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5 uA each; L=1.60 gives 62 mV more load margin at ss, 1.62 V, 85 C than L=1.88 and keeps 60 degrees of CMFB margin at ff, 0 C
-xvcm_diode2 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.60 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xvcm_diode1
-xvcm_diode3 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.60 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xvcm_diode1
-xvcm_diode4 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.60 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xvcm_diode1
+xvcm_diode1 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5 uA each; 86 mV more load margin at ss, 1.62 V, 85 C than L=1.88, and the knee rule kept at the retuned vtun at ff, 0 C
+xvcm_diode2 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xvcm_diode1
+xvcm_diode3 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xvcm_diode1
+xvcm_diode4 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xvcm_diode1
 xclamp_vcm vcm pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vcm to vss in power-down
 
 * replica triode branch

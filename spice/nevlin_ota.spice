@@ -35,8 +35,8 @@ xmap1 gp rp tp tp sky130_fd_pr__pfet_01v8 W=150 L=2 ad=43.5 as=43.5 pd=300.58 ps
 xmap2 mp vtun tp tp sky130_fd_pr__pfet_01v8 W=150 L=2 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ as xmap1
 xmap3 mp mp vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long mirror, low gm and large area for offset, pole below 10 MHz
 xmap4 gp mp vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
-xcgp gp vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 mult=1 $ 37 fF, with about 75 fF of drawn wiring on gp the dominant pole of the regulation loop
-xcfp gp inp sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 mult=1 $ 15 fF feedforward, see below; sized for the least Q spread over the corners at 0 and 85 C
+xcgp gp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 $ 0.2 pF with the drawn wiring on gp, the dominant pole of the regulation loop; at 4.2 um the loop rang near 100 MHz and set the common-mode damping at 0.3 (cm_damping)
+xcfp gp inp sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 mult=1 $ about 50 fF feedforward, see below; scaled with the gp capacitor so Q sits at 1.326 at typical (ac)
 xmsgp gp pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the cascode gate in power-down
 
 * regulation amplifier for rn
@@ -45,8 +45,8 @@ xman1 gn rn tn tn sky130_fd_pr__pfet_01v8 W=150 L=2 ad=43.5 as=43.5 pd=300.58 ps
 xman2 mn vtun tn tn sky130_fd_pr__pfet_01v8 W=150 L=2 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ as xmap1
 xman3 mn mn vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
 xman4 gn mn vss vss sky130_fd_pr__nfet_01v8 W=16 L=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmap3
-xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 mult=1 $ as xcgp
-xcfn gn inn sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 mult=1 $ as xcfp
+xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 $ as xcgp
+xcfn gn inn sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 mult=1 $ as xcfp
 xmsgn gn pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmsgp
 
 * vtun decoupling
@@ -60,10 +60,10 @@ xcvt vtun vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mult=1 $ 1.5 pF for the 3
 * 100 um2 amplifier inputs.
 
 * output loads
-xmlpf outp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=3 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ fixed part, same as the bias block's pbias diode; W/L 30 at L=3 gives 1.2 to 1.4 MOhm at slow and 85 C
-xmlps outp cmc vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ steered part, 60 um2 for offset at L=2, as strong as the fixed part for start-up
-xmlnf outn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=3 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ as xmlpf
-xmlns outn cmc vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xmlps
+xmlpf outp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=3 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ fixed part, 1.6 times the pbias diode at its length, so 80% of the triode current tracks over corners and temperature
+xmlps outp cmc vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ steered part, 20% of the current; 24 um2 keeps the cmc pole well above the CMFB loops, start-up has its own path in the CMFB
+xmlnf outn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=3 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ as xmlpf
+xmlns outn cmc vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xmlps
 
 * output pull-downs
 xmsop outp pd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds outp at vss in power-down, L=0.5 for low leakage when off
