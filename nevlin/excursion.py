@@ -25,12 +25,19 @@ def peak_excursion(time, value, start):
     return float(value[index]), float(time[index])
 
 
+def ratio_to_final(peak, final):
+    """Magnitude of a peak already found over the magnitude of the final value."""
+    if not np.isfinite(final) or final == 0:
+        raise ExtractError(f"final value {final} gives no ratio")
+    return abs(peak) / abs(final)
+
+
 def magnitude_ratio(time, value, start, final):
     """Largest magnitude at or after start over the magnitude of the final value."""
     if not np.isfinite(final) or final == 0:
         raise ExtractError(f"final value {final} gives no ratio")
     peak, _ = peak_excursion(time, value, start)
-    return abs(peak) / abs(final)
+    return ratio_to_final(peak, final)
 
 
 def dip(time, value, start, final):

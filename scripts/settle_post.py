@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from nevlin.cli import load, main, report
-from nevlin.excursion import dip, magnitude_ratio, peak_excursion
+from nevlin.excursion import dip, peak_excursion, ratio_to_final
 from nevlin.measures import final_values, settling_time
 from nevlin.table import ExtractError, column
 
@@ -39,7 +39,7 @@ def run():
     if abs(final_diff) < 1e-3:
         raise ExtractError(f"final differential output {final_diff * 1e3:.3g} mV is too small for a peak ratio")
     peak, peak_time = peak_excursion(time, diff, start)
-    ratio = magnitude_ratio(time, diff, start, final_diff)
+    ratio = ratio_to_final(peak, final_diff)
     lowest = dip(time, diff, start, final_diff)
     report(**{
         figure: max(diff_time, common_time) * 1e6,

@@ -62,12 +62,12 @@ xcmx vdd vss xp xn vcm cmcx_drive nbias pbias pd pdb nevlin_cmfb
 xcmo vdd vss outp outn vcm cmco_drive nbias pbias pd pdb nevlin_cmfb
 
 * C1 as antiparallel halves, sized with the node's parasitics
-xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=10.21 l=10.21 mult=1 $ 0.25 pF, trimmed with C2 on the drawn transconductors for 63.4 Mrad/s at typical at the lower vcm (ac bench); the grounded MIMs and device parasitics make up the rest of C1
-xc1b xn xp sky130_fd_pr__cap_mim_m3_1 w=10.21 l=10.21 mult=1 $ as xc1a, reversed so both nodes see the same bottom plate
+xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09 mult=1 $ 0.25 pF, trimmed with C2 on the drawn transconductors for 63.4 Mrad/s at typical at the lower vcm (ac bench); the grounded MIMs and device parasitics make up the rest of C1
+xc1b xn xp sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09 mult=1 $ as xc1a, reversed so both nodes see the same bottom plate
 
 * C2 as antiparallel halves
-xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=10.23 l=10.23 mult=1 $ 0.28 pF; C2 over C1 centres Q between 1.263 at ss, 85 C and 1.383 at ff, 85 C, 1.319 at typical (ac)
-xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=10.23 l=10.23 mult=1 $ as xc2a, reversed
+xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=10.42 l=10.42 mult=1 $ 0.28 pF; C2 over C1 centres Q between 1.263 at ss, 85 C and 1.383 at ff, 85 C, 1.319 at typical (ac)
+xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=10.42 l=10.42 mult=1 $ as xc2a, reversed
 
 * grounded common-mode capacitance for the CMFB loops
 xcgxp xp vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 mult=1 $ 0.56 pF, smaller by the drain capacitance that the larger fixed loads add, which keeps the pole and the common-mode capacitance

@@ -51,8 +51,13 @@ xmsd su ex vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 xmsp su pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4.3 L=3 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ about 1.9 uA pull-up, holds su at vdd at balance
 
 * start-up sources
-xmup inp su vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ more than one triode current at slow with su at vss; short, so its gate and drain load the node pair little
-xmun inn su vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmup
+* Both sources draw from one limiter on pbias, which is off until pbias is up and then passes about
+* one triode current for the pair. Unlimited sources threw a node pair to the supply when they fired,
+* and the positive common-mode loop through gm2 and gm3 kept the two pairs swinging between the
+* rails after wake-up at fast (wake).
+xmus sus pbias vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ W/L 60, twice the pbias diode's, so about one triode current; twice that left the latch bench unsettled at typical
+xmup inp su sus vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ short, so its gate and drain load the node pair little
+xmun inn su sus vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmup
 
 * power-down clamps
 xmpc cmc pdb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the steered loads off

@@ -52,7 +52,7 @@ xmsgn gn pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * vtun decoupling
 * The amplifiers give the vtun pin a negative input conductance from about 1 to 300 MHz (-185 uS at
 * 100 MHz), and without this capacitor a 10 kOhm vtun source peaks 7.5 dB to the regulated node.
-xcvt vtun vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mult=1 $ 1.5 pF for the 300 um2 amplifier inputs; 1 pF left 0.95 dB of peaking at typical (reg_loop)
+xcvt vtun vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 mult=1 $ 2.2 pF for the 300 um2 amplifier inputs; 1.5 pF left 1.25 dB of peaking at typical with the 10 um gp capacitors, 1 pF 0.95 dB with 4.2 um ones (reg_loop)
 
 * Gm feedforward
 * xcfp and xcfn move each cascode gate with its own input by about gm/gm_cascode, so the regulated node

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from nevlin.excursion import dip, magnitude_ratio, peak_excursion
+from nevlin.excursion import dip, magnitude_ratio, peak_excursion, ratio_to_final
 from nevlin.table import ExtractError
 
 
@@ -90,3 +90,12 @@ def test_ratio_and_dip_reject_bad_waveforms(time, value, start):
         magnitude_ratio(time, value, start, 1.0)
     with pytest.raises(ExtractError):
         dip(time, value, start, 1.0)
+
+
+def test_ratio_to_final_matches_magnitude_ratio():
+    time = np.linspace(0, 1, 101)
+    value = 0.15 + 0.1 * np.sin(8 * time) * np.exp(-3 * time)
+    peak, _ = peak_excursion(time, value, 0.0)
+    assert ratio_to_final(peak, 0.15) == pytest.approx(magnitude_ratio(time, value, 0.0, 0.15))
+    with pytest.raises(ExtractError):
+        ratio_to_final(peak, 0.0)
