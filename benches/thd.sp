@@ -19,8 +19,8 @@ xload vdd outp outn vtun pd next_stage
 egate_fixed gate_fixed 0 xdut.xcore.pbias 0 1
 egate_steered gate_steered 0 xdut.cmco 0 1
 edrain drain 0 vcm 0 1
-xcopy_fixed drain gate_fixed vdd vdd sky130_fd_pr__pfet_01v8 W=90 L=3 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xcopy_steered drain gate_steered vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcopy_fixed drain gate_fixed vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=3 ad=41.76 as=41.76 pd=288.58 ps=288.58
+xcopy_steered drain gate_steered vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * 300 mVpp differential tone
 vdiff diff 0 dc 0 sin(0 {amplitude} 1meg)

@@ -102,8 +102,8 @@ A positive differential input drives current into outp. In power-down the vdd cu
 
 | Cell | Count | Contents |
 |---|---|---|
-| `nevlin_ota` | 4 | triode pair of four fingers a side with neutralizing MOS capacitors, two PMOS-input regulation amplifiers driving NMOS cascodes, feed-forward capacitors to the cascode gates, source followers into a PMOS subthreshold pair, fixed loads on pbias and steered loads on cmc, power-down switches; drawn by `layout/nevlin_ota.py` |
-| `nevlin_cmfb` | 2 | differential-difference amplifier against vcm, a replica of the steered loads and a follower driving cmc, and a start-up helper that senses cmc and adds only the excess of a copied steered current over a threshold |
+| `nevlin_ota` | 4 | triode pair of four fingers a side with neutralizing MOS capacitors, two PMOS-input regulation amplifiers driving NMOS cascodes, feed-forward capacitors to the cascode gates, source followers into a PMOS subthreshold pair, fixed loads on pbias (W=144 L=3) and steered loads on cmc (W=12 L=2), power-down switches; drawn by `layout/nevlin_ota.py` |
+| `nevlin_cmfb` | 2 | two NMOS sense pairs against vcm at about 0.25 V of overdrive, whose node-side current is folded into the summing node by a PMOS mirror against the vcm-side current; a replica of one steered load with a follower of its own and a sink for its balance current; a follower driving cmc; and a start-up path that senses cmc and, far from balance only, feeds the node pair from a limiter on pbias |
 | `nevlin_bias` | 1 | reference diode, ptail and nbias mirrors, vcm replica, pbias from a replica triode branch of the same fingers regulated at vtun, pd inverter and clamps |
 | `nevlin_biquad` | 1 | four transconductors, two CMFBs, the bias block, C1 and C2 as antiparallel MIM halves, grounded MIMs for the CMFB loops, and the wake-up hold (`nevlin_hold`): a transmission gate across each node pair and a common-mode detector that releases them |
 
@@ -113,8 +113,8 @@ Internal bias lines:
 |---|---|
 | nbias | an nfet_01v8 W=2 L=2 with its gate on nbias carries 5 uA |
 | ptail | a pfet_01v8 W=4 L=2 with its gate on ptail carries 5 uA |
-| pbias | a fixed load (pfet_01v8 W=90 L=3) carries half the current of one triode device at vcm and vtun |
-| cmc | steered loads (pfet_01v8 W=30 L=2), one line for each node pair |
+| pbias | a pfet_01v8 W=90 L=3 carries half the current of one triode device at vcm and vtun (the fixed loads are 1.6 times that) |
+| cmc | steered loads (pfet_01v8 W=12 L=2), one line for each node pair |
 | pdb | pd inverted |
 
 The port `pcas` of the first plan is replaced by `ptail`, and `nevlin_bias` takes `vtun`, because pbias follows it. This table is the reference for the ports.

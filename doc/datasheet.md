@@ -9,7 +9,7 @@ Nevlin is one second-order section of a 9th-order Bessel low-pass prefilter for 
 | Input | inp, inn, common mode at vcm | |
 | First integrator | gm1 from the input and gm2 fed back from the output, integrated on C1 | node x (xp, xn) |
 | Second integrator and damping | gm3 from node x, with gm4 connected from the output back to itself as the damping resistor, integrated on C2 | outp, outn |
-| Common-mode feedback | one CMFB on node x and one on the output, each holding its node pair at vcm through the steered loads | xp, xn and outp, outn |
+| Common-mode feedback | one CMFB on node x and one on the output, each holding its node pair at vcm through the steered loads, which carry a small share of the load current beside the fixed loads on pbias | xp, xn and outp, outn |
 | Bias | nevlin_bias derives nbias, ptail, pbias and vcm from ibias and vtun, and inverts pd for the power-down switches | all blocks |
 
 A positive differential input drives current into outp. The nominal DC gain is 0 dB.

@@ -24,7 +24,7 @@ Each entry is a design failure met while building Nevlin, with its cause and fix
 | Harmonic budget | where the filter's distortion is made, before and after each change |
 | Wake-up hold | the shorts that keep node x from winding up, their release and their cost in normal operation |
 | Operating point | vcm, the knee at the top of the vtun range, and the trade between load margin and knee |
-| Loads and common-mode control | the redesign with a 20% steered share, its figures and why it was not merged |
+| Loads and common-mode control | the redesigned loads and control, the 2f ripple of weak-inversion sensing, the regulation loop's ring, start-up and the attempts |
 
 ## Kit and simulator
 
@@ -970,13 +970,27 @@ The pole reads 62.85 Mrad/s at typical and Q spans 1.256 (ss, 85 C) to 1.388 (ff
 
 ## Loads and common-mode control
 
-The merged circuit keeps the loads and the common-mode control of commit 04c9a35: fixed loads of W=90 L=3 on pbias and steered loads of W=30 L=2 on cmc in each transconductor, and a CMFB with W=1.2 L=1.5 sense pairs, a replica of the steered loads and one follower driving cmc. A redesign was built and measured on the commits that end at 57982d3, which stand in the history of main but whose circuit was not taken, because it cost 33 dB of THD at typical.
+The loads and their common-mode control were redesigned as one unit. Each transconductor has fixed loads of W=144 L=3 on pbias and steered loads of W=12 L=2 on cmc (96 um2 of gate on each control line, against 240 um2 before). Each CMFB senses the node pair with two NMOS pairs at a large overdrive, folds the node-side current into its summing node nr through a PMOS mirror and draws the vcm-side current from nr, so the sense current cancels at balance; a small replica of one steered load (xmr) and a sink from the tail mirror (xmk) set the balance, the replica's gate has its own follower (xmrf), and the main follower (xmsf) drives the steered loads outside any local loop. Start-up has its own path: a third-width copy of the replica against a threshold turns on two PMOS sources into the node pair only far from balance. The drain regulation loop of the transconductor got a larger gate capacitor (xcgp, xcgn, 10 um square, was 4.2 um) and larger feed-forward capacitors (xcfp, xcfn, 4.8 um, was 2.6 um), and C1 and C2 were trimmed again. The sizes and their reasons are beside each device in spice/nevlin_cmfb.spice and spice/nevlin_ota.spice.
 
-The redesign cut the steered share to 20% of the load current (fixed loads W=144 L=3, steered loads W=12 L=2, 96 um2 of gate on each control line instead of 240 um2). To keep the CMFB gain it sensed with weak-inversion pairs (W=16 L=0.75 on 15 uA tails), let a pbias copy supply a sixth of the vcm-side current, gave the replica its own follower (xmrf, 96 uA) so that the main follower drives only the steered loads, and fed the node pair forward into nr through two 2x2 um MIMs. Start-up moved to its own path: a half copy of the replica against 1.7 times its balance current pulls a line low that turns on W=7.5 L=0.5 sources into each node, off at balance.
+| Item | Value | Reason |
+|---|---|---|
+| fixed loads | W=144 L=3, 1.6 times the pbias diode | carry most of the triode current, tracking it over corners and temperature |
+| steered loads | W=12 L=2 | a small gate on cmc keeps the control line's pole far above the loops |
+| sense pairs | W=2.6 L=2 on 22 uA tails, about 0.25 V of overdrive | their gain holds over the node x swing (see the ripple below) |
+| fold mirror (xmmd, xmmo) | PMOS W=8 L=0.5, unity | uses both sides of the pairs, so the replica carries only its own current; short for a far pole, W=4 lost headroom at ss, 1.62 V |
+| replica and its sink (xmr, xmk) | W=12 L=2; W=29 L=2 | one steered load; the sink width trimmed so node x sits within a few mV of vcm at typical and slow |
+| start-up detector (xmxc) | W=4 L=2, threshold about 4.7 times its balance current | at half or full width the start-up path and the positive common-mode loop made a relaxation oscillation from the latched state |
+| regulation loop gate capacitor (xcgp, xcgn) | 10 um square MIM | damps the regulation loop, whose ring set the common-mode damping |
+| feed-forward to the cascode gates (xcfp, xcfn) | 4.8 um square MIM | scaled with the gate capacitor so that Q sits at its centre |
+| C1 halves, C2 halves | 10.09 um, 10.42 um square | pole and Q at typical |
+| grounded capacitors at node x and the output | 16.5 um and 13.2 um square | smaller by the drain capacitance of the larger fixed loads |
+| vcm diodes | W=0.42 L=1.50 | more load margin at ss, 1.62 V, 85 C with the knee rule kept at the retuned vtun at ff, 0 C |
+
+**The first redesign.** It was built on the commits that end at 57982d3 and kept in the history of main by a merge that did not take its circuit. The first redesign cut the steered share to 20% of the load current (fixed loads W=144 L=3, steered loads W=12 L=2, 96 um2 of gate on each control line instead of 240 um2). To keep the CMFB gain it sensed with weak-inversion pairs (W=16 L=0.75 on 15 uA tails), let a pbias copy supply a sixth of the vcm-side current, gave the replica its own follower (xmrf, 96 uA) so that the main follower drives only the steered loads, and fed the node pair forward into nr through two 2x2 um MIMs. Start-up moved to its own path: a half copy of the replica against 1.7 times its balance current pulls a line low that turns on W=7.5 L=0.5 sources into each node, off at balance.
 
 Its figures, from `signoff sim signoff/nevlin.toml BENCH --corner typical,slow,fast -j 2` on commit 57982d3 (vcm on the L=1.50 diodes of that time):
 
-| Figure | Redesign | Limit |
+| Figure | First redesign | Limit |
 |---|---|---|
 | outer gain margin, node x / output (`cmfb_loop`) | 15.1 to 18.1 / 18.1 to 20.3 dB | at least 10 dB, met |
 | outer phase margin, node x (`cmfb_loop`) | 58.3 deg at fast, 0 C, 60.6 to 67.1 elsewhere | at least 60 deg, missed at fast, 0 C |
@@ -987,6 +1001,66 @@ Its figures, from `signoff sim signoff/nevlin.toml BENCH --corner typical,slow,f
 | output offset sigma, 50 samples (`mc`) | 4.00 mV at slow (commit 3283893), 4.16 mV at fast (commit c29c125) | at most 4 mV |
 | supply current (`idd`) | 1.567 mA | at most 1.8 mA |
 
-**The redesigned control made a large common-mode ripple at node x.** A copy of the thd bench that also writes the common modes (a scratch deck beside the project, run with `signoff sim` at typical) read 5.13 mV of 2 MHz ripple at node x and a third harmonic 63.5 dB under the fundamental on commit 57982d3, against 0.63 mV and 95.8 dB on the kept control at the same vcm (commit 7ced511). The third harmonic follows the ripple, because gm2 and gm3 mix the common-mode ripple of their inputs with the signal (design notes, Harmonic budget). The ripple stayed at 7.7 mV with the old loads and the new CMFB, and at 5.19 mV with W=4 L=1.5 sense devices, so it is made inside the new CMFB and not by the weak inversion of the sense pairs alone. The common-mode impedance of node x at 2 MHz rose only from 3.8 to 6.0 kOhm (`cm_damping`), which does not account for an eightfold ripple. The source was not found. Sense devices of W=2.4 L=1.5 or W=4 L=3 on the 15 uA tails left too little gain against the positive common-mode loop through gm2 and gm3, and the filter settled off balance (second harmonic -30.6 and -3.5 dB). Fix: none found, so the redesign was not merged, and the rows it was to meet stand in `signoff/pending` with the kept control's figures.
+**The weak-inversion sense pairs of the first redesign made the 2f common-mode ripple at node x.** The first redesign (commits up to 57982d3, not merged) sensed with W=16 L=0.75 pairs in weak inversion and read 5.13 mV of 2 MHz ripple at node x and THD -63.5 dB at typical. A differential pair's incremental gain falls as its input swings, and each sense pair sees half the node x swing, so the CMFB's gain is modulated at 2f. The CMFB holds the node pair at a static error set by the current balance at nr, and the modulated gain turns that error into a 2f error current, so the ripple follows the static error. Scratch copies of that circuit, each run with a copy of the thd deck that also writes the common modes (`signoff sim signoff/nevlin.toml thd_diag --corner typical` beside the project), show it:
 
-**The kept control on the merged operating point.** On the final circuit the replica and follower loop and the common-mode damping read as the review found them, since the control did not change (section Operating point for the phase margin at ff, 0 C). The figures are in the datasheet.
+| Scratch change on commit 57982d3 | Node x common mode less vcm (mV) | 2f ripple at node x (mV) | THD (dB) |
+|---|---|---|---|
+| none | +6.9 | 5.13 | -63.5 |
+| start-up sources removed | the filter latched (node x at 0.09 V) | | |
+| feed-forward capacitors into nr removed | +6.9 | 5.12 | -63.5 |
+| sense gates driven by an ideal average of the node pair (a behavioural source) | +3.5 | 0.67 | -102.4 |
+| replica W=13.3 (was 14.8) | +15.5 | 8.24 | -59.5 |
+| replica W=16.3 | -4.0 | 0.78 (output 1.19) | -71.2 |
+| W=2.4 L=1.5 sense pairs, half the vcm-side current from a pbias copy | +1.8 | 1.08 | -83.1 |
+
+With the ideal average the ripple falls to that of the transconductors' own even-order currents. Trimming the replica moves the static error at one corner only: replica W=15.9 with smaller output capacitors read -59.7 dB at slow. The ratio of the ripple that the error makes to the error itself was 0.35 to 0.65 with the weak-inversion pairs and about 0.24 with the W=2.4 L=1.5 pairs. The last row also cost the node x loop its phase margin (50.7 degrees at fast), because the pbias copy loaded nr. Fix: sense pairs at about 0.25 V of overdrive, with both sides of each pair used, so that the replica can be small and the gain is kept; the static error is trimmed with the replica's sink.
+
+**The ring near 100 to 130 MHz lives in the transconductor's drain regulation loop.** The review traced the ring to the control, but on the first redesign it stayed at a damping of 0.33 at 107 MHz at fast, 0 C. `cm_damping` at fast on scratch copies of that circuit (with its temperature ends) located it:
+
+| Scratch change | Least damped pole pair at fast, 0 C |
+|---|---|
+| none | 0.33 at 107 MHz |
+| pbias, nbias, ptail and vcm held by 1 uF, each alone and all four | 0.33 to 0.34 at 106 to 107 MHz |
+| CMFB replaced by a behavioural one, cmc = 0.58 V + 5 (common mode - vcm) through 100 Ohm | 0.29 to 0.31 at 120 MHz |
+| as above, differential injection instead of common mode | 0.44 at 125 MHz |
+| schematic transconductor (no drawn wiring on gp) | 0.10 at 135 MHz |
+| schematic transconductor, gp capacitor 6 um square (was 4.2) | 0.26 at 124 MHz |
+| schematic transconductor, feed-forward capacitors to the cascode gates removed | 0.004 at 143 MHz |
+
+The ring survives an ideal CMFB and shows in the differential impedance too, and it follows the gate capacitor of the regulation loop, so the loop that rings is the transconductor's own drain regulation. On the kept control the replica and follower ring was lower still and set the row (0.05 at fast, 0 C with a 6 um gate capacitor on commit b81db95). On the first redesign with the gate capacitor at 6, 8 and 10 um square the damping at fast, 0 C read 0.39, 0.45 and 0.45, the next mode then being the control's near 230 MHz. Fix: 10 um square gate capacitors with the new control core.
+
+**Q rose to 1.45 to 1.57 with the larger gate capacitor.** A slower regulation loop lags Gm more at the pole. `signoff sim signoff/nevlin.toml ac --corner typical,slow,fast` on the branch read Q 1.507 at typical and 1.573 at fast, 85 C. The feed-forward capacitors to the cascode gates set that lag, and scaling them with the gate capacitor (4.8 um square, was 2.6 um) brought Q back to 1.326 at typical; C1 and C2 were then trimmed for 63.0 Mrad/s and a centred Q.
+
+**The start-up path oscillated from the latched state.** With the detector copy at half or full width of the replica, `latch` did not settle at fast (half width) or at any corner (full width): from node x at 0.15 V the start-up sources threw node x to the supply, the positive common-mode loop through gm2 and gm3 threw the output the other way, and the two start-up paths took turns at about 2 MHz. Fix: a third-width copy, so the detector fires only when the steered current is about 4.7 times its balance value, which it is at the latched state but not in any normal transient.
+
+**The phase margin of the node x loop is set against the positive common-mode loop.** The node x loop starts at -180 degrees because of the unstable pole of the positive common-mode loop through gm2 and gm3, so its phase rises towards -90 degrees above that pole and the phase margin grows with the ratio of the loop's crossover to it. At fast the first redesign crossed at 10 MHz with a DC return ratio of 2.4. Smaller output capacitors (8 um square) to weaken the positive loop took the margin at fast, 0 C from 58.3 to 57.3 degrees; more gain in the control lifts it.
+
+CMFB cores tried, each on the first redesign with 8 um gate capacitors in a scratch copy, with `signoff sim signoff/nevlin.toml thd_diag --corner typical,slow -j 2` and `signoff sim signoff/nevlin.toml cmfb_loop cm_damping --corner fast -j 3` (the fast runs also at 0 and 85 C). N is the folded core of this section; W is the sense width at L=2 and the tail current each pair, xmr and xmk the replica and sink widths.
+
+| Core | THD typical / slow (dB) | Node x less vcm, typical / slow (mV) | Node x loop at fast, 0 C, PM / GM | Least damping, fast / fast 0 C |
+|---|---|---|---|---|
+| first redesign (THD with 4.2 um gate capacitors) | -63.5 / not run | +6.9 / not run | 58.6 / 14.4 | 0.60 / 0.45 |
+| N, W=1.3 at 11 uA, xmr 6, xmk 26.7 | -83.4 / -75.4 | +22.2 / +19.6 | 55.9 / 14.4 | 0.57 / 0.48 |
+| N, W=2 at 11 uA, xmr 6, xmk 26.7 | -87.3 / -76.7 | +17.7 / +15.7 | 57.1 / 12.1 | 0.52 / 0.43 |
+| N, W=1.3 at 11 uA, xmr 4, xmk 17.8 | -90.4 / -79.9 | +15.7 / +14.1 | not read | 0.45 / 0.38 |
+| N, W=1.3 at 11 uA, xmr 6, xmk 18 | -89.7 / -85.0 | +2.1 / -1.8 | not read | 0.54 / 0.44 |
+| N, W=2.6 at 22 uA, xmr 12, xmk 44 | -85.6 / -67.8 | +15.0 / +21.3 | 61.2 / 12.9 | 0.62 / 0.51 |
+| N, W=2.6 at 22 uA, xmr 12, xmk 29 | -90.1 / -74.8 | -1.8 / -1.1 | 61.6 / 12.3 | 0.61 / 0.50 |
+| as above, fold mirror W=8 (was 4) | -89.8 / -86.1 | -3.0 / -6.3 | 61.1 / 12.1 | 0.58 / 0.49 |
+| as above, gate capacitors 10 um | -89.7 / -86.1 | -3.0 / -6.3 | 62.4 / 11.7 | 0.65 / 0.56 |
+
+"Not read" marks runs whose fast, 0 C loop bench did not finish. The slow corner runs at 1.62 V, where the W=4 fold mirror left too little headroom: -74.8 dB with the node x error at -1.1 mV. The last row is the circuit taken, with the start-up detector and the capacitor trims above.
+
+**Unlimited start-up sources kept the two node pairs swinging after wake-up.** With the sources on vdd, `wake` did not settle at fast (make sheet on the working tree of commit 3c6e746 with C1 and C2 at their final trim): while pbias was still high the detector's threshold, a pbias copy, carried nothing, so both detectors fired, node x went to 1.9 V, gm3 pulled the output to 0.06 V, the output's start-up path threw it back up, and the pairs kept trading places at about 2 MHz for the whole 4 us record. The dip row also missed at typical (-18.8 mV) and at ss, 1.62 V, 85 C (-19.4 mV). Narrower sources (W=4, W=2) or a higher threshold moved the failure between corners. Fix: one PMOS limiter on pbias feeds both sources, so the start-up path is off until pbias is up and then passes about one triode current. A limiter twice as wide left the latch bench unsettled at typical.
+
+| Start-up change (scratch copies, `signoff sim signoff/nevlin.toml wake latch --corner fast,typical -j 2`) | wake at fast / fast 0 C / typical / tt 85 C | latch at fast / typical |
+|---|---|---|
+| sources W=4 (was 7.5) | 1.52 us / not settled / not settled / 1.38 us | met / met |
+| sources W=2 | not settled / 1.17 us / 1.21 us / 1.30 us | met / met |
+| sources W=4, detector copy W=3 | not settled at fast, fast 0 C, typical and tt 85 C | met / met |
+| limiter W=120 L=1 on pbias | 1.35 / 1.20 / 1.24 / 1.34 us | met / not settled |
+| limiter W=60 L=1 on pbias (taken) | 1.35 / 1.20 / 1.24 / 1.34 us | met / met |
+
+**The slower regulation loop peaked from vtun.** With the 10 um gate capacitors, `reg_loop` read 1.25 dB of peaking from vtun (through 1 kOhm) to the regulated drain at typical, against 1 dB. Fix: the vtun decoupling capacitor went from 27.2 to 33 um square (2.2 pF), which reads 0.007 dB at typical, 0 at slow and 0.012 dB at fast (`signoff sim signoff/nevlin.toml reg_loop --corner typical,slow,fast` on a scratch copy); the planted swapped replica inputs still read 53.6 to 60.6 dB there, so the fault stays caught.
+
+**The replica loop has no crossover for the extractor to read.** Broken at the gate of the replica's follower (xmrf), the return ratio starts at 0.23 at 1 MHz, because the outer loop, closed through nr, holds nr against it; it then rises through unity between 10 and 30 MHz, peaks at 21 dB near 56 MHz (node x CMFB, 28 dB near 47 MHz for the output CMFB) and falls through unity again between 100 and 200 MHz (`local_loop` at typical in make sheet on the branch). The extractor reads margins only of a loop whose gain starts above one, so the inner-loop rows stay unmeasured and stand in `signoff/pending`. The closed loops are damped (rows common_mode_damping_x and common_mode_damping_output), which is the figure the inner-loop rows stood in for; a break that opens the outer loop as well would give the replica loop's own margins and was not built.
