@@ -1102,4 +1102,13 @@ The THD figures stand, but the loads' margins that the thd bench prints were not
 
 **The second redesign has a stable latched state with node x high.** The loop bench found it first: at typical its operating point held node x at 1.65 V and the output at 0.81 V, with the output CMFB's start-up path on and the node x steered loads off. A copy of the latch bench released from that state instead of the usual guess (node x 1.65 V, outputs 0.81 V, `signoff sim signoff/nevlin.toml latch --corner typical,slow,fast` on a scratch copy of commit 940dc3d) recovered at slow within 0.6 us, crept at typical (node x still 1.47 V after 2.9 us) and stayed latched at fast (node x 1.857 V, output 0.716 V). With node x high, gm3 holds the output low, the fixed loads carry most of the current, so the node x CMFB cannot pull node x down by switching its steered loads off, and the limited start-up current of the output CMFB is less than gm3 takes. The unlimited sources escaped this state but made the swinging after wake-up above. A start-up path that also pulls a pair down when its steered loads are off, or a larger steered share that gives the CMFB the authority to pull down, is what the next attempt needs; neither was built. The crossings showed the same: the loop bench did not measure at ff, 1.62 V, 0 C (return ratio 0.0074) and its ngspice runs at ss, 1.98 V were stopped by the sign-off time-out. For this reason the second redesign was not merged.
 
+Two pull-down paths were tried on scratch copies of commit d36a697 after this was found, each a copy of the replica against a low threshold (0.5 uA from the threshold mirror) that turns on two NMOS sinks into the node pair, fed by one W=190 L=2 limiter on the threshold mirror, off until pbias is up. The latch deck was released from node x at 1.65 V and the outputs at 0.81 V (`signoff sim signoff/nevlin.toml latch wake --corner typical,slow,fast -j 3`).
+
+| Pull-down trial | From node x high: typical / slow / fast | wake | Loop bench at typical |
+|---|---|---|---|
+| copy gate on cmc | back to vcm within 0.1 us / within 0.3 us / stays at node x 1.857 V | 1.13 to 1.31 us, peak ratio at most 1.26, at all three corners and temperature ends | measured: 66.5 deg, 13.0 dB (64.5 and 12.7 at 0 C) |
+| copy gate on nr | not read | final output 86 to 142 mV short of +150 mV at typical and fast: the path fires at balance | not run |
+
+At fast the node x CMFB cannot turn its steered loads off: with nr at the supply the follower still holds cmc one gate voltage below it (1.046 V at 1.98 V), so the copy on cmc never falls under its threshold, and the copy on nr already sits near its threshold at balance. The next attempt needs a control line that can reach the supply, or a detector that compares nr with a level between its balance value and the supply.
+
 **The kept control on the merged operating point.** On the final circuit the replica and follower loop and the common-mode damping read as the review found them, since the control did not change (section Operating point for the phase margin at ff, 0 C). The figures are in the datasheet.
