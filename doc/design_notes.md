@@ -1108,7 +1108,11 @@ Two pull-down paths were tried on scratch copies of commit d36a697 after this wa
 |---|---|---|---|
 | copy gate on cmc | back to vcm within 0.1 us / within 0.3 us / stays at node x 1.857 V | 1.13 to 1.31 us, peak ratio at most 1.26, at all three corners and temperature ends | measured: 66.5 deg, 13.0 dB (64.5 and 12.7 at 0 C) |
 | copy gate on nr | not read | final output 86 to 142 mV short of +150 mV at typical and fast: the path fires at balance | not run |
+| copy gate on cmc, threshold W=4.3 (about 0.8 uA) | within 0.1 us / within 0.3 us / within 0.3 us (node x 0.924 V, vcm 0.926 V) | 1.13 to 1.31 us, final output within 3.1 mV and common mode within 6.5 mV at all three corners and temperature ends | see below |
+| copy gate on cmc, threshold W=5.4 (about 1.0 uA) | within 0.1 us / within 0.3 us / within 0.3 us | as above | not run |
 
-At fast the node x CMFB cannot turn its steered loads off: with nr at the supply the follower still holds cmc one gate voltage below it (1.046 V at 1.98 V), so the copy on cmc never falls under its threshold, and the copy on nr already sits near its threshold at balance. The next attempt needs a control line that can reach the supply, or a detector that compares nr with a level between its balance value and the supply.
+At fast the node x CMFB cannot turn its steered loads off: with nr at the supply the follower still holds cmc one gate voltage below it (1.046 V at 1.98 V), so the copy on cmc stayed just above the 0.5 uA threshold, and the copy on nr already sits near its threshold at balance. With the threshold raised to 0.8 or 1.0 uA the copy on cmc fires in the latched state at all three corners and still not at balance, since the wake-up figures are those of the circuit without it. That pull-down is the start of the next attempt; the rows it must still meet on this circuit are listed above (the output common mode at vtun 0.07 V at ss, 85 C, the loop bench's operating point at every corner and crossing, the offset rows and the crossings), and none of them was run with it beyond the table and the loop bench below.
+
+With the 0.8 uA threshold, `signoff sim signoff/nevlin.toml latch cmfb_loop --corner typical,slow,fast -j 4` on a scratch copy read the usual latch rows within 5.9 mV (node x) and 1.7 mV (output) of vcm at the three corners, and the node x loop at 66.5 deg and 13.0 dB at typical, 64.5 and 12.7 at typical, 0 C, 69.4 and 14.0 at typical, 85 C, 64.8 and 13.9 at slow, 70.7 and 14.8 at slow, 85 C, and 62.8 and 11.9 at fast, 0 C; the run at fast, 85 C was still solving its operating point after about 10 minutes and was stopped.
 
 **The kept control on the merged operating point.** On the final circuit the replica and follower loop and the common-mode damping read as the review found them, since the control did not change (section Operating point for the phase margin at ff, 0 C). The figures are in the datasheet.
