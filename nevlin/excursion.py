@@ -34,8 +34,6 @@ def ratio_to_final(peak, final):
 
 def magnitude_ratio(time, value, start, final):
     """Largest magnitude at or after start over the magnitude of the final value."""
-    if not np.isfinite(final) or final == 0:
-        raise ExtractError(f"final value {final} gives no ratio")
     peak, _ = peak_excursion(time, value, start)
     return ratio_to_final(peak, final)
 

@@ -139,7 +139,7 @@ With the fitted theta of the first circuit (0.210 /V at vtun 0.11 V and a single
 
 `layout/nevlin_ota.py` draws one transconductor with the klayout module. It reads each device's nets, W and L from `spice/nevlin_ota.spice` and places it by its instance name, so a size changed in the netlist is drawn at the next `make layout`; a device with no place, a size it cannot read, a port that reaches no device or a missing file stops it with an error. The p and n halves are mirror images about one vertical axis: each p device and its n partner form a common centroid across the axis (ABBA on the left, BAAB on the right), and each p net runs on the same track heights as its partner, with the same neighbours. Only a 1.7 um met3 bridge and a 0.34 um jog at the axis are not mirrored. The cell is 159.0 x 121.6 um (19329 um2). `make symmetry`, which CI runs after the sign-off runs, finds all 76 paired capacitances of the extraction within 1 fF or 2%, the largest difference being 0.12 fF (design notes, Layout).
 
-The sign-off run of `signoff/nevlin_ota.toml` in CI runs Magic DRC with the full rules and the kit's KLayout deck and netgen LVS on the drawn cell, and passed them on commit 2f72c89; density and antenna rules are not run. On the extracted netlist (capacitance only) the Gm deviation is 0.11, 0.31 and 0.79% with Gm 90.0, 101.7 and 70.6 uS at typical, slow and fast, and the Gm phase at 10.03 MHz is -1.12, -0.84 and -1.74 degrees (`gm_sweep` in `make sheet` on commit f447fcd). Every filter bench simulates the four transconductors from this extraction; the bias block, the CMFBs and the biquad level stay schematic. The planted layout fault (`tests/faults/crossed_centroid_drains.patch`) crosses the drains of the second finger pair of every ABBA sequence on the left half of the layout script and is caught by LVS; the circuit fault (`tests/faults/swapped_replica_inputs.patch`) swaps the inputs of the bias block's replica amplifier and fails the regulation peaking row. The second circuit fault (`tests/faults/halved_ptail_mirror.patch`) draws the bias block's ptail diodes at twice their width, which leaves every ptail copy about half its current and raises Q to 1.505 at typical, 1.422 at slow and 1.637 at fast (`signoff sim signoff/nevlin.toml ac` on a patched copy of commit b81db95), so it fails the q_factor row at typical and fast; at slow Q stays inside the row and at typical it moves by 1.76 times the row's margin, which stands in `signoff/pending` (design notes, section Planted circuit faults).
+The sign-off run of `signoff/nevlin_ota.toml` in CI runs Magic DRC with the full rules and the kit's KLayout deck and netgen LVS on the drawn cell, and passed them on commit 2f72c89; density and antenna rules are not run. On the extracted netlist (capacitance only) the Gm deviation is 0.11, 0.31 and 0.79% with Gm 90.0, 101.7 and 70.6 uS at typical, slow and fast, and the Gm phase at 10.03 MHz is -1.12, -0.84 and -1.74 degrees (`gm_sweep` in `make sheet` on commit f447fcd). Every filter bench simulates the four transconductors from this extraction; the bias block, the CMFBs and the biquad level stay schematic. The planted layout fault (`tests/faults/crossed_centroid_drains.patch`) crosses the drains of the second finger pair of every ABBA sequence on the left half of the layout script and is caught by LVS; the circuit fault (`tests/faults/swapped_replica_inputs.patch`) swaps the inputs of the bias block's replica amplifier and fails the regulation peaking row. The second circuit fault (`tests/faults/halved_ptail_mirror.patch`) draws the bias block's ptail diodes at twice their width, which leaves every ptail copy about half its current and raises Q to 1.505 at typical, 1.422 at slow and 1.637 at fast (`signoff sim signoff/nevlin.toml ac` on a patched copy of commit b81db95, extracted transconductors), so it fails the q_factor row at typical and fast; at slow Q stays inside the row and at typical it moves by 1.76 times the row's margin, which stands in `signoff/pending` (design notes, section Planted circuit faults).
 
 ## Documents
 

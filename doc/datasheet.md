@@ -202,4 +202,4 @@ The pending list of the sign-off configuration (`signoff/pending`) holds these o
 | common_mode_damping_x, common_mode_damping_output and their temperature ends | The least damped common-mode pole pair, near 103 to 128 MHz, has a damping of 0.080 to 0.146 against 0.5. |
 | halved_ptail_mirror_margin | The planted bias-block fault that halves the ptail mirror is caught at typical and fast, but it moves Q by 1.76 times the row's margin at typical and 0.97 times at slow, where Q stays inside the row, against the two times asked (`signoff sim signoff/nevlin.toml ac` on commit b81db95 and a patched copy; Design notes, section Planted circuit faults). |
 
-The loop and damping items wait for a redesigned common-mode control. Two were built and neither was merged (Design notes, section Loads and common-mode control). The first, with a 20% steered share, met the outer gain margin but cost 33 dB of THD at typical. The second, with folded sense pairs at a large overdrive and a slower, better damped drain regulation loop in the transconductor, met the damping rows and the outer gain margin where its loop bench measured, with THD of -89.8 dB at typical and -80.7 dB at ss, 1.62 V, 85 C (`make sheet` on commit 940dc3d), but it holds a latched state with node x high at fast.
+The loop and damping items wait for a redesigned common-mode control. Two were built and neither was merged (Design notes, section Loads and common-mode control). The first, with a 20% steered share, met the outer gain margin but cost 33 dB of THD at typical. The second, with folded sense pairs at a large overdrive and a slower, better damped drain regulation loop in the transconductor, met the damping rows and the outer gain margin where its loop bench measured, with THD of -89.8 dB at typical and -80.7 dB at ss, 1.62 V, 85 C (`make sheet` on commit 940dc3d, extracted transconductors), but it holds a latched state with node x high at fast.
