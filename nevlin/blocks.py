@@ -9,7 +9,6 @@ from scipy.optimize import least_squares
 from .cli import printed_value
 from .model import (Biquad, CommonModeNode, CommonModeTerms, DynamicCubic, NodeBranch, NodeCapacitance,
                     Transconductor, lag_from_phase, level_terms)
-from .polefit import FIT_LIMIT_HZ
 from .table import ExtractError, column, read_table
 from .thd import phasors
 
@@ -19,6 +18,9 @@ OUTPUT_LEVELS = (-0.15, -0.075, 0.0, 0.075, 0.15)
 # DC levels of the node admittance runs and the frequency they run at
 NODE_LEVELS = (-0.15, 0.0, 0.15)
 NODE_FREQUENCY = 1e6
+
+# top of the band in which the output admittance must fit its branch
+FIT_LIMIT_HZ = 30e6
 
 # step of the input common mode in the sweep deck
 INPUT_COMMON_MODE_STEP = 0.025
@@ -189,7 +191,7 @@ def output_admittance(frequency, admittance, fmax=FIT_LIMIT_HZ):
     """Fit g0 + s C0 + s Cx / (1 + s tau) to a transconductor's output admittance.
 
     Returns (g0, C0, Cx, tau). The fit must hold within 5% up to fmax, by
-    default the band in which the pole pair is fitted.
+    default about three times the pole.
     """
     keep = frequency <= fmax
     s = 2j * np.pi * frequency[keep]

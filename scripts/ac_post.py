@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pole pair of the filter response."""
+"""Dominant pole pair and DC gain of the filter response."""
 import sys
 from pathlib import Path
 
@@ -7,13 +7,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from nevlin.cli import load, main, report
-from nevlin.polefit import FIT_LIMIT_HZ, fit_lowpass
+from nevlin.polefit import pole_pair
 from nevlin.table import column
 
 
 def run():
     table = load("ac.txt")
-    gain, w0, q = fit_lowpass(column(table, "frequency"), column(table, "h"), fmax=FIT_LIMIT_HZ)
+    gain, w0, q = pole_pair(column(table, "frequency"), column(table, "h"))
     report(dc_gain_db=20 * np.log10(abs(gain)), w0_mrad_s=w0 / 1e6, q=q)
 
 

@@ -12,7 +12,7 @@ from nevlin.blocks import simulate_blocks
 from nevlin.cli import main as run_main, report
 from nevlin.measures import gm_deviation
 from nevlin.model import integrated_noise
-from nevlin.polefit import FIT_LIMIT_HZ, fit_lowpass
+from nevlin.polefit import pole_pair
 from nevlin.spice import Corner
 from nevlin.table import ExtractError, column, read_table
 from nevlin.thd import thd_db
@@ -61,9 +61,9 @@ def output_noise(corner):
 
 
 def fitted_pole(filter_model):
-    """Pole frequency and Q by the ac bench's fit, on its points, of the model's response."""
+    """Pole frequency and Q by the ac bench's extractor, on its points, of the model's response."""
     frequency = 100e3 * 10 ** (np.arange(140) / 40)
-    gain, w0, q = fit_lowpass(frequency, filter_model.response(frequency), fmax=FIT_LIMIT_HZ)
+    gain, w0, q = pole_pair(frequency, filter_model.response(frequency))
     return gain, w0, q
 
 

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from nevlin.measures import gain_margin, gm_deviation, phase_margin, settling_time
-from nevlin.polefit import fit_lowpass
+from nevlin.polefit import pole_pair
 from nevlin.table import ExtractError, read_table
 from nevlin.thd import thd_db
 
@@ -65,11 +65,39 @@ def test_thd_rejects_a_waveform_with_no_tone():
 ])
 def test_pole_pair_of_known_responses(case, gain, w0, q):
     table = read_table(CASES / case)
-    fitted_gain, fitted_w0, fitted_q = fit_lowpass(table["frequency"], table["v(out)"], fmax=30e6)
+    fitted_gain, fitted_w0, fitted_q = pole_pair(table["frequency"], table["v(out)"])
     print(f"{case}: k {fitted_gain:.4f} w0 {fitted_w0:.4e} q {fitted_q:.4f}")
     assert fitted_gain == pytest.approx(gain, rel=2e-3)
     assert fitted_w0 == pytest.approx(w0, rel=2e-3)
     assert fitted_q == pytest.approx(q, rel=5e-3)
+
+
+# A second-order fit reads the delay case as Q 1.415, so these catch a fit
+# that folds excess phase into the pair.
+@pytest.mark.parametrize("case", [
+    "lowpass_w63e6_q1p3219_delay1p3ns.txt",
+    "lowpass_w63e6_q1p3219_rhp_zeros.txt",
+])
+def test_pole_pair_behind_excess_phase(case):
+    table = read_table(CASES / case)
+    gain, w0, q = pole_pair(table["frequency"], table["v(out)"])
+    print(f"{case}: k {gain:.4f} w0 {w0:.4e} q {q:.4f}")
+    assert gain == pytest.approx(1.0, rel=2e-3)
+    assert w0 == pytest.approx(63e6, rel=0.01)
+    assert q == pytest.approx(1.3219, rel=0.01)
+
+
+def test_pole_pair_needs_a_complex_pair():
+    table = read_table(CASES / "lowpass_w63e6_q0p4.txt")
+    with pytest.raises(ExtractError, match="no complex pole pair"):
+        pole_pair(table["frequency"], table["v(out)"])
+
+
+def test_pole_pair_needs_the_whole_band():
+    table = read_table(CASES / "lowpass_w63e6_q1p3219.txt")
+    keep = table["frequency"] <= 30e6
+    with pytest.raises(ExtractError, match="must cover"):
+        pole_pair(table["frequency"][keep], table["v(out)"][keep])
 
 
 def test_pole_pair_post_script(tmp_path):
@@ -290,6 +318,7 @@ def test_bad_tables_fail(case):
 @pytest.mark.parametrize("script, file, arguments", [
     ("thd_post.py", "thd_large.txt", []),
     ("ac_post.py", "ac.txt", []),
+    ("tune_post.py", "tune_low.txt", []),
     ("gm_post.py", "gm.txt", []),
     ("cmfb_post.py", "loop_x.txt", []),
     ("settle_post.py", "wake.txt", ["wake.txt", "wake_us", "0.2e-6"]),

@@ -7,7 +7,7 @@ import pytest
 
 from nevlin.blocks import OUTPUT_LEVELS, biquad_capacitors, output_admittance, read_cell
 from nevlin.model import Biquad, NodeCapacitance, Transconductor, integrated_noise
-from nevlin.polefit import fit_lowpass
+from nevlin.polefit import pole_pair
 from nevlin.table import ExtractError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,8 +18,8 @@ C1 = GM / (W0 * Q)
 C2 = GM * Q / W0
 
 
-def linear_filter(c1=C1, c2=C2):
-    cell = Transconductor.linear(GM)
+def linear_filter(c1=C1, c2=C2, lag_s=0.0):
+    cell = Transconductor.linear(GM, lag_s=lag_s)
     return Biquad.matched(cell, NodeCapacitance(c1), NodeCapacitance(c2))
 
 
@@ -33,10 +33,22 @@ def test_linear_transconductors_give_the_textbook_pole_pair():
 def test_fitted_response_gives_the_same_pole_pair():
     print("fit of the model's small-signal response")
     frequency = np.logspace(5, 8.5, 141)
-    gain, w0, q = fit_lowpass(frequency, linear_filter().response(frequency), fmax=30e6)
+    gain, w0, q = pole_pair(frequency, linear_filter().response(frequency))
     assert gain == pytest.approx(1.0, rel=1e-3)
     assert w0 == pytest.approx(W0, rel=1e-3)
     assert q == pytest.approx(Q, rel=1e-3)
+
+
+def test_fitted_response_with_lagging_cells_gives_the_model_pole_pair():
+    print("fit of the model's response with a 300 ps lag in every transconductor")
+    frequency = np.logspace(5, 8.5, 141)
+    lagging = linear_filter(lag_s=300e-12)
+    w0, q = lagging.pole()
+    _, fitted_w0, fitted_q = pole_pair(frequency, lagging.response(frequency))
+    print(f"eigenvalues: {w0:.4e} rad/s, Q {q:.4f}; fit: {fitted_w0:.4e} rad/s, Q {fitted_q:.4f}")
+    assert q > 1.03 * Q
+    assert fitted_w0 == pytest.approx(w0, rel=1e-3)
+    assert fitted_q == pytest.approx(q, rel=1e-3)
 
 
 def test_twice_c1_moves_the_pole_down_by_root_two():

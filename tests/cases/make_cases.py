@@ -33,13 +33,20 @@ def tone(name, harmonic_dbc, frequency=1e6, amplitude=0.15, periods=9, seed=1):
     write(name, ["time", "v(out)"], [time, value])
 
 
-def lowpass(name, gain, w0, q, extra_pole_hz=None):
-    """A second-order low-pass response on a log grid."""
+def lowpass(name, gain, w0, q, extra_pole_hz=None, delay_s=0.0, rhp_zeros_rad_s=None):
+    """A second-order low-pass response on a log grid.
+
+    The pole pair can sit behind a far pole, a pure delay, or a pair of
+    right-half-plane zeros (damping 0.5) that leaves the magnitude flat at DC.
+    """
     frequency = np.logspace(5, 9, 161)
     s = 2j * np.pi * frequency
     response = gain * w0**2 / (s**2 + s * w0 / q + w0**2)
     if extra_pole_hz:
         response = response / (1 + s / (2 * np.pi * extra_pole_hz))
+    response = response * np.exp(-s * delay_s)
+    if rhp_zeros_rad_s:
+        response = response * (s**2 - s * rhp_zeros_rad_s + rhp_zeros_rad_s**2) / rhp_zeros_rad_s**2
     write(name, ["frequency", "v(out)", "v(out)"], [frequency, response.real, response.imag])
 
 
@@ -92,6 +99,9 @@ def main():
     tone("tone_thd_m40_fifth.txt", {5: -40.0})
     lowpass("lowpass_w63e6_q1p3219.txt", 1.0, 63e6, 1.3219)
     lowpass("lowpass_w50e6_q0p9_k0p95.txt", 0.95, 50e6, 0.9, extra_pole_hz=3e9)
+    lowpass("lowpass_w63e6_q1p3219_delay1p3ns.txt", 1.0, 63e6, 1.3219, delay_s=1.3e-9)
+    lowpass("lowpass_w63e6_q1p3219_rhp_zeros.txt", 1.0, 63e6, 1.3219, rhp_zeros_rad_s=630e6)
+    lowpass("lowpass_w63e6_q0p4.txt", 1.0, 63e6, 0.4, delay_s=1.3e-9)
     gm_sweep("gm_high_side_worse.txt", -0.004, 0.012)
     gm_sweep("gm_low_side_worse.txt", -0.012, 0.004)
     # phase margins 180 - atan(20/0.1) - atan(20/p2): 55.3 and 70.3 degrees
