@@ -62,12 +62,12 @@ xcmx vdd vss xp xn vcm cmcx_drive nbias pbias pd pdb nevlin_cmfb
 xcmo vdd vss outp outn vcm cmco_drive nbias pbias pd pdb nevlin_cmfb
 
 * C1 as antiparallel halves, sized with the node's parasitics
-xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05 mult=1 $ 0.21 pF, trimmed with C2 on the drawn transconductors for 62.85 Mrad/s at typical (ac bench); the grounded MIMs and device parasitics make up the rest of C1
-xc1b xn xp sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05 mult=1 $ as xc1a, reversed so both nodes see the same bottom plate
+xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35 mult=1 $ 0.18 pF, trimmed with C2 on the drawn transconductors for a pole pair at 62.99 Mrad/s at typical (ac); the grounded MIMs and device parasitics make up the rest of C1
+xc1b xn xp sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35 mult=1 $ as xc1a, reversed so both nodes see the same bottom plate
 
 * C2 as antiparallel halves
-xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=11.52 l=11.52 mult=1 $ 0.27 pF; C2 over C1 centres Q between 1.256 at ss, 85 C and 1.388 at ff, 85 C, 1.326 at typical (ac)
-xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=11.52 l=11.52 mult=1 $ as xc2a, reversed
+xc2a outp outn sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 mult=1 $ 0.36 pF; C2 over C1 centres the pole pair's Q between 1.264 at ss, 1.62 V, 85 C and 1.379 at ff, 1.98 V, 0 C, 1.337 at typical (ac)
+xc2b outn outp sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 mult=1 $ as xc2a, reversed
 
 * grounded common-mode capacitance for the CMFB loops
 xcgxp xp vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5 mult=1 $ 0.77 pF, holds the node x loop margin at 60 degrees at ff, 0 C with vcm on the L=1.60 diodes
