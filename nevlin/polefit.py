@@ -8,15 +8,18 @@ from .table import ExtractError
 # Fit from 0.1 to 50 MHz, five times the pole. The cells' poles and
 # right-half-plane zeros above 100 MHz lag the response by a few degrees in
 # this band, so the rational fit carries spare poles and zeros for them and
-# for the doublet that sits near 12 MHz in the filter.
+# for the pole-zero doublets near the pole pair (one sits near 12 MHz).
 BAND_HZ = (0.1e6, 50e6)
 
 # (zeros, poles) of the reported fit and of the fit that must agree with it
-ORDER = (4, 6)
-CHECK_ORDER = (3, 5)
+ORDER = (5, 7)
+CHECK_ORDER = (4, 6)
 AGREEMENT = 0.005
 WORST_RMS_ERROR = 1e-3
 ITERATIONS = 60
+
+# residue over |p| of a pole that cancels a zero, against the DC gain
+SMALLEST_WEIGHT = 1e-3
 
 
 def rational_fit(s, response, zeros, poles):
@@ -64,10 +67,11 @@ def dominant_pair(numerator, denominator, largest):
 
     Spare poles of the fit either sit far above the band or nearly cancel
     a zero, so their residues are small beside that of the filter's pair.
-    Poles above largest (normalized) stand in for excess phase and are left out.
+    Poles above largest (normalized) stand in for excess phase and are left
+    out, and so is a pair whose weight is under SMALLEST_WEIGHT of the DC gain.
     """
     derivative = polynomial.polyder(denominator)
-    best, pole = -1.0, None
+    best, pole = SMALLEST_WEIGHT * abs(numerator[0]), None
     for root in polynomial.polyroots(denominator):
         if root.imag <= 0 or abs(root) > largest:
             continue
