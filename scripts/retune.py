@@ -27,18 +27,18 @@ CONFIG = "signoff/nevlin.toml"
 PASSIVES = "corners/passives.toml"
 
 # name: (configuration, corner, --at settings)
-# Every condition names its temperature, so that rows repeated at other
-# temperatures do not add runs of their own.
+# Every condition names its temperature and supply, so that rows repeated at
+# other temperatures and supplies do not add runs of their own.
 CONDITIONS = {
-    "typical": (CONFIG, "typical", ["temp=27"]),
-    "slow": (CONFIG, "slow", ["temp=0"]),
-    "fast": (CONFIG, "fast", ["temp=85"]),
-    "slow_85c": (CONFIG, "slow", ["temp=85"]),
-    "fast_0c": (CONFIG, "fast", ["temp=0"]),
+    "typical": (CONFIG, "typical", ["temp=27", "vdd=1.8"]),
+    "slow": (CONFIG, "slow", ["temp=0", "vdd=1.62"]),
+    "fast": (CONFIG, "fast", ["temp=85", "vdd=1.98"]),
+    "slow_85c": (CONFIG, "slow", ["temp=85", "vdd=1.62"]),
+    "fast_0c": (CONFIG, "fast", ["temp=0", "vdd=1.98"]),
     "fast_1v62": (CONFIG, "fast", ["temp=85", "vdd=1.62"]),
     "slow_1v98": (CONFIG, "slow", ["temp=0", "vdd=1.98"]),
-    "slow_passives_low": (PASSIVES, "slow_passives_low", ["temp=0"]),
-    "fast_passives_high": (PASSIVES, "fast_passives_high", ["temp=85"]),
+    "slow_passives_low": (PASSIVES, "slow_passives_low", ["temp=0", "vdd=1.62"]),
+    "fast_passives_high": (PASSIVES, "fast_passives_high", ["temp=85", "vdd=1.98"]),
 }
 
 
