@@ -468,3 +468,9 @@ commit 46663ae, whose circuit is the present one.
      - Check that cannot fail
      - Not taken in this change, as R33.
      - ``model_thd_agreement`` in ``signoff/pending``
+   * - R39
+     - A second-order fit folds excess phase into Q: a Q 1.3219 pair
+       behind 1.3 ns reads 1.415.
+     - Q outside its window
+     - Pole-pair extractor from a rational fit; C1 and C2 retrimmed.
+     - ``q_factor`` rows, ``tests/test_extractors.py``

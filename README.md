@@ -17,26 +17,27 @@ Nevlin is a hard macro for the analog front end of a disk and optical-storage re
 
 ## Results
 
-Every filter figure below simulates the four transconductors from their extracted layout (capacitance only), with the bias block, the two CMFBs and the biquad level as hand-written schematic netlists; the Netlist column says so for each row. The figures come from `make sheet` on commit 46663ae: one `signoff sim signoff/nevlin.toml BENCH --corner CORNER -j 2` run for each bench at each corner its rows are judged at, three runs at a time, and the table printed by `scripts/sheet_table.py` from their folders. They are not a sign-off run; the sign-off is `signoff run`, which CI runs. Typical is tt, 1.8 V, 27 C; the worst column covers typical, slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low), and for the rows marked "0 and 85 C" each corner at both temperature ends.
+Every filter figure below simulates the four transconductors from their extracted layout (capacitance only), with the bias block, the two CMFBs and the biquad level as hand-written schematic netlists; the Netlist column says so for each row. The figures come from `make sheet` on commit 8dc6ff7: one `signoff sim signoff/nevlin.toml BENCH --corner CORNER -j 2` run for each bench at each corner its rows are judged at, three runs at a time, and the table printed by `scripts/sheet_table.py` from their folders. They are not a sign-off run; the sign-off is `signoff run`, which CI runs. Typical is tt, 1.8 V, 27 C; the worst column covers typical, slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low), for the rows marked "0 and 85 C" each corner at both temperature ends, and for the row marked "1.62 and 1.98 V" each corner at the four crossings of both supply ends with both temperature ends. Q, the pole and the DC gain are those of the filter's dominant pole pair, from a rational fit of the differential response from 0.1 to 50 MHz.
 
 | Row | Limit | Typical | Worst (where) | Netlist |
 |---|---|---|---|---|
 | Gm deviation over +-300 mV | at most 1.5% | 0.08% (Gm 91.3 uS) | 0.54% (fast) | extracted transconductor |
-| THD, 1 MHz, 300 mVpp differential | at most -50 dB (stretch -58 dB at typical) | -96.6 dB | -83.0 dB (slow) | extracted transconductors |
-| THD, 1 MHz, 300 mVpp, at 0 and 85 C | at most -50 dB | | -77.4 dB (slow, 85 C) | extracted transconductors |
-| THD of a 3 mVpp input below the full-swing figure | at least 30 dB | 65.4 dB | 65.4 dB (typical) | extracted transconductors |
-| Q | 1.216 to 1.428 | 1.326 | 1.388 (fast) | extracted transconductors |
-| Q at 0 and 85 C | 1.216 to 1.428 | | 1.256 (slow, 85 C), 1.388 (fast, 85 C) | extracted transconductors |
-| DC gain | -0.5 to 0.5 dB | -0.07 dB | -0.12 dB (slow) | extracted transconductors |
-| DC gain at 0 and 85 C | -0.5 to 0.5 dB | | -0.19 dB (slow, 85 C) | extracted transconductors |
-| Pole frequency at vtun 0.10 V | 61.11 to 64.89 Mrad/s, typical only | 62.85 Mrad/s | | extracted transconductors |
-| Pole at vtun 0.16 V, reachable | at least 63.0 Mrad/s | 100.7 Mrad/s | 83.9 (fast); 66.9 (slow, 85 C) | extracted transconductors |
-| Pole at vtun 0.07 V, reachable | at most 63.0 Mrad/s | 44.4 Mrad/s | 46.4 (slow); 58.0 (fast, 0 C) | extracted transconductors |
-| Wake-up | at most 2 us | 0.83 us | 0.91 us (fast) | extracted transconductors |
-| Wake-up peak over final output | at most 1.4 | 1.22 | 1.25 (fast, 0 C) | extracted transconductors |
-| Wake-up dip below zero | at least -15 mV | -0.15 mV | -0.33 mV (slow, 85 C) | extracted transconductors |
+| THD, 1 MHz, 300 mVpp differential | at most -50 dB (stretch -58 dB at typical) | -97.0 dB | -83.1 dB (slow) | extracted transconductors |
+| THD, 1 MHz, 300 mVpp, at 0 and 85 C | at most -50 dB | | -76.9 dB (slow, 85 C) | extracted transconductors |
+| THD of a 3 mVpp input below the full-swing figure | at least 30 dB | 65.3 dB | 65.3 dB (typical) | extracted transconductors |
+| Q | 1.216 to 1.428 | 1.337 | 1.369 (fast) | extracted transconductors |
+| Q at 0 and 85 C | 1.216 to 1.428 | | 1.264 (slow, 85 C), 1.379 (fast, 0 C) | extracted transconductors |
+| Q at 1.62 and 1.98 V with 0 and 85 C | 1.216 to 1.428 | | 1.264 (ss, 1.62 V, 85 C), 1.379 (ff, 1.98 V, 0 C) | extracted transconductors |
+| DC gain | -0.5 to 0.5 dB | -0.09 dB | -0.13 dB (slow) | extracted transconductors |
+| DC gain at 0 and 85 C | -0.5 to 0.5 dB | | -0.20 dB (slow, 85 C) | extracted transconductors |
+| Pole frequency at vtun 0.10 V | 61.11 to 64.89 Mrad/s, typical only | 62.99 Mrad/s | | extracted transconductors |
+| Pole at vtun 0.16 V, reachable | at least 63.0 Mrad/s | 100.7 Mrad/s | 84.2 (fast); 66.6 (slow, 85 C) | extracted transconductors |
+| Pole at vtun 0.07 V, reachable | at most 63.0 Mrad/s | 44.4 Mrad/s | 46.2 (slow); 58.1 (fast, 0 C) | extracted transconductors |
+| Wake-up | at most 2 us | 0.84 us | 0.92 us (fast) | extracted transconductors |
+| Wake-up peak over final output | at most 1.4 | 1.24 | 1.28 (fast, 0 C) | extracted transconductors |
+| Wake-up dip below zero | at least -15 mV | -0.15 mV | -0.30 mV (slow, 85 C) | extracted transconductors |
 | Final output and common mode after wake-up and power-up | within 10 mV of +150 mV and of vcm | -1.5, +2.5 mV | -2.3 mV (slow), +4.0 mV (fast) | extracted transconductors |
-| Settling after a 1 us supply ramp | at most 5 us | 0.44 us | 0.47 us (slow) | extracted transconductors |
+| Settling after a 1 us supply ramp | at most 5 us | 0.45 us | 0.52 us (slow) | extracted transconductors |
 | Start-up from the latched state, node x and output common mode | within 20 and 10 mV of vcm | +5.9, +2.5 mV | +8.8, +4.0 mV (fast) | extracted transconductors |
 | CMFB phase margin, lower loop | at least 60 deg | 64.0 deg | 62.6 deg (slow); 60.3 deg (fast, 0 C) | extracted transconductors |
 | CMFB gain margin, lower loop | at least 10 dB | 4.9 dB | 4.7 dB (fast); 4.4 dB (fast, 0 C), missed | extracted transconductors |
@@ -48,15 +49,15 @@ Every filter figure below simulates the four transconductors from their extracte
 | Output offset sigma, 50 seeds | at most 4 mV at slow and at fast | | 4.61 mV (slow), 4.82 mV (fast), missed | extracted transconductors |
 | Active supply current | at most 1.8 mA, typical only | 1.341 mA | | extracted transconductors |
 | Power-down current, vdd pin | at most 2 uA, fast only | | 4.0 nA (fast) | extracted transconductors |
-| Tuning up, stretch | at least 1.25 | 1.60 | 1.33 (fast) | extracted transconductors |
-| Tuning down, stretch | at most 0.75 | 0.71 | 0.737 (slow) | extracted transconductors |
-| Model THD against transistors, 1 MHz, 300 mVpp | at most 3 dB | 4.7 dB (model -101.4, transistors -96.6 dB) | 10.6 dB (fast), missed | extracted transconductors |
+| Tuning up, stretch | at least 1.25 | 1.60 | 1.34 (fast) | extracted transconductors |
+| Tuning down, stretch | at most 0.75 | 0.70 | 0.734 (slow) | extracted transconductors |
+| Model THD against transistors, 1 MHz, 300 mVpp | at most 3 dB | 4.1 dB (model -101.1, transistors -97.0 dB) | 10.8 dB (fast), missed | extracted transconductors |
 
-The Gm phase at 10.03 MHz is -1.21 degrees at typical, -0.94 at slow and -1.84 at fast (`gm_sweep`); the Q spread above absorbs it through C2/C1. The model row comes from the model bench in the sign-off run of CI on commit 8b751a8, whose circuit is that of 46663ae: 4.7, 1.1 and 10.6 dB at typical, slow and fast.
+The Gm phase at 10.03 MHz is -1.21 degrees at typical, -0.94 at slow and -1.84 at fast (`gm_sweep`); the Q spread above absorbs it through C2/C1. The model row comes from `signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3` on commit 8dc6ff7: 4.1, 1.1 and 10.8 dB at typical, slow and fast.
 
-Beside the rows, the thd bench prints the headroom of the output cells' PMOS loads: the source-drain voltage above saturation at the highest instantaneous output of the full-swing run, 523 mV at typical and 263 mV at ss, 1.62 V, 85 C, where THD is -77.4 dB. The vcm diodes set it (design notes, Operating point). The wake bench holds each node pair shorted until both common modes are up, so the differential output peaks at 1.17 to 1.25 times its final value over the corners and temperature ends, against 3.2 times before the hold (design notes, Wake-up hold). At 5 MHz and 300 mVpp the second harmonic of the filter was -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trim, design notes, Layout), and it was not run again.
+Beside the rows, the thd bench prints the headroom of the output cells' PMOS loads: the source-drain voltage above saturation at the highest instantaneous output of the full-swing run, 523 mV at typical and 263 mV at ss, 1.62 V, 85 C, where THD is -76.9 dB. The vcm diodes set it (design notes, Operating point). The wake bench holds each node pair shorted until both common modes are up, so the differential output peaks at 1.19 to 1.28 times its final value over the corners and temperature ends, against 3.2 times before the hold (design notes, Wake-up hold). At 5 MHz and 300 mVpp the second harmonic of the filter was -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trim, design notes, Layout), and it was not run again.
 
-These items stand in `signoff/pending`, each with its reason, and CI prints the list: the output offset rows; the model's THD agreement; the CMFB gain margin, the inner loops and the damping of the common-mode pole pair, which need a redesigned control: two were built and neither was merged, the second because it has a stable latched state at fast (design notes, Loads and common-mode control); and the planted halved ptail mirror, which is caught at typical and fast but moves Q by less than twice the row's margin at typical and slow. The datasheet (`doc/datasheet.md`) gives every figure with its run. `make crossings` carries the same rows to the crossings of supply, temperature and passives that the three corners do not reach (commands of the target run on commit 46663ae); there the CMFB gain margin misses as at the corners, pole_frequency misses where the tuning loop has not yet acted, and the node x loop reads 58.8 and 59.0 degrees at ff, 1.62 V, 0 C with passives nominal and high, under the 60 degrees of its temperature-end row, which is judged at the corners only (datasheet, Performance).
+These items stand in `signoff/pending`, each with its reason, and CI prints the list: the output offset rows; the model's THD agreement; the CMFB gain margin, the inner loops and the damping of the common-mode pole pair, which need a redesigned control: two were built and neither was merged, the second because it has a stable latched state at fast (design notes, Loads and common-mode control); and the planted halved ptail mirror, which is caught at typical and fast but moves Q by less than twice the row's margin at typical and slow. The datasheet (`doc/datasheet.md`) gives every figure with its run. `make crossings` carries the same rows to the crossings of supply, temperature and passives that the three corners do not reach (commands of the target run on commit 8dc6ff7); there the CMFB gain margin misses as at the corners, pole_frequency misses where the tuning loop has not yet acted, and the node x loop reads 58.8 and 59.0 degrees at ff, 1.62 V, 0 C with passives nominal and high, under the 60 degrees of its temperature-end row, which is judged at the corners only (datasheet, Performance).
 
 ![Filter response](doc/ac_response.png)
 
@@ -139,7 +140,7 @@ With the fitted theta of the first circuit (0.210 /V at vtun 0.11 V and a single
 
 `layout/nevlin_ota.py` draws one transconductor with the klayout module. It reads each device's nets, W and L from `spice/nevlin_ota.spice` and places it by its instance name, so a size changed in the netlist is drawn at the next `make layout`; a device with no place, a size it cannot read, a port that reaches no device or a missing file stops it with an error. The p and n halves are mirror images about one vertical axis: each p device and its n partner form a common centroid across the axis (ABBA on the left, BAAB on the right), and each p net runs on the same track heights as its partner, with the same neighbours. Only a 1.7 um met3 bridge and a 0.34 um jog at the axis are not mirrored. The cell is 159.0 x 121.6 um (19329 um2). `make symmetry`, which CI runs after the sign-off runs, finds all 76 paired capacitances of the extraction within 1 fF or 2%, the largest difference being 0.12 fF (design notes, Layout).
 
-The sign-off run of `signoff/nevlin_ota.toml` in CI runs Magic DRC with the full rules and the kit's KLayout deck and netgen LVS on the drawn cell, and passed them on commit 2f72c89; density and antenna rules are not run. On the extracted netlist (capacitance only) the Gm deviation is 0.11, 0.31 and 0.79% with Gm 90.0, 101.7 and 70.6 uS at typical, slow and fast, and the Gm phase at 10.03 MHz is -1.12, -0.84 and -1.74 degrees (`gm_sweep` in `make sheet` on commit f447fcd). Every filter bench simulates the four transconductors from this extraction; the bias block, the CMFBs and the biquad level stay schematic. The planted layout fault (`tests/faults/crossed_centroid_drains.patch`) crosses the drains of the second finger pair of every ABBA sequence on the left half of the layout script and is caught by LVS; the circuit fault (`tests/faults/swapped_replica_inputs.patch`) swaps the inputs of the bias block's replica amplifier and fails the regulation peaking row. The second circuit fault (`tests/faults/halved_ptail_mirror.patch`) draws the bias block's ptail diodes at twice their width, which leaves every ptail copy about half its current and raises Q to 1.505 at typical, 1.422 at slow and 1.637 at fast (`signoff sim signoff/nevlin.toml ac` on a patched copy of commit b81db95, extracted transconductors), so it fails the q_factor row at typical and fast; at slow Q stays inside the row and at typical it moves by 1.76 times the row's margin, which stands in `signoff/pending` (design notes, section Planted circuit faults).
+The sign-off run of `signoff/nevlin_ota.toml` in CI runs Magic DRC with the full rules and the kit's KLayout deck and netgen LVS on the drawn cell, and passed them on commit 2f72c89; density and antenna rules are not run. On the extracted netlist (capacitance only) the Gm deviation is 0.11, 0.31 and 0.79% with Gm 90.0, 101.7 and 70.6 uS at typical, slow and fast, and the Gm phase at 10.03 MHz is -1.12, -0.84 and -1.74 degrees (`gm_sweep` in `make sheet` on commit f447fcd). Every filter bench simulates the four transconductors from this extraction; the bias block, the CMFBs and the biquad level stay schematic. The planted layout fault (`tests/faults/crossed_centroid_drains.patch`) crosses the drains of the second finger pair of every ABBA sequence on the left half of the layout script and is caught by LVS; the circuit fault (`tests/faults/swapped_replica_inputs.patch`) swaps the inputs of the bias block's replica amplifier and fails the regulation peaking row. The second circuit fault (`tests/faults/halved_ptail_mirror.patch`) draws the bias block's ptail diodes at twice their width, which leaves every ptail copy about half its current and raises Q to 1.432 at typical, 1.382 at slow and 1.501 at fast (`signoff sim signoff/nevlin.toml ac` on a patched copy of commit 8dc6ff7, extracted transconductors), so it fails the q_factor row at typical and fast; at slow Q stays inside the row and at typical it moves by 1.05 times the row's margin, which stands in `signoff/pending` (design notes, section Planted circuit faults).
 
 ## Documents
 

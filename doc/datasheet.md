@@ -46,7 +46,7 @@ The block is specified for a supply of 1.62 to 1.98 V and a temperature of 0 to 
 | fast, passives high | ff | 1.98 | 85 | high |
 | fast, passives high, 1.62 V | ff | 1.62 | 85 | high |
 
-The first three rows are the sign-off corners. The others are the crossings that the three corners do not reach. The Q, DC gain, CMFB margin and tuning rows are also run at 0 and 85 C at every corner, which adds typical at 0 C and at 85 C.
+The first three rows are the sign-off corners. The others are the crossings that the three corners do not reach. The Q, DC gain, CMFB margin and tuning rows are also run at 0 and 85 C at every corner, which adds typical at 0 C and at 85 C, and Q is run at each crossing of 1.62 and 1.98 V with 0 and 85 C at every corner. Q, the pole frequency and the DC gain are those of the filter's dominant pole pair, read from a rational fit of the differential response from 0.1 to 50 MHz.
 
 ## Runs
 
@@ -54,33 +54,33 @@ Every figure below names the run that made it. Most come from these runs.
 
 | Run | What it ran |
 |---|---|
-| `make sheet` on commit 46663ae | `signoff sim signoff/nevlin.toml BENCH --corner CORNER -j 2` for every filter bench at typical, slow and fast (with the temperature ends of the rows that ask for them), `idd` at typical and fast, and `mc` at slow and fast, three runs at a time |
-| `make crossings` on commit 46663ae | `gm_sweep`, `ac`, `wake`, `cmfb_loop`, `reg_loop` and `latch` at the seven crossings, with the temperature ends of the rows that ask for them (the target's commands, started by hand while the sheet ran) |
-| `make retune` on commit 5fffb9f | the vtun that restores 63.0 Mrad/s at the nine conditions of the retune table below, with `gm_sweep` and `thd` there, as recorded in the Design notes (section Crossings and retuning on the drawn transconductor) |
+| `make sheet` on commit 8dc6ff7 | `signoff sim signoff/nevlin.toml BENCH --corner CORNER -j 2` for every filter bench at typical, slow and fast (with the temperature ends of the rows that ask for them), `idd` at typical and fast, and `mc` at slow and fast, three runs at a time |
+| `make crossings` on commit 8dc6ff7 | `gm_sweep`, `ac`, `wake`, `cmfb_loop`, `reg_loop` and `latch` at the seven crossings, with the temperature ends of the rows that ask for them (the target's commands, started by hand while the sheet ran) |
+| `make retune` on commit 22903f5 | the vtun that restores 63.0 Mrad/s at the nine conditions of the retune table below, found by `ac` runs, with `gm_sweep` and `thd` there; the commit changes only the retune script from 8dc6ff7 |
 
-`make retune` was not run again after the mirror redraw of the transconductor, the removal of its unused port, the C2 trims and the lower vcm, so its table describes an earlier circuit. In every filter run the four transconductors are simulated from their extracted layout (capacitance only), while the bias block, the two CMFBs and the biquad level are schematic netlists. The table calls this source "extracted transconductors". The `gm_sweep` bench simulates one extracted transconductor with the schematic bias block.
+In every filter run the four transconductors are simulated from their extracted layout (capacitance only), while the bias block, the two CMFBs and the biquad level are schematic netlists. The table calls this source "extracted transconductors". The `gm_sweep` bench simulates one extracted transconductor with the schematic bias block.
 
 ## Tuning
 
-You set the pole frequency with vtun, because Gm is proportional to the regulated drain voltage. At vtun 0.10 V the pole is 62.85 Mrad/s at typical, but it moves from 42.5 to 82.0 Mrad/s over the corners and their temperature ends (`ac` in `make sheet` on commit 46663ae), so your system's tuning loop must set vtun. The range of 0.07 to 0.16 V reaches 63.0 Mrad/s at every condition where `tune` or `make retune` ran.
+You set the pole frequency with vtun, because Gm is proportional to the regulated drain voltage. At vtun 0.10 V the pole is 62.99 Mrad/s at typical, but it moves from 42.3 to 82.5 Mrad/s over the corners and their temperature ends (`ac` in `make sheet` on commit 8dc6ff7), so your system's tuning loop must set vtun. The range of 0.07 to 0.16 V reaches 63.0 Mrad/s at every condition where `tune` or `make retune` ran.
 
 ![Pole frequency against vtun](pole_vtun.png)
 
-The curves join the pole at 0.07 V and 0.16 V (`tune`) and at 0.10 V (`ac`), the three points that each run prints, from `make sheet` on commit 46663ae. The vtun that restores 63.0 Mrad/s within 0.2% is given below (`make retune` on commit 5fffb9f, extracted transconductors, before the mirror redraw, the C2 trims and the lower vcm), with the Gm deviation and the THD at 1 MHz and 300 mVpp at that vtun.
+The curves join the pole at 0.07 V and 0.16 V (`tune`) and at 0.10 V (`ac`), the three points that each run prints, from `make sheet` on commit 8dc6ff7. The vtun that restores 63.0 Mrad/s within 0.2% is given below (`make retune` on commit 22903f5, whose circuit is that of commit 8dc6ff7, extracted transconductors), with the Gm deviation and the THD at 1 MHz and 300 mVpp at that vtun.
 
 | Condition | vtun (V) | Pole (Mrad/s) | Gm deviation (%) | THD (dB) |
 |---|---|---|---|---|
-| typical | 0.0996 | 63.01 | 0.11 | -90.7 |
-| slow | 0.0950 | 63.03 | 0.28 | -77.9 |
-| fast | 0.1192 | 63.01 | 0.68 | -92.8 |
-| slow at 85 C | 0.1510 | 63.02 | 0.41 | -65.7 |
-| fast at 0 C | 0.0756 | 63.01 | 0.37 | -85.5 |
-| fast at 1.62 V | 0.1189 | 63.00 | 0.66 | -89.0 |
-| slow at 1.98 V | 0.0953 | 63.03 | 0.29 | -85.6 |
-| slow, passives low | 0.0822 | 62.99 | 0.22 | -78.7 |
-| fast, passives high | 0.1385 | 63.02 | 0.58 | -99.6 |
+| typical | 0.1000 | 62.99 | 0.08 | -97.0 |
+| slow | 0.0958 | 63.02 | 0.37 | -83.0 |
+| fast | 0.1189 | 63.01 | 0.42 | -102.1 |
+| slow at 85 C | 0.1514 | 63.02 | 0.59 | -75.2 |
+| fast at 0 C | 0.0760 | 63.01 | 0.89 | -85.8 |
+| fast at 1.62 V | 0.1186 | 63.01 | 0.35 | -92.9 |
+| slow at 1.98 V | 0.0960 | 63.02 | 0.33 | -89.4 |
+| slow, passives low | 0.0823 | 63.10 | 0.25 | -83.7 |
+| fast, passives high | 0.1393 | 63.01 | 0.30 | -97.7 |
 
-The tightest ends are slow at 85 C, with 9 mV left below 0.16 V, and fast at 0 C, with 5.6 mV left above 0.07 V. The regulation loop peaks by at most 0.27 dB from vtun to the regulated drain when vtun is driven through 1 kOhm.
+The tightest ends are slow at 85 C, with 8.6 mV left below 0.16 V, and fast at 0 C, with 6.0 mV left above 0.07 V. The regulation loop peaks by at most 0.25 dB from vtun to the regulated drain when vtun is driven through 1 kOhm (`reg_loop` in `make sheet` and `make crossings` on commit 8dc6ff7).
 
 ## Performance
 
@@ -88,55 +88,55 @@ Min and Max are taken over every condition in which the figure was run, and the 
 
 | Figure | Min | Typical | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Gm at zero input (uS) | 66.3 (slow at 85 C) | 91.3 | 110.1 (fast at 0 C) |  | extracted transconductor | `make sheet` and `make crossings` on 46663ae |
-| Gm deviation over +-300 mV differential DC (%) | 0.08 (typical) | 0.08 | 1.31 (fast at 0 C) | at most 1.5 | extracted transconductor | `make sheet` and `make crossings` on 46663ae |
-| Gm phase at 10.03 MHz (deg) | -1.91 (fast at 1.62 V) | -1.21 | -0.89 (slow at 1.98 V) |  | extracted transconductor | `make sheet` and `make crossings` on 46663ae |
-| Pole frequency at vtun 0.10 V (Mrad/s) | 42.43 (slow temp=85 vdd=1.98) | 62.85 | 81.99 (fast temp=0 vdd=1.62) | 61.11 to 64.89 at typical only | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| Q | 1.256 (slow at 85 C) | 1.326 | 1.388 (fast) | 1.216 to 1.428 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| DC gain (dB) | -0.19 (slow at 85 C) | -0.07 | -0.04 (fast at 0 C) | -0.5 to 0.5 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| THD at 1 MHz, 300 mVpp, vtun 0.10 V (dB) | -96.6 (typical) | -96.6 | -77.4 (slow at 85 C) | at most -50, stretch -58 at typical | extracted transconductors | `make sheet` on 46663ae |
-| THD of a 3 mVpp input below the 300 mVpp figure (dB) | 65.4 (typical) | 65.4 | 78.9 (slow) | at least 30 | extracted transconductors | `make sheet` on 46663ae |
-| Headroom of the output cells' loads at the top of the 300 mVpp swing (mV) | 263 (slow at 85 C) | 523 | 763 (fast at 0 C) |  | extracted transconductors | `make sheet` on 46663ae |
-| Pole frequency at vtun 0.16 V (Mrad/s) | 66.9 (slow at 85 C) | 100.7 | 131.5 (fast at 0 C) | at least 63.0 | extracted transconductors | `make sheet` on 46663ae |
-| Pole frequency at vtun 0.07 V (Mrad/s) | 31.2 (slow at 85 C) | 44.4 | 58.0 (fast at 0 C) | at most 63.0 | extracted transconductors | `make sheet` on 46663ae |
-| Tuning up, pole at 0.16 V over 63.0 Mrad/s | 1.06 (slow at 85 C) | 1.60 | 2.09 (fast at 0 C) | stretch, at least 1.25 at the three corners | extracted transconductors | `make sheet` on 46663ae |
-| Tuning down, pole at 0.07 V over 63.0 Mrad/s | 0.495 (slow at 85 C) | 0.705 | 0.920 (fast at 0 C) | stretch, at most 0.75 at the three corners | extracted transconductors | `make sheet` on 46663ae |
-| Triode overdrive at vcm, vtun 0.16 V (V) | 0.369 (fast at 0 C) | 0.428 | 0.536 (slow at 85 C) |  | extracted transconductors | `make sheet` on 46663ae |
-| Output common mode at vtun 0.07 V, against vcm (mV) | -4.3 (slow at 85 C) | 3.4 | 3.5 (fast at 0 C) | -10 to 10 | extracted transconductors | `make sheet` on 46663ae |
-| Output common mode at vtun 0.16 V, against vcm (mV) | -1.1 (slow) | 0.2 | 2.4 (fast) | -10 to 10 | extracted transconductors | `make sheet` on 46663ae |
-| Wake-up time (us) | 0.77 (slow) | 0.83 | 0.95 (fast, passives high) | at most 2 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| Largest differential output after wake-up over its final value | 1.17 (slow) | 1.22 | 1.25 (fast at 0 C) | at most 1.4 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| Lowest differential output after wake-up (mV) | -0.33 (slow at 85 C) | -0.15 | -0.10 (fast, passives high) | at least -15 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| Final output after wake-up, against +150 mV (mV) | -3.5 (slow at 85 C) | -1.5 | -1.0 (fast at 0 C) | -10 to 10 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| Final common mode after wake-up, against vcm (mV) | 0.4 (slow) | 2.5 | 4.0 (fast) | -10 to 10 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| Settling after a 1 us supply ramp (us) | 0.42 (fast) | 0.44 | 0.47 (slow) | at most 5 | extracted transconductors | `make sheet` on 46663ae |
-| Largest differential output after the supply ramp over its final value | 1.17 (slow) | 1.22 | 1.25 (fast) |  | extracted transconductors | `make sheet` on 46663ae |
-| Start-up from the latched state, node x common mode against vcm (mV) | 1.1 (slow) | 5.9 | 8.8 (fast) | -20 to 20 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| Start-up from the latched state, output common mode against vcm (mV) | 0.4 (slow) | 2.5 | 4.0 (fast) | -10 to 10 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| Recovery from the latched state (us) | 0.24 (slow) | 0.29 | 0.37 (fast, passives high) | at most 2 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| CMFB phase margin, node x loop (deg) | 58.8 (fast temp=0 vdd=1.62) | 64.0 | 68.5 (slow temp=85 vdd=1.98) | at least 60 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| CMFB gain margin, node x loop (dB) | 4.4 (fast at 0 C) | 4.9 | 6.7 (fast, passives high, 1.62 V) | at least 10, missed | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| CMFB phase margin, output loop (deg) | 91.7 (fast temp=0 vdd=1.62) | 94.4 | 95.4 (fast, passives high, 1.62 V) | at least 60 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| CMFB gain margin, output loop (dB) | 5.3 (fast at 0 C) | 6.3 | 7.9 (fast, passives high, 1.62 V) | at least 10, missed | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| Inner CMFB loop, phase margin, lower of the two (deg) | 7.6 (fast at 0 C) | 9.8 | 14.3 (slow at 85 C) | at least 60, missed | extracted transconductors | `make sheet` on 46663ae |
-| Inner CMFB loop, gain margin, lower of the two (dB) | 2.7 (fast at 0 C) | 3.7 | 5.4 (slow at 85 C) | at least 10, missed | extracted transconductors | `make sheet` on 46663ae |
-| Damping of the least damped common-mode pole pair | 0.080 (fast at 0 C) | 0.105 | 0.146 (slow at 85 C) | at least 0.5, missed | extracted transconductors | `make sheet` on 46663ae |
-| Frequency of that pole pair (MHz) | 103 (slow at 85 C) | 120 | 128 (typical at 0 C) |  | extracted transconductors | `make sheet` on 46663ae |
-| Peaking from vtun to the regulated drain (dB) | 0.00 (slow at 85 C) | 0.10 | 0.25 (slow, passives low) | at most 1 | extracted transconductors | `make sheet` and `make crossings` on 46663ae |
-| Active supply current (mA) | 1.251 (fast) | 1.341 | 1.341 (typical) | at most 1.8 at typical | extracted transconductors | `make sheet` on 46663ae |
-| Power-down current, vdd pin (nA) | 3.6 (typical) | 3.6 | 4.0 (fast) | at most 2000 (2 uA) at fast | extracted transconductors | `make sheet` on 46663ae |
+| Gm at zero input (uS) | 66.3 (slow at 85 C) | 91.3 | 110.1 (fast at 0 C) |  | extracted transconductor | `make sheet` and `make crossings` on 8dc6ff7 |
+| Gm deviation over +-300 mV differential DC (%) | 0.08 (typical) | 0.08 | 1.31 (fast at 0 C) | at most 1.5 | extracted transconductor | `make sheet` and `make crossings` on 8dc6ff7 |
+| Gm phase at 10.03 MHz (deg) | -1.91 (fast at 1.62 V) | -1.21 | -0.89 (slow at 1.98 V) |  | extracted transconductor | `make sheet` and `make crossings` on 8dc6ff7 |
+| Pole frequency at vtun 0.10 V (Mrad/s) | 42.18 (slow at 85 C and 1.98 V) | 62.99 | 82.62 (fast at 0 C and 1.62 V) | 61.11 to 64.89 at typical only | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| Q | 1.264 (slow at 85 C) | 1.337 | 1.379 (fast at 0 C) | 1.216 to 1.428 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| DC gain (dB) | -0.20 (slow at 85 C) | -0.09 | -0.06 (fast at 0 C) | -0.5 to 0.5 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| THD at 1 MHz, 300 mVpp, vtun 0.10 V (dB) | -97.0 (typical) | -97.0 | -76.9 (slow at 85 C) | at most -50, stretch -58 at typical | extracted transconductors | `make sheet` on 8dc6ff7 |
+| THD of a 3 mVpp input below the 300 mVpp figure (dB) | 65.3 (typical) | 65.3 | 78.6 (slow) | at least 30 | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Headroom of the output cells' loads at the top of the 300 mVpp swing (mV) | 263 (slow at 85 C) | 523 | 763 (fast at 0 C) |  | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Pole frequency at vtun 0.16 V (Mrad/s) | 66.6 (slow at 85 C) | 100.7 | 132.4 (fast at 0 C) | at least 63.0 | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Pole frequency at vtun 0.07 V (Mrad/s) | 30.9 (slow at 85 C) | 44.4 | 58.1 (fast at 0 C) | at most 63.0 | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Tuning up, pole at 0.16 V over 63.0 Mrad/s | 1.06 (slow at 85 C) | 1.60 | 2.10 (fast at 0 C) | stretch, at least 1.25 at the three corners | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Tuning down, pole at 0.07 V over 63.0 Mrad/s | 0.491 (slow at 85 C) | 0.704 | 0.922 (fast at 0 C) | stretch, at most 0.75 at the three corners | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Triode overdrive at vcm, vtun 0.16 V (V) | 0.369 (fast at 0 C) | 0.428 | 0.536 (slow at 85 C) |  | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Output common mode at vtun 0.07 V, against vcm (mV) | -4.3 (slow at 85 C) | 3.4 | 3.5 (fast at 0 C) | -10 to 10 | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Output common mode at vtun 0.16 V, against vcm (mV) | -1.1 (slow) | 0.2 | 2.4 (fast) | -10 to 10 | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Wake-up time (us) | 0.78 (slow, passives low) | 0.84 | 0.96 (fast, passives high) | at most 2 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| Largest differential output after wake-up over its final value | 1.19 (slow) | 1.24 | 1.28 (fast at 0 C) | at most 1.4 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| Lowest differential output after wake-up (mV) | -0.30 (slow at 85 C) | -0.15 | -0.10 (fast, passives high) | at least -15 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| Final output after wake-up, against +150 mV (mV) | -3.5 (slow at 85 C) | -1.5 | -1.0 (fast at 0 C) | -10 to 10 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| Final common mode after wake-up, against vcm (mV) | 0.4 (slow) | 2.5 | 4.0 (fast) | -10 to 10 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| Settling after a 1 us supply ramp (us) | 0.43 (fast) | 0.45 | 0.52 (slow) | at most 5 | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Largest differential output after the supply ramp over its final value | 1.19 (slow) | 1.24 | 1.28 (fast) |  | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Start-up from the latched state, node x common mode against vcm (mV) | 1.1 (slow) | 5.9 | 8.8 (fast) | -20 to 20 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| Start-up from the latched state, output common mode against vcm (mV) | 0.4 (slow) | 2.5 | 4.0 (fast) | -10 to 10 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| Recovery from the latched state (us) | 0.26 (slow, passives low) | 0.30 | 0.38 (fast, passives high) | at most 2 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| CMFB phase margin, node x loop (deg) | 58.8 (fast temp=0 vdd=1.62) | 64.0 | 68.5 (slow temp=85 vdd=1.98) | at least 60 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| CMFB gain margin, node x loop (dB) | 4.4 (fast at 0 C) | 4.9 | 6.7 (fast, passives high, 1.62 V) | at least 10, missed | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| CMFB phase margin, output loop (deg) | 91.7 (fast temp=0 vdd=1.62) | 94.4 | 95.4 (fast, passives high, 1.62 V) | at least 60 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| CMFB gain margin, output loop (dB) | 5.3 (fast at 0 C) | 6.3 | 7.9 (fast, passives high, 1.62 V) | at least 10, missed | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| Inner CMFB loop, phase margin, lower of the two (deg) | 7.6 (fast at 0 C) | 9.8 | 14.3 (slow at 85 C) | at least 60, missed | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Inner CMFB loop, gain margin, lower of the two (dB) | 2.7 (fast at 0 C) | 3.7 | 5.4 (slow at 85 C) | at least 10, missed | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Damping of the least damped common-mode pole pair | 0.080 (fast at 0 C) | 0.105 | 0.146 (slow at 85 C) | at least 0.5, missed | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Frequency of that pole pair (MHz) | 103 (slow at 85 C) | 120 | 128 (typical at 0 C) |  | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Peaking from vtun to the regulated drain (dB) | 0.00 (slow at 85 C) | 0.10 | 0.25 (slow, passives low) | at most 1 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| Active supply current (mA) | 1.251 (fast) | 1.341 | 1.341 (typical) | at most 1.8 at typical | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Power-down current, vdd pin (nA) | 3.6 (typical) | 3.6 | 4.0 (fast) | at most 2000 (2 uA) at fast | extracted transconductors | `make sheet` on 8dc6ff7 |
 
-The THD and the tuning figures were run at the three corners and their temperature ends only, and the supply current was not run at slow. The THD rows come from a transient of 8 periods after 1 us of settling, and the 3 mVpp row shows that the 300 mVpp figure stands well above the simulator's floor. The worst THD, -77.4 dB at slow and 85 C, comes from the PMOS loads running short of headroom at 1.62 V: their margin above saturation at the top of the swing is 263 mV there, against 523 mV at typical (Design notes, sections Load headroom at the low supply and Operating point). Keep the swing at or below 300 mVpp where the supply can fall to 1.62 V at high temperature. The node x loop of the CMFB keeps 60 degrees of phase margin at the corners and their temperature ends, but reads 58.8 degrees at fast, 1.62 V, 0 C and 59.0 degrees with passives high at the same supply and temperature (`make crossings`), and its gain margin is 4.4 to 6.7 dB against 10 dB, set by the resonance of the replica loads and the cmc follower near 120 MHz, where the common-mode pole pair has a damping of only 0.08 to 0.15 (Design notes, sections CMFB loop margins and Loads and common-mode control). At 5 MHz and 300 mVpp the second harmonic was -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trims and the lower vcm, Design notes, section Layout), and it was not run again.
+The THD and the tuning figures were run at the three corners and their temperature ends only, and the supply current was not run at slow. The THD rows come from a transient of 8 periods after 1 us of settling, and the 3 mVpp row shows that the 300 mVpp figure stands well above the simulator's floor. The worst THD, -76.9 dB at slow and 85 C, comes from the PMOS loads running short of headroom at 1.62 V: their margin above saturation at the top of the swing is 263 mV there, against 523 mV at typical (Design notes, sections Load headroom at the low supply and Operating point). Keep the swing at or below 300 mVpp where the supply can fall to 1.62 V at high temperature. The node x loop of the CMFB keeps 60 degrees of phase margin at the corners and their temperature ends, but reads 58.8 degrees at fast, 1.62 V, 0 C and 59.0 degrees with passives high at the same supply and temperature (`make crossings`), and its gain margin is 4.4 to 6.7 dB against 10 dB, set by the resonance of the replica loads and the cmc follower near 120 MHz, where the common-mode pole pair has a damping of only 0.08 to 0.15 (Design notes, sections CMFB loop margins and Loads and common-mode control). At 5 MHz and 300 mVpp the second harmonic was -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trims and the lower vcm, Design notes, section Layout), and it was not run again.
 
 ![Filter response](ac_response.png)
 
 ![Gm deviation](gm_deviation.png)
 
-Both curves are drawn by `make plots` from the `ac` and `gm_sweep` runs of `make sheet` on commit 46663ae. The dotted lines of the Gm plot mark the 1.5% limit.
+Both curves are drawn by `make plots` from the `ac` and `gm_sweep` runs of `make sheet` on commit 8dc6ff7. The dotted lines of the Gm plot mark the 1.5% limit.
 
 ## Untrimmed offset
 
-The block has no offset trim. Its output offset was taken from 50 Monte Carlo samples with the kit's mismatch models at slow and at fast (`signoff sim signoff/nevlin.toml mc --corner CORNER -j 2` within `make sheet` on commit 46663ae, extracted transconductors). Each sample lets the filter settle for 4 us with its input at vcm and takes the differential output over the last 100 ns.
+The block has no offset trim. Its output offset was taken from 50 Monte Carlo samples with the kit's mismatch models at slow and at fast (`signoff sim signoff/nevlin.toml mc --corner CORNER -j 2` within `make sheet` on commit 8dc6ff7, extracted transconductors). Each sample lets the filter settle for 4 us with its input at vcm and takes the differential output over the last 100 ns.
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
@@ -150,36 +150,36 @@ The failing samples miss on their offsets alone (+10.22 and +12.39 mV at slow, +
 
 ## Power-down and wake-up
 
-When you assert pd, the bias block clamps nbias to vss and ptail to vdd, pulls vcm to vss and holds the steered loads off. Switches in each transconductor pull node x and both outputs to vss. The vdd pin then draws 3.6 nA at typical and 4.0 nA at fast (`idd` in `make sheet` on commit 46663ae). The 10 uA into ibias keeps flowing into the reference diode, which lets ptail start the moment pd falls.
+When you assert pd, the bias block clamps nbias to vss and ptail to vdd, pulls vcm to vss and holds the steered loads off. Switches in each transconductor pull node x and both outputs to vss. The vdd pin then draws 3.6 nA at typical and 4.0 nA at fast (`idd` in `make sheet` on commit 8dc6ff7). The 10 uA into ibias keeps flowing into the reference diode, which lets ptail start the moment pd falls.
 
 On release, a transmission gate across each node pair holds it shorted while both CMFBs bring the common modes up, so node x cannot wind up while the second integrator is still off. A detector that draws nothing in power-down opens the shorts about 0.12 us after both common modes are up (Design notes, section Wake-up hold). Each open short leaks at most 0.83 pA from its node at 85 C and adds 7.2 to 8.2 fF to it (`hold_switch` on commit fbe9432).
 
 ![Wake-up](wake_up.png)
 
-The curves show the differential output and its common mode against vcm when pd falls at 0.2 us with +150 mV held at the input (`wake` in `make sheet` on commit 46663ae). The dotted lines mark the end of the wake-up time, when the output stays within 1% of its final value and the common mode within 10 mV. The block wakes in 0.77 to 0.92 us over the corners and their temperature ends, and the differential output peaks at 1.17 to 1.25 times its final value, the overshoot of a step at this Q, and never falls more than 0.33 mV below zero. After a 1 us supply ramp with pd low, the block settles in 0.42 to 0.47 us and peaks at 1.17 to 1.25 times its final value (`powerup` in `make sheet` on commit 46663ae).
+The curves show the differential output and its common mode against vcm when pd falls at 0.2 us with +150 mV held at the input (`wake` in `make sheet` on commit 8dc6ff7). The dotted lines mark the end of the wake-up time, when the output stays within 1% of its final value and the common mode within 10 mV. The block wakes in 0.81 to 0.94 us over the corners and their temperature ends, and the differential output peaks at 1.19 to 1.28 times its final value, the overshoot of a step at this Q, and never falls more than 0.30 mV below zero. After a 1 us supply ramp with pd low, the block settles in 0.43 to 0.52 us and peaks at 1.19 to 1.28 times its final value (`powerup` in `make sheet` on commit 8dc6ff7).
 
 ## Supply current
 
-The block draws 1.341 mA from vdd at typical and 1.251 mA at fast with +150 mV held at the input and vtun at 0.10 V (`idd` in `make sheet` on commit 46663ae). The benches feed the next section from its own supply, so these figures are the block's own current. The current at slow was not run.
+The block draws 1.341 mA from vdd at typical and 1.251 mA at fast with +150 mV held at the input and vtun at 0.10 V (`idd` in `make sheet` on commit 8dc6ff7). The benches feed the next section from its own supply, so these figures are the block's own current. The current at slow was not run.
 
 ## Area
 
-One transconductor (nevlin_ota) is drawn, and its cell measures 159.0 x 121.6 um (19329 um2) from `make layout` on commit 46663ae. Its p and n halves are mirror images about one vertical axis, and every paired wiring capacitance of its extraction agrees with its partner within 1 fF or 2% (`make symmetry`, Design notes, section Layout). The sign-off run of `signoff/nevlin_ota.toml` in CI on commit 2f72c89 passed Magic DRC with the full rules, the kit's KLayout deck and netgen LVS, and ended in SIGNOFF PASS; density and antenna rules were not run. The CMFBs, the bias block, C1, C2 and the biquad level are not drawn yet, so the area of the whole block is not known.
+One transconductor (nevlin_ota) is drawn, and its cell measures 159.0 x 121.6 um (19329 um2) from `make layout` on commit 8dc6ff7. Its p and n halves are mirror images about one vertical axis, and every paired wiring capacitance of its extraction agrees with its partner within 1 fF or 2% (`make symmetry`, Design notes, section Layout). The sign-off run of `signoff/nevlin_ota.toml` in CI on commit 2f72c89 passed Magic DRC with the full rules, the kit's KLayout deck and netgen LVS, and ended in SIGNOFF PASS; density and antenna rules were not run. The CMFBs, the bias block, C1, C2 and the biquad level are not drawn yet, so the area of the whole block is not known.
 
 ## Model figures
 
-A Python model of the biquad (`nevlin/model.py`) integrates its two node equations in time, with every part taken from a block simulation at the same corner (Design notes, section Python model). Its pole frequency and Q agree with the transistor filter within 1.1%, but its THD does not meet the 3 dB agreement that the specification asks for, so use the transistor figures above for distortion. The figures below come from the model bench on commit f447fcd (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3`), extracted transconductors, and were not run again on the present circuit, whose vcm, C1, C2 and wake-up hold differ, except the THD agreement: the sign-off run of CI on commit 8b751a8 (circuit of commit 46663ae) reads a model THD of -101.4, -84.1 and -85.2 dB against -96.6, -83.0 and -95.8 dB for the transistors at typical, slow and fast.
+A Python model of the biquad (`nevlin/model.py`) integrates its two node equations in time, with every part taken from a block simulation at the same corner (Design notes, section Python model). Its pole pair lies within 0.4% of the transistor filter's and its Q 1.3 to 2.2% above it, but its THD does not meet the 3 dB agreement that the specification asks for, so use the transistor figures above for distortion. The figures below come from the model bench on commit 8dc6ff7 (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3`), extracted transconductors. The model's pole and Q are read from its small-signal response by the same pole-pair fit as the `ac` bench.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| Pole frequency, model (Mrad/s) | 63.24 | 66.65 | 53.02 |
-| Q, model | 1.332 | 1.267 | 1.400 |
-| THD at 1 MHz, 300 mVpp, model and transistors (dB) | -105.6, -93.0 | -78.7, -78.0 | -85.9, -91.5 |
-| Pole frequency spread, one sigma (%) | 0.22 | 0.22 | 0.20 |
-| Q spread, one sigma | 0.0057 | 0.0052 | 0.0055 |
-| Output offset, one sigma (mV) | 4.90 | 4.86 | 5.11 |
-| Output noise, 1 kHz to 1 GHz (uV rms) | 851 | 786 | 936 |
-| Dynamic range at 300 mVpp (dB) | 41.9 | 42.6 | 41.1 |
+| Pole frequency, model (Mrad/s) | 62.77 | 65.57 | 53.39 |
+| Q, model | 1.360 | 1.315 | 1.399 |
+| THD at 1 MHz, 300 mVpp, model and transistors (dB) | -101.1, -97.0 | -84.2, -83.1 | -85.3, -96.1 |
+| Pole frequency spread, one sigma (%) | 0.22 | 0.22 | 0.21 |
+| Q spread, one sigma | 0.0061 | 0.0056 | 0.0061 |
+| Output offset, one sigma (mV) | 4.48 | 4.44 | 4.65 |
+| Output noise, 1 kHz to 1 GHz (uV rms) | 742 | 682 | 823 |
+| Dynamic range at 300 mVpp (dB) | 43.1 | 43.8 | 42.2 |
 
 The spreads come from 16 fixed-seed mismatch samples of one transconductor, drawn into 400 model filters. The noise is an estimate from .noise of the whole filter with its load and the bench's 500 Ohm source resistors, integrated from 1 kHz to 1 GHz. The dynamic range compares the 106 mV rms of a 300 mVpp sine with that noise.
 
@@ -195,11 +195,11 @@ The pending list of the sign-off configuration (`signoff/pending`) holds these o
 
 | Item | Reason |
 |---|---|
-| offset_sigma, offset_sigma_fast | The output offset sigma is 4.61 mV at slow and 4.82 mV at fast over the 50 samples (`mc` in `make sheet` on commit 46663ae) against 4 mV. The yield rows hold at 48 of 50. |
-| model_thd_agreement | The model's THD at 1 MHz and 300 mVpp misses the transistors by 4.7, 1.1 and 10.6 dB at typical, slow and fast against 3 dB (model bench in the sign-off run of CI on commit 8b751a8, circuit of commit 46663ae). Three attempts on commit f447fcd did not meet it either (Design notes, sections Python model and Harmonic budget). |
+| offset_sigma, offset_sigma_fast | The output offset sigma is 4.61 mV at slow and 4.82 mV at fast over the 50 samples (`mc` in `make sheet` on commit 8dc6ff7) against 4 mV. The yield rows hold at 48 of 50. |
+| model_thd_agreement | The model's THD at 1 MHz and 300 mVpp misses the transistors by 4.1, 1.1 and 10.8 dB at typical, slow and fast against 3 dB (model bench on commit 8dc6ff7). Three attempts on commit f447fcd did not meet it either (Design notes, sections Python model and Harmonic budget). |
 | cmfb_gain_margin and its temperature ends | The node x loop keeps 4.4 to 6.3 dB of gain margin against 10 dB, at the resonance of the replica loads and the cmc follower near 120 MHz. |
 | cmfb_inner_phase_margin, cmfb_inner_gain_margin and their temperature ends | The replica and follower loop, broken at the follower gate, reads 7.6 to 14.3 degrees and 2.7 to 5.4 dB against 60 degrees and 10 dB. |
 | common_mode_damping_x, common_mode_damping_output and their temperature ends | The least damped common-mode pole pair, near 103 to 128 MHz, has a damping of 0.080 to 0.146 against 0.5. |
-| halved_ptail_mirror_margin | The planted bias-block fault that halves the ptail mirror is caught at typical and fast, but it moves Q by 1.76 times the row's margin at typical and 0.97 times at slow, where Q stays inside the row, against the two times asked (`signoff sim signoff/nevlin.toml ac` on commit b81db95 and a patched copy; Design notes, section Planted circuit faults). |
+| halved_ptail_mirror_margin | The planted bias-block fault that halves the ptail mirror is caught at typical and fast, but it moves Q by 1.05 times the row's margin at typical and 0.64 times at slow, where Q stays inside the row, against the two times asked (`signoff sim signoff/nevlin.toml ac` on commit 8dc6ff7 and a patched copy; Design notes, section Planted circuit faults). |
 
 The loop and damping items wait for a redesigned common-mode control. Two were built and neither was merged (Design notes, section Loads and common-mode control). The first, with a 20% steered share, met the outer gain margin but cost 33 dB of THD at typical. The second, with folded sense pairs at a large overdrive and a slower, better damped drain regulation loop in the transconductor, met the damping rows and the outer gain margin where its loop bench measured, with THD of -89.8 dB at typical and -80.7 dB at ss, 1.62 V, 85 C (`make sheet` on commit 940dc3d, extracted transconductors), but it holds a latched state with node x high at fast.

@@ -25,6 +25,7 @@ Each entry is a design failure met while building Nevlin, with its cause and fix
 | Wake-up hold | the shorts that keep node x from winding up, their release and their cost in normal operation |
 | Operating point | vcm, the knee at the top of the vtun range, and the trade between load margin and knee |
 | Loads and common-mode control | two redesigns of the loads and their control, what each found (the 2f ripple of weak-inversion sensing, the regulation loop's ring, start-up and latched states) and why neither was merged |
+| Q of the pole pair | the ac fit that folded excess phase into Q, the pole-pair extractor and the C1 and C2 retrim |
 
 ## Kit and simulator
 
@@ -531,6 +532,16 @@ On the present operating point (vcm on the L=1.60 diodes, commit b81db95) the sa
 | fast | 1.3879 | 1.6373 | 6.3 |
 
 At slow the faulted Q now stays inside the row. The fault is still caught, since q_factor fails at typical and fast, and the same copy reads a DC gain of -65.0 dB at fast, 0 C, but no corner but fast moves by twice its margin, so the margin item stays in `signoff/pending`.
+
+Read as the pole pair and with C1 and C2 retrimmed (commit 8dc6ff7, section Q of the pole pair), the same comparison reads as follows. The second-order fit had read part of the fault's extra Gm lag twice, as excess phase folded into Q, so the fault now moves Q by about half as much.
+
+| Corner | Clean Q | Faulted Q | Ratio |
+|---|---|---|---|
+| typical | 1.3371 | 1.4319 | 1.05 |
+| slow | 1.2980 | 1.3815 | 0.64 |
+| fast | 1.3692 | 1.5006 | 2.25 |
+
+At fast, 0 C the faulted filter has a DC gain of -65.0 dB and no pole pair that fits of two orders agree on, so that run gives no Q. The fault is still caught at typical and fast, and the margin item stays in `signoff/pending` with these figures.
 
 ## Python model
 
@@ -1116,3 +1127,54 @@ At fast the node x CMFB cannot turn its steered loads off: with nr at the supply
 With the 0.8 uA threshold, `signoff sim signoff/nevlin.toml latch cmfb_loop --corner typical,slow,fast -j 4` on a scratch copy read the usual latch rows within 5.9 mV (node x) and 1.7 mV (output) of vcm at the three corners, and the node x loop at 66.5 deg and 13.0 dB at typical, 64.5 and 12.7 at typical, 0 C, 69.4 and 14.0 at typical, 85 C, 64.8 and 13.9 at slow, 70.7 and 14.8 at slow, 85 C, and 62.8 and 11.9 at fast, 0 C; the run at fast, 85 C was still solving its operating point after about 10 minutes and was stopped.
 
 **The kept control on the merged operating point.** On the final circuit the replica and follower loop and the common-mode damping read as the review found them, since the control did not change (section Operating point for the phase margin at ff, 0 C). The figures are in the datasheet.
+
+## Q of the pole pair
+
+**The ac fit folded excess phase into Q.** The ac post script fitted k w0^2 / (s^2 + s w0/q + w0^2) to log magnitude and phase below 30 MHz. Above its pole pair the filter lags by a few degrees in that band, from the cells' poles and right-half-plane zeros above 100 MHz, and a model with a constant numerator can take up that lag only by raising q and lowering w0. A pole pair of Q 1.3219 at 63.0 Mrad/s behind a 1.3 ns delay reads Q 1.415 with that fit, and behind a right-half-plane zero pair at 630 Mrad/s it reads 1.438 (the two synthetic cases in `tests/cases`). C1 and C2 had been trimmed to the fitted figure, so the section's true Q sat 3 to 11% below 1.3219 over the corners and crossings, and 6.4% below it at typical (next paragraphs). The extractor tests had used only pure second-order responses, which have no excess phase, so they could not see it.
+
+Fix: `nevlin/polefit.py` fits N(s)/D(s) with 5 zeros and 7 poles from 0.1 to 50 MHz, by Sanathanan-Koerner iterations and a least-squares refinement of the log error, and reports the complex pole pair in the band whose residue over |p| is largest. A fit with 4 zeros and 6 poles must agree within 0.5%, or the run gives no figure. The ac, tune and model benches all read their pole and Q this way, and the DC gain is that of the fitted N(0)/D(0). Both synthetic cases read 63.0 Mrad/s and Q 1.3219 within 0.1%.
+
+**A doublet sits beside the pole pair.** On the circuit of commit 28e4d2d at typical (`signoff sim signoff/nevlin.toml ac --corner typical,slow,fast`, its ac.txt fitted at each order), fits with 3 or 4 poles read Q 1.218 to 1.228 and leave an rms log error of 1e-3 or more. Fits with 5 or more poles find a real pole at 75.2 Mrad/s with a zero at 77.4 Mrad/s, read Q 1.237 to 1.238 and leave 1e-4 to 1e-6. With the halved ptail mirror applied, fits with 6 and 5 poles read Q 1.5014 and 1.4934 at fast, which is why the reported fit has 7 poles and its check 6: those two agree within 0.1% there, and on the clean circuit they give the same figures to four digits as 6 and 5.
+
+**The rows missed before the trim.** Read as the pole pair, on commit 1929b81 (`signoff sim signoff/nevlin.toml ac --corner typical,slow,fast -j 8`, vtun 0.10 V), Q missed at slow (1.1994) and at ss, 1.62 V, 85 C (1.1710), and at ss, 1.98 V, 85 C (1.1898), ss, 1.98 V, 0 C (1.2110) and tt, 1.62 V, 85 C (1.2153). The pole pair at typical was 64.99 Mrad/s, outside 61.11 to 64.89. The row q_factor_supply_temperature_ends was added then, at each crossing of 1.62 and 1.98 V with 0 and 85 C at every corner.
+
+**Retrim of C1 and C2.** Their ratio sets Q and their product the pole. Each trial below is a scratch copy of commit 1929b81 with the MIM halves changed, run with `signoff sim signoff/nevlin.toml ac --corner typical,slow,fast` (21 conditions: the corners, their temperature ends and the crossings of the new row). The lowest Q was always at ss, 1.62 V, 85 C and the highest at ff, 1.98 V, 0 C.
+
+| Trial | C1 half (um) | C2 half (um) | Pole pair at typical (Mrad/s) | Q at typical | Lowest Q | Highest Q |
+|---|---|---|---|---|---|---|
+| before | 10.05 | 11.52 | 64.99 | 1.2371 | 1.1710 | 1.2778 |
+| 1 | 8.70 | 13.00 | 64.83 | 1.3608 | 1.2843 | 1.4040 |
+| 2 | 9.30 | 13.40 | 62.90 | 1.3435 | 1.2701 | 1.3856 |
+| 3 | 9.40 | 13.40 | 62.70 | 1.3381 | 1.2653 | 1.3800 |
+| 4 | 9.40 | 13.30 | 62.89 | 1.3344 | 1.2617 | 1.3762 |
+| 5 | 9.35 | 13.35 | 62.89 | 1.3390 | 1.2659 | 1.3809 |
+| 6 | 9.45 | 13.30 | 62.80 | 1.3317 | 1.2593 | 1.3734 |
+| 7 | 9.33 | 13.30 | 63.03 | 1.3381 | 1.2651 | 1.3801 |
+| 8 | 9.35 | 13.30 | 62.99 | 1.3371 | 1.2641 | 1.3790 |
+| 9 | 9.30 | 13.28 | 63.12 | 1.3390 | 1.2658 | 1.3810 |
+| 10 | 9.38 | 13.38 | 62.78 | 1.3385 | 1.2655 | 1.3803 |
+
+Trial 8 was taken: it leaves 0.048 to both ends of the window and puts the pole pair within 0.02% of 63.0 Mrad/s. The old second-order fit reads the trimmed circuit as Q 1.431 at typical and 1.493 at fast, so the trim depends on the reading.
+
+**On the trimmed circuit.** `make sheet` and `make crossings` on commit 8dc6ff7 read Q 1.337 at typical, 1.298 at slow and 1.369 at fast, 1.264 to 1.379 over the corners, their temperature ends and the crossings of both supply ends with both temperature ends, and 1.307 to 1.362 at the crossings of passives against transistors. The pole pair at typical is 62.99 Mrad/s. The model bench on the same commit (`signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3`) reads the model's pole pair at 62.77, 65.57 and 53.39 Mrad/s and its Q at 1.360, 1.315 and 1.399, within 0.4% and 1.3 to 2.2% above the transistors.
+
+Every row that held before the trim still holds at the same corners, and no listed miss moved by a tenth of its figure:
+
+| Figure | Before, `make sheet` on commit 46663ae | After, `make sheet` on commit 8dc6ff7 |
+|---|---|---|
+| THD at 1 MHz, 300 mVpp, worst (slow, 85 C) | -77.4 dB | -76.9 dB |
+| Wake-up, slowest over the corners and crossings | 0.95 us | 0.96 us |
+| Wake-up peak over final output, largest (fast, 0 C) | 1.25 | 1.28 |
+| CMFB phase margin, node x loop, least at the corners and temperature ends (fast, 0 C) | 60.3 deg | 60.3 deg |
+| Pole at vtun 0.16 V, lowest (slow, 85 C) | 66.9 Mrad/s | 66.6 Mrad/s |
+| Pole at vtun 0.07 V, highest (fast, 0 C) | 58.0 Mrad/s | 58.1 Mrad/s |
+| Monte Carlo yield at slow and fast | 0.96, 0.96 | 0.96, 0.96 |
+| CMFB gain margin, least (fast, 0 C), listed miss | 4.4 dB | 4.4 dB |
+| Inner CMFB loop, least (fast, 0 C), listed miss | 7.6 deg, 2.7 dB | 7.6 deg, 2.7 dB |
+| Common-mode damping, least (fast, 0 C), listed miss | 0.080 | 0.080 |
+| Output offset sigma at slow and fast, listed miss | 4.61, 4.82 mV | 4.61, 4.82 mV |
+| Model THD against transistors, listed miss | 4.7, 1.1, 10.6 dB (CI on commit 8b751a8) | 4.1, 1.1, 10.8 dB (model bench on commit 8dc6ff7) |
+
+The wake-up peak rises with Q, as the overshoot of a step does. The MIM halves are 0.18 pF (C1) and 0.36 pF (C2) at nominal capacitance, and since they are not drawn, the layout did not change.
+
+**The retune script met three runs where it reads one.** With the new row, an ac step at a retune condition that named only its temperature also ran at 1.62 and 1.98 V, which leaves three post logs where the script reads one. This was seen in the first `make retune` on commit 8dc6ff7, which was stopped once it was found. Fix: every retune condition names its supply as well as its temperature (commit 22903f5). `make retune` on that commit finds vtun from 0.0760 V (fast, 0 C) to 0.1514 V (slow, 85 C), inside 0.07 to 0.16 V, with a Gm deviation of 0.08 to 0.89% and THD of -75.2 to -102.1 dB there (datasheet, Tuning).
