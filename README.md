@@ -21,7 +21,7 @@ Every filter figure below simulates the four transconductors from their extracte
 
 | Row | Limit | Typical | Worst (where) | Netlist |
 |---|---|---|---|---|
-| Gm deviation over +-300 mV | at most 1.5% | 0.08% (Gm 91.3 uS) | 0.54% (fast) | extracted transconductor |
+| Gm deviation over +-300 mV | at most 1.5% | 0.08% (Gm 91.3 uS) | 0.54% (fast); with vtun held at 0.10 V, 1.58% at fast, 1.62 V, 0 C, missed | extracted transconductor |
 | THD, 1 MHz, 300 mVpp differential | at most -50 dB (stretch -58 dB at typical) | -97.0 dB | -83.1 dB (slow) | extracted transconductors |
 | THD, 1 MHz, 300 mVpp, at 0 and 85 C | at most -50 dB | | -76.9 dB (slow, 85 C) | extracted transconductors |
 | THD of a 3 mVpp input below the full-swing figure | at least 30 dB | 65.3 dB | 65.3 dB (typical) | extracted transconductors |
@@ -49,15 +49,15 @@ Every filter figure below simulates the four transconductors from their extracte
 | Output offset sigma, 50 seeds | at most 4 mV at slow and at fast | | 4.61 mV (slow), 4.82 mV (fast), missed | extracted transconductors |
 | Active supply current | at most 1.8 mA, typical only | 1.341 mA | | extracted transconductors |
 | Power-down current, vdd pin | at most 2 uA, fast only | | 4.0 nA (fast) | extracted transconductors |
-| Tuning up, stretch | at least 1.25 | 1.60 | 1.34 (fast) | extracted transconductors |
-| Tuning down, stretch | at most 0.75 | 0.70 | 0.734 (slow) | extracted transconductors |
+| Tuning up, stretch | at least 1.25, every corner | 1.60 | 1.34 (fast); 1.06 (slow, 85 C) and 1.19 (typical, 85 C), missed | extracted transconductors |
+| Tuning down, stretch | at most 0.75, every corner | 0.70 | 0.734 (slow); 0.922 (fast, 0 C) and 0.822 (typical, 0 C), missed | extracted transconductors |
 | Model THD against transistors, 1 MHz, 300 mVpp | at most 3 dB | 4.1 dB (model -101.1, transistors -97.0 dB) | 10.8 dB (fast), missed | extracted transconductors |
 
-The Gm phase at 10.03 MHz is -1.21 degrees at typical, -0.94 at slow and -1.84 at fast (`gm_sweep`); the Q spread above absorbs it through C2/C1. The model row comes from `signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3` on commit 8dc6ff7: 4.1, 1.1 and 10.8 dB at typical, slow and fast.
+The Gm phase at 10.03 MHz is -1.21 degrees at typical, -0.94 at slow and -1.84 at fast (`gm_sweep`); the Q spread above absorbs it through C2/C1. Fast, 1.62 V, 0 C is a crossing that the sheet does not run: there the Gm deviation is 1.58% with vtun held at 0.10 V and 1.10% at 0.0760 V, the vtun that tunes the pole to 63.0 Mrad/s (`signoff sim signoff/nevlin.toml gm_sweep --corner fast --at vdd=1.62 --at temp=0` on commit 8dc6ff7, with `--at vtun_dc=0.07595` for the second), so operate the block at the vtun that your tuning loop sets. The tuning rows were run at the corners and their temperature ends only. The model row comes from `signoff sim signoff/nevlin.toml model --corner typical,slow,fast -j 3` on commit 8dc6ff7: 4.1, 1.1 and 10.8 dB at typical, slow and fast.
 
 Beside the rows, the thd bench prints the headroom of the output cells' PMOS loads: the source-drain voltage above saturation at the highest instantaneous output of the full-swing run, 523 mV at typical and 263 mV at ss, 1.62 V, 85 C, where THD is -76.9 dB. The vcm diodes set it (design notes, Operating point). The wake bench holds each node pair shorted until both common modes are up, so the differential output peaks at 1.19 to 1.28 times its final value over the corners and temperature ends, against 3.2 times before the hold (design notes, Wake-up hold). At 5 MHz and 300 mVpp the second harmonic of the filter was -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trim, design notes, Layout), and it was not run again.
 
-These items stand in `signoff/pending`, each with its reason, and CI prints the list: the output offset rows; the model's THD agreement; the CMFB gain margin, the inner loops and the damping of the common-mode pole pair, which need a redesigned control: two were built and neither was merged, the second because it has a stable latched state at fast (design notes, Loads and common-mode control); and the planted halved ptail mirror, which is caught at typical and fast but moves Q by less than twice the row's margin at typical and slow. The datasheet (`doc/datasheet.md`) gives every figure with its run. `make crossings` carries the same rows to the crossings of supply, temperature and passives that the three corners do not reach (commands of the target run on commit 8dc6ff7); there the CMFB gain margin misses as at the corners, pole_frequency misses where the tuning loop has not yet acted, and the node x loop reads 58.8 and 59.0 degrees at ff, 1.62 V, 0 C with passives nominal and high, under the 60 degrees of its temperature-end row, which is judged at the corners only (datasheet, Performance).
+These items stand in `signoff/pending`, each with its reason, and CI prints the list: the output offset rows; the model's THD agreement; the CMFB gain margin, the inner loops and the damping of the common-mode pole pair, which need a redesigned control: two were built and neither was merged, the second because it has a stable latched state at fast (design notes, Loads and common-mode control); the planted halved ptail mirror, which is caught at typical and fast but moves Q by less than twice the row's margin at typical and slow; the Gm deviation at fast, 1.62 V, 0 C with vtun held at 0.10 V; and the tuning stretch at the temperature ends. The datasheet (`doc/datasheet.md`) gives every figure with its run. `make crossings` carries the same rows to the crossings of supply, temperature and passives that the three corners do not reach (commands of the target run on commit 8dc6ff7); there the CMFB gain margin misses as at the corners, pole_frequency misses where the tuning loop has not yet acted, and the node x loop reads 58.8 and 59.0 degrees at ff, 1.62 V, 0 C with passives nominal and high, under the 60 degrees of its temperature-end row, which is judged at the corners only (datasheet, Performance).
 
 ![Filter response](doc/ac_response.png)
 

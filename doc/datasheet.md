@@ -1,6 +1,6 @@
 # Nevlin datasheet
 
-Nevlin is one second-order section of a 9th-order Bessel low-pass prefilter for a disk and optical-storage read channel. It is a fully differential gm-C biquad in SKY130 for a 1.8 V supply, with its pole at 63.0 Mrad/s (10.03 MHz) and a Q of 1.3219. Each transconductor is a grounded-source triode pair whose drains are regulated at vtun, so its Gm, and with it the pole frequency, is set by the voltage you apply to vtun. A subthreshold pair in parallel cancels the third-order distortion left in the triode pair, which keeps the Gm within 1% of its zero-input value over +-300 mV of differential input at every corner and crossing that was run.
+Nevlin is one second-order section of a 9th-order Bessel low-pass prefilter for a disk and optical-storage read channel. It is a fully differential gm-C biquad in SKY130 for a 1.8 V supply, with its pole at 63.0 Mrad/s (10.03 MHz) and a Q of 1.3219. Each transconductor is a grounded-source triode pair whose drains are regulated at vtun, so its Gm, and with it the pole frequency, is set by the voltage you apply to vtun. A subthreshold pair in parallel cancels the third-order distortion left in the triode pair, which keeps the Gm within the specification's 1.5% of its zero-input value over +-300 mV of differential input at the corners and crossings that were run, except one: with vtun held at 0.10 V it exceeds 1.5% at fast, 1.62 V, 0 C, so operate the block at the vtun that your tuning loop sets.
 
 ## Signal path
 
@@ -88,8 +88,8 @@ Min and Max are taken over every condition in which the figure was run, and the 
 
 | Figure | Min | Typical | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Gm at zero input (uS) | 66.3 (slow at 85 C) | 91.3 | 110.1 (fast at 0 C) |  | extracted transconductor | `make sheet` and `make crossings` on 8dc6ff7 |
-| Gm deviation over +-300 mV differential DC (%) | 0.08 (typical) | 0.08 | 1.31 (fast at 0 C) | at most 1.5 | extracted transconductor | `make sheet` and `make crossings` on 8dc6ff7 |
+| Gm at zero input (uS) | 66.3 (slow at 85 C) | 91.3 | 110.3 (fast at 0 C and 1.62 V) |  | extracted transconductor | `make sheet`, `make crossings` and `gm_sweep` at fast at 0 C and 1.62 V on 8dc6ff7 |
+| Gm deviation over +-300 mV differential DC (%) | 0.08 (typical) | 0.08 | 1.58 (fast at 0 C and 1.62 V) | at most 1.5, missed at fast at 0 C and 1.62 V with vtun at 0.10 V | extracted transconductor | `make sheet`, `make crossings` and `gm_sweep` at fast at 0 C and 1.62 V on 8dc6ff7 |
 | Gm phase at 10.03 MHz (deg) | -1.91 (fast at 1.62 V) | -1.21 | -0.89 (slow at 1.98 V) |  | extracted transconductor | `make sheet` and `make crossings` on 8dc6ff7 |
 | Pole frequency at vtun 0.10 V (Mrad/s) | 42.18 (slow at 85 C and 1.98 V) | 62.99 | 82.62 (fast at 0 C and 1.62 V) | 61.11 to 64.89 at typical only | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
 | Q | 1.264 (slow at 85 C) | 1.337 | 1.379 (fast at 0 C) | 1.216 to 1.428 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
@@ -99,8 +99,8 @@ Min and Max are taken over every condition in which the figure was run, and the 
 | Headroom of the output cells' loads at the top of the 300 mVpp swing (mV) | 263 (slow at 85 C) | 523 | 763 (fast at 0 C) |  | extracted transconductors | `make sheet` on 8dc6ff7 |
 | Pole frequency at vtun 0.16 V (Mrad/s) | 66.6 (slow at 85 C) | 100.7 | 132.4 (fast at 0 C) | at least 63.0 | extracted transconductors | `make sheet` on 8dc6ff7 |
 | Pole frequency at vtun 0.07 V (Mrad/s) | 30.9 (slow at 85 C) | 44.4 | 58.1 (fast at 0 C) | at most 63.0 | extracted transconductors | `make sheet` on 8dc6ff7 |
-| Tuning up, pole at 0.16 V over 63.0 Mrad/s | 1.06 (slow at 85 C) | 1.60 | 2.10 (fast at 0 C) | stretch, at least 1.25 at the three corners | extracted transconductors | `make sheet` on 8dc6ff7 |
-| Tuning down, pole at 0.07 V over 63.0 Mrad/s | 0.491 (slow at 85 C) | 0.704 | 0.922 (fast at 0 C) | stretch, at most 0.75 at the three corners | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Tuning up, pole at 0.16 V over 63.0 Mrad/s | 1.06 (slow at 85 C) | 1.60 | 2.10 (fast at 0 C) | stretch, at least 1.25 at every corner; missed at slow at 85 C and at typical at 85 C (1.19) | extracted transconductors | `make sheet` on 8dc6ff7 |
+| Tuning down, pole at 0.07 V over 63.0 Mrad/s | 0.491 (slow at 85 C) | 0.704 | 0.922 (fast at 0 C) | stretch, at most 0.75 at every corner; missed at fast at 0 C and at typical at 0 C (0.822) | extracted transconductors | `make sheet` on 8dc6ff7 |
 | Triode overdrive at vcm, vtun 0.16 V (V) | 0.369 (fast at 0 C) | 0.428 | 0.536 (slow at 85 C) |  | extracted transconductors | `make sheet` on 8dc6ff7 |
 | Output common mode at vtun 0.07 V, against vcm (mV) | -4.3 (slow at 85 C) | 3.4 | 3.5 (fast at 0 C) | -10 to 10 | extracted transconductors | `make sheet` on 8dc6ff7 |
 | Output common mode at vtun 0.16 V, against vcm (mV) | -1.1 (slow) | 0.2 | 2.4 (fast) | -10 to 10 | extracted transconductors | `make sheet` on 8dc6ff7 |
@@ -126,7 +126,7 @@ Min and Max are taken over every condition in which the figure was run, and the 
 | Active supply current (mA) | 1.251 (fast) | 1.341 | 1.341 (typical) | at most 1.8 at typical | extracted transconductors | `make sheet` on 8dc6ff7 |
 | Power-down current, vdd pin (nA) | 3.6 (typical) | 3.6 | 4.0 (fast) | at most 2000 (2 uA) at fast | extracted transconductors | `make sheet` on 8dc6ff7 |
 
-The THD and the tuning figures were run at the three corners and their temperature ends only, and the supply current was not run at slow. The THD rows come from a transient of 8 periods after 1 us of settling, and the 3 mVpp row shows that the 300 mVpp figure stands well above the simulator's floor. The worst THD, -76.9 dB at slow and 85 C, comes from the PMOS loads running short of headroom at 1.62 V: their margin above saturation at the top of the swing is 263 mV there, against 523 mV at typical (Design notes, sections Load headroom at the low supply and Operating point). Keep the swing at or below 300 mVpp where the supply can fall to 1.62 V at high temperature. The node x loop of the CMFB keeps 60 degrees of phase margin at the corners and their temperature ends, but reads 58.8 degrees at fast, 1.62 V, 0 C and 59.0 degrees with passives high at the same supply and temperature (`make crossings`), and its gain margin is 4.4 to 6.7 dB against 10 dB, set by the resonance of the replica loads and the cmc follower near 120 MHz, where the common-mode pole pair has a damping of only 0.08 to 0.15 (Design notes, sections CMFB loop margins and Loads and common-mode control). At 5 MHz and 300 mVpp the second harmonic was -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trims and the lower vcm, Design notes, section Layout), and it was not run again.
+The THD and the tuning figures were run at the three corners and their temperature ends only, and the supply current was not run at slow. The Gm figures at fast at 0 C and 1.62 V come from `signoff sim signoff/nevlin.toml gm_sweep --corner fast --at vdd=1.62 --at temp=0`, a crossing that `make crossings` does not run. At 0.0760 V, the vtun that tunes the pole to 63.0 Mrad/s there (`ac` at the same condition), the Gm deviation is 1.10%. The THD rows come from a transient of 8 periods after 1 us of settling, and the 3 mVpp row shows that the 300 mVpp figure stands well above the simulator's floor. The worst THD, -76.9 dB at slow and 85 C, comes from the PMOS loads running short of headroom at 1.62 V: their margin above saturation at the top of the swing is 263 mV there, against 523 mV at typical (Design notes, sections Load headroom at the low supply and Operating point). Keep the swing at or below 300 mVpp where the supply can fall to 1.62 V at high temperature. The node x loop of the CMFB keeps 60 degrees of phase margin at the corners and their temperature ends, but reads 58.8 degrees at fast, 1.62 V, 0 C and 59.0 degrees with passives high at the same supply and temperature (`make crossings`), and its gain margin is 4.4 to 6.7 dB against 10 dB, set by the resonance of the replica loads and the cmc follower near 120 MHz, where the common-mode pole pair has a damping of only 0.08 to 0.15 (Design notes, sections CMFB loop margins and Loads and common-mode control). At 5 MHz and 300 mVpp the second harmonic was -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trims and the lower vcm, Design notes, section Layout), and it was not run again.
 
 ![Filter response](ac_response.png)
 
@@ -181,7 +181,7 @@ A Python model of the biquad (`nevlin/model.py`) integrates its two node equatio
 | Output noise, 1 kHz to 1 GHz (uV rms) | 742 | 682 | 823 |
 | Dynamic range at 300 mVpp (dB) | 43.1 | 43.8 | 42.2 |
 
-The spreads come from 16 fixed-seed mismatch samples of one transconductor, drawn into 400 model filters. The noise is an estimate from .noise of the whole filter with its load and the bench's 500 Ohm source resistors, integrated from 1 kHz to 1 GHz. The dynamic range compares the 106 mV rms of a 300 mVpp sine with that noise.
+The spreads come from 16 fixed-seed mismatch samples of one transconductor, drawn into 400 model filters. They leave out the mismatch of the CMFBs, the bias block, C1 and C2, and no transistor Monte Carlo of the whole filter's pole or Q was run, so do not take the two spread rows as the filter's own. The noise is an estimate from .noise of the whole filter with its load and the bench's 500 Ohm source resistors, integrated from 1 kHz to 1 GHz. The dynamic range compares the 106 mV rms of a 300 mVpp sine with that noise.
 
 ![THD against amplitude](thd_amplitude.png)
 
@@ -201,5 +201,7 @@ The pending list of the sign-off configuration (`signoff/pending`) holds these o
 | cmfb_inner_phase_margin, cmfb_inner_gain_margin and their temperature ends | The replica and follower loop, broken at the follower gate, reads 7.6 to 14.3 degrees and 2.7 to 5.4 dB against 60 degrees and 10 dB. |
 | common_mode_damping_x, common_mode_damping_output and their temperature ends | The least damped common-mode pole pair, near 103 to 128 MHz, has a damping of 0.080 to 0.146 against 0.5. |
 | halved_ptail_mirror_margin | The planted bias-block fault that halves the ptail mirror is caught at typical and fast, but it moves Q by 1.05 times the row's margin at typical and 0.64 times at slow, where Q stays inside the row, against the two times asked (`signoff sim signoff/nevlin.toml ac` on commit 8dc6ff7 and a patched copy; Design notes, section Planted circuit faults). |
+| gm_deviation_fast_1v62_0c | With vtun held at 0.10 V the Gm deviation is 1.58% at fast, 1.62 V, 0 C against 1.5%, and 1.10% at the vtun that tunes the pole to 63.0 Mrad/s there (Performance). |
+| tuning_stretch_temperature_ends | The stretch goal of +-25% tuning is missed at slow and typical at 85 C and at fast and typical at 0 C (Performance). It gates nothing. |
 
 The loop and damping items wait for a redesigned common-mode control. Two were built and neither was merged (Design notes, section Loads and common-mode control). The first, with a 20% steered share, met the outer gain margin but cost 33 dB of THD at typical. The second, with folded sense pairs at a large overdrive and a slower, better damped drain regulation loop in the transconductor, met the damping rows and the outer gain margin where its loop bench measured, with THD of -89.8 dB at typical and -80.7 dB at ss, 1.62 V, 85 C (`make sheet` on commit 940dc3d, extracted transconductors), but it holds a latched state with node x high at fast.
