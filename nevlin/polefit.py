@@ -55,6 +55,8 @@ def rational_fit(s, response, zeros, poles):
         return np.concatenate([error.real, error.imag])
 
     result = least_squares(residual, solution, method="lm", xtol=1e-15, ftol=1e-15, max_nfev=20000)
+    if result.status <= 0:
+        raise ExtractError(f"rational fit did not converge: {result.message}")
     if not np.all(np.isfinite(result.fun)):
         raise ExtractError("rational fit gave values that are not finite")
     numerator = result.x[:zeros + 1]
