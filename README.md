@@ -57,7 +57,7 @@ The Gm phase at 10.03 MHz is -1.21 degrees at typical, -0.94 at slow and -1.84 a
 
 Beside the rows, the thd bench prints the headroom of the output cells' PMOS loads: the source-drain voltage above saturation at the highest instantaneous output of the full-swing run, 523 mV at typical and 263 mV at ss, 1.62 V, 85 C, where THD is -76.9 dB. The vcm diodes set it (design notes, Operating point). The wake bench holds each node pair shorted until both common modes are up, so the differential output peaks at 1.19 to 1.28 times its final value over the corners and temperature ends, against 3.2 times before the hold (design notes, Wake-up hold). At 5 MHz and 300 mVpp the second harmonic of the filter was -98.6, -100.2 and -96.0 dB at typical, slow and fast (`make harmonics` on the mirrored layout before the C2 trim, design notes, Layout), and it was not run again.
 
-These items stand in `signoff/pending`, each with its reason, and CI prints the list: the output offset rows; the model's THD agreement; the CMFB gain margin, the inner loops and the damping of the common-mode pole pair, which need a redesigned control: two were built and neither was merged, the second because it has a stable latched state at fast (design notes, Loads and common-mode control); the planted halved ptail mirror, which is caught at typical and fast but moves Q by less than twice the row's margin at typical and slow; the Gm deviation at fast, 1.62 V, 0 C with vtun held at 0.10 V; and the tuning stretch at the temperature ends. The datasheet (`doc/datasheet.md`) gives every figure with its run. `make crossings` carries the same rows to the crossings of supply, temperature and passives that the three corners do not reach (commands of the target run on commit 8dc6ff7); there the CMFB gain margin misses as at the corners, pole_frequency misses where the tuning loop has not yet acted, and the node x loop reads 58.8 and 59.0 degrees at ff, 1.62 V, 0 C with passives nominal and high, under the 60 degrees of its temperature-end row, which is judged at the corners only (datasheet, Performance).
+These items stand in `signoff/pending`, each with its reason, and CI prints the list: the output offset rows; the model's THD agreement; the CMFB gain margin, the inner loops and the damping of the common-mode pole pair, which need a redesigned control: two were built and neither was merged, the second because it has a stable latched state at fast (design notes, Loads and common-mode control); the planted halved ptail mirror, which is caught at typical and fast but moves Q by less than twice the row's margin at typical and slow; the Gm deviation at fast, 1.62 V, 0 C with vtun held at 0.10 V; the node x loop's phase margin at the same crossing; and the tuning stretch at the temperature ends. The datasheet (`doc/datasheet.md`) gives every figure with its run. `make crossings` carries the same rows to the crossings of supply, temperature and passives that the three corners do not reach (commands of the target run on commit 8dc6ff7); there the CMFB gain margin misses as at the corners, pole_frequency misses where the tuning loop has not yet acted, and the node x loop reads 58.8 and 59.0 degrees at ff, 1.62 V, 0 C with passives nominal and high, under the 60 degrees of its temperature-end row, which is judged at the corners only (datasheet, Performance).
 
 ![Filter response](doc/ac_response.png)
 

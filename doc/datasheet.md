@@ -114,7 +114,7 @@ Min and Max are taken over every condition in which the figure was run, and the 
 | Start-up from the latched state, node x common mode against vcm (mV) | 1.1 (slow) | 5.9 | 8.8 (fast) | -20 to 20 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
 | Start-up from the latched state, output common mode against vcm (mV) | 0.4 (slow) | 2.5 | 4.0 (fast) | -10 to 10 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
 | Recovery from the latched state (us) | 0.26 (slow, passives low) | 0.30 | 0.38 (fast, passives high) | at most 2 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
-| CMFB phase margin, node x loop (deg) | 58.8 (fast temp=0 vdd=1.62) | 64.0 | 68.5 (slow temp=85 vdd=1.98) | at least 60 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
+| CMFB phase margin, node x loop (deg) | 58.8 (fast temp=0 vdd=1.62) | 64.0 | 68.5 (slow temp=85 vdd=1.98) | at least 60, missed at fast at 0 C and 1.62 V | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
 | CMFB gain margin, node x loop (dB) | 4.4 (fast at 0 C) | 4.9 | 6.7 (fast, passives high, 1.62 V) | at least 10, missed | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
 | CMFB phase margin, output loop (deg) | 91.7 (fast temp=0 vdd=1.62) | 94.4 | 95.4 (fast, passives high, 1.62 V) | at least 60 | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
 | CMFB gain margin, output loop (dB) | 5.3 (fast at 0 C) | 6.3 | 7.9 (fast, passives high, 1.62 V) | at least 10, missed | extracted transconductors | `make sheet` and `make crossings` on 8dc6ff7 |
@@ -203,5 +203,6 @@ The pending list of the sign-off configuration (`signoff/pending`) holds these o
 | halved_ptail_mirror_margin | The planted bias-block fault that halves the ptail mirror is caught at typical and fast, but it moves Q by 1.05 times the row's margin at typical and 0.64 times at slow, where Q stays inside the row, against the two times asked (`signoff sim signoff/nevlin.toml ac` on commit 8dc6ff7 and a patched copy; Design notes, section Planted circuit faults). |
 | gm_deviation_fast_1v62_0c | With vtun held at 0.10 V the Gm deviation is 1.58% at fast, 1.62 V, 0 C against 1.5%, and 1.10% at the vtun that tunes the pole to 63.0 Mrad/s there (Performance). |
 | tuning_stretch_temperature_ends | The stretch goal of +-25% tuning is missed at slow and typical at 85 C and at fast and typical at 0 C (Performance). It gates nothing. |
+| cmfb_phase_margin_fast_1v62_0c | The node x loop reads 58.8 degrees at fast, 1.62 V, 0 C and 59.0 degrees there with passives high, against 60 degrees (`make crossings`). The temperature-end row is judged at the corners, where it holds. |
 
 The loop and damping items wait for a redesigned common-mode control. Two were built and neither was merged (Design notes, section Loads and common-mode control). The first, with a 20% steered share, met the outer gain margin but cost 33 dB of THD at typical. The second, with folded sense pairs at a large overdrive and a slower, better damped drain regulation loop in the transconductor, met the damping rows and the outer gain margin where its loop bench measured, with THD of -89.8 dB at typical and -80.7 dB at ss, 1.62 V, 85 C (`make sheet` on commit 940dc3d, extracted transconductors), but it holds a latched state with node x high at fast.
